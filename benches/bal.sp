@@ -18,7 +18,7 @@ RBIAS  0       ibias  1g
 * electrode with its double layer discharged
 REL    el      ret    10k
 
-* code 32
+* code 32, full range first
 VLO    lo_s    0      0
 VHI    hi_s    0      {vcore}
 RC0    lo_s    c0     2k
@@ -32,28 +32,47 @@ RCATH  cath_s  cath   2k
 VANOD  anod_s  0      0
 RANOD  anod_s  anod   2k
 RDIS   lo_s    dis    2k
+VRNG   rng_s   0      0
+RRNG   rng_s   rng    2k
 VEN    en_s    0      {vdd}
 REN    en_s    en     1k
 
-XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 cath anod dis  kapsi_channel
+XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_channel
 
 .option reltol=1e-5 rshunt=1e12
 * rshunt 1 TOhm at each node: the code-0 operating point went to NaN without it (see the pulse bench)
 .control
-* the sink's figure is kept in a variable: the second op starts a new plot
+* Figures are kept in variables: each op starts a new plot. Full range, then the low range.
 op
 let i_cath = (v(ret) - v(el)) / 10k
 set i_cath = "$&i_cath"
+let vcore_dc = v(vcore_s)
+set vhigh = "$&vcore_dc"
 alter vcath dc = 0
-let vcv = v(vcore_s)
-alter vanod dc = $&vcv
+alter vanod dc = $vhigh
 op
 let i_anod = (v(el) - v(ret)) / 10k
-let bal_pct = 100 * (i_anod - $i_cath) / (0.5 * (i_anod + $i_cath))
-let i_cath_ua = $i_cath * 1e6
-let i_anod_ua = i_anod * 1e6
-echo "i32_sink_ua = $&i_cath_ua"
-echo "i32_source_ua = $&i_anod_ua"
+set i_anod = "$&i_anod"
+alter vrng dc = $vhigh
+op
+let i_anod_low = (v(el) - v(ret)) / 10k
+set i_anod_low = "$&i_anod_low"
+alter vanod dc = 0
+alter vcath dc = $vhigh
+op
+let i_cath_low = (v(ret) - v(el)) / 10k
+
+let bal_pct = 100 * ($i_anod - $i_cath) / (0.5 * ($i_anod + $i_cath))
+let bal_low_pct = 100 * ($i_anod_low - i_cath_low) / (0.5 * ($i_anod_low + i_cath_low))
+let i32_sink_ua = $i_cath * 1e6
+let i32_source_ua = $i_anod * 1e6
+let i32_low_sink_ua = i_cath_low * 1e6
+let i32_low_source_ua = $i_anod_low * 1e6
+echo "i32_sink_ua = $&i32_sink_ua"
+echo "i32_source_ua = $&i32_source_ua"
+echo "i32_low_sink_ua = $&i32_low_sink_ua"
+echo "i32_low_source_ua = $&i32_low_source_ua"
 echo "bal_pct = $&bal_pct"
+echo "bal_low_pct = $&bal_low_pct"
 .endc
 .end

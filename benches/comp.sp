@@ -34,10 +34,12 @@ VANOD  anod_s  0      pwl(0 0 250u 0 250.002u {vcore} 350u {vcore} 350.002u 0)
 RANOD  anod_s  anod   2k
 VDIS   dis_s   0      pwl(0 {vcore} 95u {vcore} 95.002u 0)
 RDIS   dis_s   dis    2k
+VRNG   rng_s   0      0
+RRNG   rng_s   rng    2k
 VEN    en_s    0      {vdd}
 REN    en_s    en     1k
 
-XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 cath anod dis  kapsi_channel
+XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_channel
 
 .option method=gear reltol=1e-4 abstol=1e-10 rshunt=1e12
 * abstol 100 pA: gear with the default 1 pA stalled at the discharge edge with the 1 uF load.

@@ -38,10 +38,12 @@ VANOD  anod_s  0      0
 RANOD  anod_s  anod   2k
 VDIS   dis_s   0      0
 RDIS   dis_s   dis    2k
+VRNG   rng_s   0      0
+RRNG   rng_s   rng    2k
 VEN    en_s    0      {vdd}
 REN    en_s    en     1k
 
-XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 cath anod dis  kapsi_channel
+XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_channel
 
 .option reltol=1e-5 rshunt=1e12
 * rshunt 1 TOhm at each node: the code-0 operating point went to NaN without it (see the pulse bench)

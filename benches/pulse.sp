@@ -67,11 +67,15 @@ RQC    dcath  cath   2k
 RQA    danod  anod   2k
 RQD    ddis   dis    2k
 
+* full range
+VRNG   rng_s   0      0
+RRNG   rng_s   rng    2k
+
 * enable (VDD domain)
 VEN    en_s   0      {vdd}
 REN    en_s   en     1k
 
-XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 cath anod dis  kapsi_channel
+XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_channel
 
 .option method=gear reltol=1e-4 abstol=1e-10 rshunt=1e12
 * abstol 100 pA: gear with the default 1 pA stalled at the discharge edge with the 1 uF load.

@@ -42,9 +42,10 @@ VLO    lo_s    0      0
 RANOD  lo_s    anod   2k
 VDISI  dis_s   0      pwl(0 0 100u 0 100.1u {vcore} 250u {vcore} 250.002u 0)
 RDIS   dis_s   dis    2k
+RRNG   lo_s    rng    2k
 REN    vdd_s   en     1k
 
-XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 cath anod dis  kapsi_channel
+XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_channel
 
 .option method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 rshunt=1e12
 * The solver stopped ("timestep too small") as vcore fell through the detector's threshold with

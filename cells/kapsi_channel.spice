@@ -2,7 +2,7 @@
 * kapsi_channel.spice   one biphasic stimulator channel, top level
 * ----------------------------------------------------------------------------
 
-.subckt kapsi_channel vdd vss vcore ibias ret el en c0 c1 c2 c3 c4 c5 cath anod dis
+.subckt kapsi_channel vdd vss vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis
 
 * bias
 XBIAS  vdd vss ibias vn_dac vb_amp_n vb_amp_p  kapsi_bias
@@ -15,6 +15,9 @@ XLS3   vcore vdd vss c3 b3 b3_b  kapsi_ls
 XLS4   vcore vdd vss c4 b4 b4_b  kapsi_ls
 XLS5   vcore vdd vss c5 b5 b5_b  kapsi_ls
 
+* range level shifter
+XLSR   vcore vdd vss rng rng_h rng_hb  kapsi_ls
+
 * phase level shifters
 XLSC   vcore vdd vss cath cath_h cath_hb  kapsi_ls
 XLSA   vcore vdd vss anod anod_h anod_hb  kapsi_ls
@@ -23,16 +26,12 @@ XLSD   vcore vdd vss dis  dis_h  dis_hb   kapsi_ls
 * dac
 XDAC   vdd vss vn_dac b0 b1 b2 b3 b4 b5 vgp  kapsi_dac
 
-* 1:1 copy toward the sink reference
-XM11   vdd vgp vd11 cg11 vgn  kapsi_mirror11
-XA11   vdd vss vdref_p vd11 cg11 vb_amp_p  kapsi_opamp_p
-
 * interlock
 XCTL   vdd vss vcore vb_amp_n en cath_h anod_h dis_h son son_b aon aon_b tg tg_b  kapsi_ctl
 
-* output stage
-XSTG   vdd vss vgp vdref_p vgn el ret vb_amp_n vb_amp_p
-+      son son_b aon aon_b tg tg_b  kapsi_stage
+* output stage, each loop joined at its break pins
+XSTG   vdd vss vgp el ret vb_amp_n vb_amp_p son son_b aon aon_b tg tg_b
++      rng_h rng_hb loop_n loop_n loop_p loop_p loop_c loop_c  kapsi_stage
 
 * estimated wire loads
 * Routing estimates for a channel of about 300 um x 200 um, 0.1 fF/um on metal 2..3.
@@ -43,8 +42,8 @@ CW3    b3     vss  20f
 CW4    b4     vss  20f
 CW5    b5     vss  20f
 CWVG   vgp    vss  30f
-CWVN   vgn    vss  30f
-CWDR   vdref_p vss 20f
+CWRG   rng_h  vss  30f
+CWRB   rng_hb vss  30f
 CWNB   vn_dac vss  20f
 CWSO   son    vss  30f
 CWAO   aon    vss  30f
