@@ -3,13 +3,15 @@
 * dnl.sp   DC sweep over the 64 codes, sink then source
 * ----------------------------------------------------------------------------
 .include ../cells/kapsi_stage.spice
-.include ../cells/kapsi_channel.spice
+
+* The channel's analog path (bias, DAC with its decode, stage) is driven here with the code bits
+* and phase drives as VDD-domain levels, as in the stab bench. Through kapsi_ls every code step
+* flips level-shifter latches, which a DC sweep solved only by gmin stepping at each code
+* (several minutes a sweep, and it stopped at a major carry; see the failure notes).
 
 * supplies and return
 VDD    vdd_s   0      {vdd}
 RDD    vdd_s   vdd    1
-VCORE  vcore_s 0      {vcore}
-RCORE  vcore_s vcore  10
 VRET   ret_s   0      {vdd/2}
 RRET   ret_s   ret    100
 IBIAS  0       ibias  5u
@@ -18,32 +20,45 @@ RBIAS  0       ibias  1g
 * electrode with its double layer discharged
 REL    el      ret    10k
 
-* code bits as DC drivers: VCODE is swept over 0..63 and each bit follows it
+* code bits in the VDD domain: VCODE is swept over 0..63 and each bit follows it
 VCODE  code    0      0
-BC0    c0_s    0      v = {vcore} * (floor((v(code) + 0.25) / 1)  - 2 * floor((v(code) + 0.25) / 2))
-BC1    c1_s    0      v = {vcore} * (floor((v(code) + 0.25) / 2)  - 2 * floor((v(code) + 0.25) / 4))
-BC2    c2_s    0      v = {vcore} * (floor((v(code) + 0.25) / 4)  - 2 * floor((v(code) + 0.25) / 8))
-BC3    c3_s    0      v = {vcore} * (floor((v(code) + 0.25) / 8)  - 2 * floor((v(code) + 0.25) / 16))
-BC4    c4_s    0      v = {vcore} * (floor((v(code) + 0.25) / 16) - 2 * floor((v(code) + 0.25) / 32))
-BC5    c5_s    0      v = {vcore} * (floor((v(code) + 0.25) / 32) - 2 * floor((v(code) + 0.25) / 64))
-RC0    c0_s    c0     2k
-RC1    c1_s    c1     2k
-RC2    c2_s    c2     2k
-RC3    c3_s    c3     2k
-RC4    c4_s    c4     2k
-RC5    c5_s    c5     2k
-VCATH  cath_s  0      {vcore}
-RCATH  cath_s  cath   2k
-VANOD  anod_s  0      0
-RANOD  anod_s  anod   2k
-VDIS   dis_s   0      0
-RDIS   dis_s   dis    2k
-VRNG   rng_s   0      0
-RRNG   rng_s   rng    2k
-VEN    en_s    0      {vdd}
-REN    en_s    en     1k
+BB0    b0_s    0      v = {vdd} * (floor((v(code) + 0.25) / 1)  - 2 * floor((v(code) + 0.25) / 2))
+BB1    b1_s    0      v = {vdd} * (floor((v(code) + 0.25) / 2)  - 2 * floor((v(code) + 0.25) / 4))
+BB2    b2_s    0      v = {vdd} * (floor((v(code) + 0.25) / 4)  - 2 * floor((v(code) + 0.25) / 8))
+BB3    b3_s    0      v = {vdd} * (floor((v(code) + 0.25) / 8)  - 2 * floor((v(code) + 0.25) / 16))
+BB4    b4_s    0      v = {vdd} * (floor((v(code) + 0.25) / 16) - 2 * floor((v(code) + 0.25) / 32))
+BB5    b5_s    0      v = {vdd} * (floor((v(code) + 0.25) / 32) - 2 * floor((v(code) + 0.25) / 64))
+RB0    b0_s    b0     1k
+RB1    b1_s    b1     1k
+RB2    b2_s    b2     1k
+RB3    b3_s    b3     1k
+RB4    b4_s    b4     1k
+RB5    b5_s    b5     1k
 
-XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_channel
+* full range, sink on: interlock outputs as levels, each through a driver's 1 kOhm
+VHI    hi_s    0      {vdd}
+VLO    lo_s    0      0
+VSON   son_s   0      {vdd}
+VSONB  sonb_s  0      0
+VAON   aon_s   0      0
+VAONB  aonb_s  0      {vdd}
+RRNG   lo_s    rng    1k
+RRNGB  hi_s    rng_b  1k
+RSON   son_s   son    1k
+RSONB  sonb_s  son_b  1k
+RAON   aon_s   aon    1k
+RAONB  aonb_s  aon_b  1k
+RTG    lo_s    tg     1k
+RTGB   hi_s    tg_b   1k
+
+* bias, dac and the stage with its loops joined, as in kapsi_channel
+XBIAS  vdd 0 ibias vn_dac vb_amp_n vb_amp_p  kapsi_bias
+XDAC   vdd 0 vn_dac b0 b1 b2 b3 b4 b5 vgp  kapsi_dac
+XSTG   vdd 0 vgp el ret vb_amp_n vb_amp_p son son_b aon aon_b tg tg_b
++      rng rng_b loop_n loop_n loop_p loop_p loop_c loop_c  kapsi_stage
+
+* wire loads of kapsi_channel on the stage's inputs
+CWVG   vgp     0      30f
 
 .option reltol=1e-5 rshunt=1e12
 * rshunt 1 TOhm at each node: the code-0 operating point went to NaN without it (see the pulse bench)
@@ -52,9 +67,10 @@ XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_ch
 dc vcode 0 63 1
 let sink = (v(ret) - v(el)) / 10k
 wrdata dnl_sink.txt sink
-alter vcath dc = 0
-let vcv = v(vcore_s)[0]
-alter vanod dc = $&vcv
+alter vson dc = 0
+alter vsonb dc = @vdd[dc]
+alter vaon dc = @vdd[dc]
+alter vaonb dc = 0
 dc vcode 0 63 1
 let source = (v(el) - v(ret)) / 10k
 wrdata dnl_source.txt source
