@@ -25,7 +25,7 @@ seq-bench:
 # pulse at typical with its plot
 demo: $(SEQ_VVP)
 	signoff sim signoff/kapsi.toml pulse --corner tt
-	$(PYTHON) tools/plot_pulse.py $(DEMO)/pulse.txt docs/pulse_tt.png
+	$(PYTHON) tools/plot_pulse.py $(DEMO)/pulse.txt doc/pulse_tt.png
 
 # what CI runs
 test: pytest signoff pending

@@ -80,13 +80,13 @@ DAC, the 1:1 copy and both parking replicas carry I_DAC all the time.
 On a fresh machine with the tools of this one (ngspice 45 with the kit's OSDI models, Icarus
 Verilog, the kit under `$PDK_ROOT`, OpenROAD's flow for the sequencer, and `signoff`):
 
-    make demo     # the pulse at typical through the whole channel, and docs/pulse_tt.png
+    make demo     # the pulse at typical through the whole channel, and doc/pulse_tt.png
     make test     # what CI runs: pytest, then signoff run on each configuration, then the pending list
 
 `.ci/run` installs what it uses (make, numpy, pytest, matplotlib), builds from source and runs
 `make test`.
 
-![pulse at typical](docs/pulse_tt.png)
+![pulse at typical](doc/pulse_tt.png)
 
 ## Sign-off
 
