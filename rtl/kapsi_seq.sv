@@ -17,11 +17,13 @@ module kapsi_seq #(
   input  logic                  anodic_first,
   input  logic                  dis_hold,
   input  logic [5:0]            code_in,
+  input  logic                  rng_in,
   input  logic [COUNT_BITS-1:0] t_settle,
   input  logic [COUNT_BITS-1:0] t_phase,
   input  logic [COUNT_BITS-1:0] t_gap,
   input  logic [COUNT_BITS-1:0] t_dis,
   output logic [5:0]            code,
+  output logic                  rng,
   output logic                  cath,
   output logic                  anod,
   output logic                  dis,
@@ -54,7 +56,8 @@ module kapsi_seq #(
   wire last      = (count <= 1);
 
   // Every setting is latched with the code at an accepted trig, so that a value written for the
-  // next pulse while this one runs cannot change its order, lengths or idle discharge.
+  // next pulse while this one runs cannot change its order, lengths, range or idle discharge.
+  // A new code or range moves the references, so either one gets the counted settle.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state          <= DISCH;
@@ -62,6 +65,7 @@ module kapsi_seq #(
       trig_seen      <= 1'b1;
       code_valid     <= 1'b0;
       code           <= 6'd0;
+      rng            <= 1'b0;
       anodic_first_q <= 1'b0;
       dis_hold_q     <= 1'b1;
       t_settle_q     <= COUNT_BITS'(DEFAULT_SETTLE);
@@ -79,6 +83,7 @@ module kapsi_seq #(
           IDLE: begin
             if (trig_rise) begin
               code           <= code_in;
+              rng            <= rng_in;
               code_valid     <= 1'b1;
               anodic_first_q <= anodic_first;
               dis_hold_q     <= dis_hold;
@@ -86,7 +91,7 @@ module kapsi_seq #(
               t_phase_q      <= t_phase;
               t_gap_q        <= t_gap;
               t_dis_q        <= t_dis;
-              if (!code_valid || code_in != code) begin
+              if (!code_valid || code_in != code || rng_in != rng) begin
                 state <= SETTLE;
                 count <= t_settle;
               end else begin

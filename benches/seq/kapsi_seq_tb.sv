@@ -16,11 +16,13 @@ module kapsi_seq_tb;
   logic                  anodic_first = 1'b0;
   logic                  dis_hold = 1'b0;
   logic [5:0]            code_in = 6'd0;
+  logic                  rng_in = 1'b0;
   logic [COUNT_BITS-1:0] t_settle = 11'd300;
   logic [COUNT_BITS-1:0] t_phase = 11'd200;
   logic [COUNT_BITS-1:0] t_gap = 11'd50;
   logic [COUNT_BITS-1:0] t_dis = 11'd1000;
   logic [5:0]            code;
+  logic                  rng;
   logic                  cath;
   logic                  anod;
   logic                  dis;
@@ -35,16 +37,26 @@ module kapsi_seq_tb;
 
   // ---- checks on every edge ----
 
+  // The code and range of a running pulse hold from one busy sample to the next; only a reset
+  // may clear them.
+  logic [6:0] held_settings;
+  logic       held_busy = 1'b0;
+
   always @(posedge clk) begin
-    if ((^{code, cath, anod, dis, busy} === 1'bx)) begin
+    if ((^{code, rng, cath, anod, dis, busy} === 1'bx)) begin
       if (reset_seen) begin
         unknown_outputs++;
-        $display("UNKNOWN at %0t: %b %b %b %b %b", $time, code, cath, anod, dis, busy);
+        $display("UNKNOWN at %0t: %b %b %b %b %b %b", $time, code, rng, cath, anod, dis, busy);
       end
     end else begin
       if (cath && anod) fail("both phases on");
       if ((cath || anod) && dis) fail("a phase on with the discharge gate");
+      if (rst_n && held_busy && busy && {code, rng} !== held_settings)
+        fail($sformatf("code or range changed while busy: %b to %b", held_settings,
+                       {code, rng}));
     end
+    held_settings = {code, rng};
+    held_busy     = (busy === 1'b1);
   end
 
   function automatic void fail(string what);
@@ -134,12 +146,13 @@ module kapsi_seq_tb;
     // reset: outputs known at once and the gate on while held
     #(PERIOD / 5) rst_n = 1'b0;
     #1 reset_seen = 1'b1;
-    if ((^{code, cath, anod, dis, busy} === 1'bx)) begin
+    if ((^{code, rng, cath, anod, dis, busy} === 1'bx)) begin
       unknown_outputs++;
-      $display("UNKNOWN right after reset: %b %b %b %b %b", code, cath, anod, dis, busy);
+      $display("UNKNOWN right after reset: %b %b %b %b %b %b", code, rng, cath, anod, dis, busy);
     end
     #(3 * PERIOD);
     if (!(dis === 1'b1 && cath === 1'b0 && anod === 1'b0)) fail("reset did not force discharge");
+    if (rng !== 1'b0) fail("reset did not select the full range");
     @(negedge clk) rst_n = 1'b1;
     wait_idle();
 
@@ -164,30 +177,33 @@ module kapsi_seq_tb;
     wait_idle();
 
     // settings written during every state leave the running pulse unchanged
-    anodic_first = 1'b0; code_in = 6'd5; t_settle = 11'd20; t_phase = 11'd30; t_gap = 11'd10;
-    t_dis = 11'd40; dis_hold = 1'b0;
+    anodic_first = 1'b0; code_in = 6'd5; rng_in = 1'b0; t_settle = 11'd20; t_phase = 11'd30;
+    t_gap = 11'd10; t_dis = 11'd40; dis_hold = 1'b0;
     fork
       pulse_trig();
       record(200);
       begin
         repeat (5) @(negedge clk);
-        code_in = 6'd60; anodic_first = 1'b1; t_phase = 11'd5; t_gap = 11'd3; t_dis = 11'd9;
-        t_settle = 11'd2; dis_hold = 1'b1;
+        code_in = 6'd60; rng_in = 1'b1; anodic_first = 1'b1; t_phase = 11'd5; t_gap = 11'd3;
+        t_dis = 11'd9; t_settle = 11'd2; dis_hold = 1'b1;
         repeat (30) @(negedge clk);
-        code_in = 6'd7; anodic_first = 1'b0; t_phase = 11'd60; dis_hold = 1'b0;
+        code_in = 6'd7; rng_in = 1'b0; anodic_first = 1'b0; t_phase = 11'd60; dis_hold = 1'b0;
         repeat (20) @(negedge clk);
-        anodic_first = 1'b1; t_phase = 11'd1; t_gap = 11'd90; dis_hold = 1'b1;
+        rng_in = 1'b1; anodic_first = 1'b1; t_phase = 11'd1; t_gap = 11'd90; dis_hold = 1'b1;
         repeat (20) @(negedge clk);
-        t_dis = 11'd3; anodic_first = 1'b0;
+        rng_in = 1'b0; t_dis = 11'd3; anodic_first = 1'b0;
+        repeat (30) @(negedge clk);
+        rng_in = 1'b1; code_in = 6'd9;
       end
     join
     expect_pulse("settings changed while busy", 1, 0, 20, 30, 10, 40, 0, 0);
     if (code !== 6'd5) fail("code changed while busy");
+    if (rng !== 1'b0) fail("range changed while busy");
     wait_idle();
 
     // trig while busy is ignored
-    anodic_first = 1'b0; code_in = 6'd5; t_settle = 11'd20; t_phase = 11'd30; t_gap = 11'd10;
-    t_dis = 11'd40; dis_hold = 1'b0;
+    anodic_first = 1'b0; code_in = 6'd5; rng_in = 1'b0; t_settle = 11'd20; t_phase = 11'd30;
+    t_gap = 11'd10; t_dis = 11'd40; dis_hold = 1'b0;
     fork
       pulse_trig();
       record(200);
@@ -206,19 +222,35 @@ module kapsi_seq_tb;
     fork pulse_trig(); record(200); join
     wait_idle();
 
+    // a new range alone gets the settle, as a new code does
+    rng_in = 1'b1;
+    fork pulse_trig(); record(200); join
+    expect_pulse("low range", 1, 0, 20, 30, 10, 40, 0, 0);
+    if (rng !== 1'b1 || code !== 6'd5) fail("range not latched alone");
+    wait_idle();
+    fork pulse_trig(); record(200); join
+    expect_pulse("same range", 0, 0, 20, 30, 10, 40, 0, 0);
+    wait_idle();
+    rng_in = 1'b0;
+    fork pulse_trig(); record(200); join
+    expect_pulse("full range", 1, 0, 20, 30, 10, 40, 0, 0);
+    if (rng !== 1'b0) fail("full range not latched");
+    wait_idle();
+
     // abort and reset in every state: discharge at once, never the rest of the pulse
     for (int stop = 0; stop < 2; stop++) begin
       for (int k = 0; k < 4; k++) begin
-        code_in = 6'(10 + k + 4 * stop); t_settle = 11'd20; t_phase = 11'd30; t_gap = 11'd10;
-        t_dis = 11'd40;
+        code_in = 6'(10 + k + 4 * stop); rng_in = 1'b1; t_settle = 11'd20; t_phase = 11'd30;
+        t_gap = 11'd10; t_dis = 11'd40;
         fork
           pulse_trig();
           begin
             repeat (k == 0 ? 3 : k == 1 ? 25 : k == 2 ? 55 : 75) @(negedge clk);
             if (stop == 0) abort = 1'b1; else rst_n = 1'b0;
             #1;
-            if (stop == 1 && !(dis === 1'b1 && cath === 1'b0 && anod === 1'b0))
-              fail($sformatf("reset in state %0d did not force discharge at once", k));
+            if (stop == 1 && !(dis === 1'b1 && cath === 1'b0 && anod === 1'b0 && rng === 1'b0))
+              fail($sformatf("reset in state %0d did not force discharge and full range at once",
+                             k));
             @(negedge clk);
             abort = 1'b0;
             rst_n = 1'b1;
