@@ -40,22 +40,23 @@ RTRIG  trig_s  trig_a 1k
 AIN    [rst_a trig_a] [rst_n trig] ain_bridge
 .model ain_bridge adc_bridge in_low={vcore/2} in_high={vcore/2}
 
-* sequencer settings: code 63, cathodic first, TG opened after the window, default counts
+* sequencer settings: code 63, full range, cathodic first, TG open in idle, default counts
 ALO    lo  tie0
 AHI    hi  tie1
 .model tie0 d_pulldown
 .model tie1 d_pullup
 ASEQ   [clk rst_n trig lo lo lo
-+       hi hi hi hi hi hi
++       hi hi hi hi hi hi lo
 +       lo lo hi lo lo hi lo hi hi lo lo
 +       lo lo lo hi hi lo lo hi lo lo lo
 +       lo lo lo lo lo hi hi lo lo hi lo
 +       lo hi hi hi hi hi lo hi lo lo lo]
-+      [q5 q4 q3 q2 q1 q0 qcath qanod qdis qbusy] kapsi_seq
++      [q5 q4 q3 q2 q1 q0 qrng qcath qanod qdis qbusy] kapsi_seq
 .model kapsi_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/kapsi_seq.vvp"]
 
 * sequencer outputs, with a standard cell's edges and drive
-AOUT   [q0 q1 q2 q3 q4 q5 qcath qanod qdis] [d0 d1 d2 d3 d4 d5 dcath danod ddis] out_bridge
+AOUT   [q0 q1 q2 q3 q4 q5 qrng qcath qanod qdis] [d0 d1 d2 d3 d4 d5 drng dcath danod ddis]
++      out_bridge
 .model out_bridge dac_bridge out_low=0 out_high={vcore} t_rise=1n t_fall=1n
 RQ0    d0     c0     2k
 RQ1    d1     c1     2k
@@ -63,13 +64,10 @@ RQ2    d2     c2     2k
 RQ3    d3     c3     2k
 RQ4    d4     c4     2k
 RQ5    d5     c5     2k
+RQR    drng   rng    2k
 RQC    dcath  cath   2k
 RQA    danod  anod   2k
 RQD    ddis   dis    2k
-
-* full range
-VRNG   rng_s   0      0
-RRNG   rng_s   rng    2k
 
 * enable (VDD domain)
 VEN    en_s   0      {vdd}
