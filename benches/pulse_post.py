@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# pulse_post.py   phase charge, residual, supply and rise of one pulse
+# pulse_post.py   phase charge, residual, supply and response of one pulse
 # ----------------------------------------------------------------------------
 """Reads pulse.txt from $SIGNOFF_DIR (or the folder given) and prints the pulse figures."""
 
@@ -19,6 +19,8 @@ FULL_SCALE = 100e-6
 PHASE = 200e-6
 TAIL = 10e-6          # charge after the phase ends: the current's fall
 SETTLED = 50e-6       # supply current is taken from here to the phase end
+SPAN = 150e-6         # settled current: the last part of each phase
+BAND = 0.01           # settling band about the settled current
 
 
 def edges(time, level, threshold):
@@ -37,13 +39,12 @@ def one_window(time, level, threshold, name):
     return rises[0], falls[0]
 
 
-def overshoot_pct(time, current, start, stop):
-    """Peak of one phase's current over its settled mean (the last 150 us of the phase)."""
-    settled = measure.mean_over(time, current, stop - 150e-6, stop)
-    inside = (time >= start) & (time <= stop)
-    if not settled > 0 or not inside.any():
-        raise MeasureError("phase current not positive: cannot give an overshoot")
-    return 100.0 * (np.max(current[inside]) / settled - 1.0)
+def response(time, current, start, stop):
+    """Overshoot (%), its charge (C) and the settling time (s) of one phase, sign made positive."""
+    settled = measure.settled_mean(time, current, start, stop, SPAN)
+    return (measure.overshoot_pct(time, current, start, stop, settled),
+            measure.excess_charge(time, current, start, stop, settled),
+            measure.settling_time(time, current, start, stop, settled, BAND))
 
 
 def main(folder):
@@ -74,8 +75,9 @@ def main(folder):
     rise = measure.worst_of([measure.rise_time(time, data["i_el"], cath[0], cath[1]),
                              measure.rise_time(time, data["i_el"], anod[0], anod[1])], "max")
 
-    overshoot = measure.worst_of([overshoot_pct(time, data["i_el"], *cath),
-                                  overshoot_pct(time, -data["i_el"], *anod)], "max")
+    over_cath, q_over_cath, settle_cath = response(time, data["i_el"], *cath)
+    over_anod, q_over_anod, settle_anod = response(time, -data["i_el"], *anod)
+    overshoot = measure.worst_of([over_cath, over_anod], "max")
 
     print(f"q_cath_nc = {q_cath * 1e9:.4f}")
     print(f"q_anod_nc = {q_anod * 1e9:.4f}")
@@ -84,6 +86,12 @@ def main(folder):
     print(f"isup_ua = {measure.worst_of([sup_cath, sup_anod], 'max') * 1e6:.3f}")
     print(f"rise_us = {rise * 1e6:.4f}")
     print(f"overshoot_pct = {overshoot:.3f}")
+    print(f"overshoot_cath_pct = {over_cath:.3f}")
+    print(f"overshoot_anod_pct = {over_anod:.3f}")
+    print(f"settle_cath_us = {settle_cath * 1e6:.3f}")
+    print(f"settle_anod_us = {settle_anod * 1e6:.3f}")
+    print(f"q_over_cath_pc = {q_over_cath * 1e12:.3f}")
+    print(f"q_over_anod_pc = {q_over_anod * 1e12:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# measure.py   phase charge, DNL, balance and worst-of for KAPSI
+# measure.py   phase charge and response, DNL, balance for KAPSI
 # ----------------------------------------------------------------------------
 """Measurements on simulator output. Every function raises MeasureError on input it cannot
 measure, so that a bench never prints a number made from a broken waveform."""
@@ -124,6 +124,78 @@ def rise_time(time, value, start, stop, low=0.1, high=0.9):
         k = above[0]
         crossings.append(t[k - 1] + (level - y[k - 1]) * (t[k] - t[k - 1]) / (y[k] - y[k - 1]))
     return crossings[1] - crossings[0]
+
+
+# ----------------------------------------------------------------------------
+# phase response
+# ----------------------------------------------------------------------------
+# A phase's current is passed with its own sign made positive (an anodic current negated), so
+# that a phase of the wrong sign raises instead of giving a small overshoot.
+
+def settled_mean(time, value, start, stop, span):
+    """Mean of a phase's current over the last span of its window [start, stop]."""
+    if not 0 < span <= stop - start:
+        raise MeasureError("settled span must be positive and inside the phase")
+    settled = mean_over(time, value, stop - span, stop)
+    if not settled > 0:
+        raise MeasureError("phase current not positive: pass an anodic phase negated")
+    return settled
+
+
+def _phase(time, value, start, stop, settled):
+    """Samples of [start, stop], ends interpolated."""
+    time, value = _check_wave(time, value)
+    if not stop > start:
+        raise MeasureError("phase must have stop > start")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"phase {start:g}..{stop:g} s outside the waveform "
+                           f"{time[0]:g}..{time[-1]:g} s")
+    if not (math.isfinite(settled) and settled > 0):
+        raise MeasureError("settled current must be finite and positive")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    y = np.concatenate(([np.interp(start, time, value)], value[inside],
+                        [np.interp(stop, time, value)]))
+    return t, y
+
+
+def overshoot_pct(time, value, start, stop, settled):
+    """Peak of the phase over its settled mean, share of the mean."""
+    _, y = _phase(time, value, start, stop, settled)
+    return 100.0 * (float(np.max(y)) / settled - 1.0)
+
+
+def excess_charge(time, value, start, stop, settled):
+    """Charge of the current above its settled mean in the phase (the overshoot's area).
+
+    Parts below the mean do not count; a segment that crosses the mean is cut at the crossing."""
+    t, y = _phase(time, value, start, stop, settled)
+    e0, e1 = y[:-1] - settled, y[1:] - settled
+    dt = np.diff(t)
+    above = np.maximum(e0, 0.0) + np.maximum(e1, 0.0)
+    crossing = (e0 > 0) != (e1 > 0)
+    # a crossing segment keeps the triangle on its positive end
+    with np.errstate(divide="ignore", invalid="ignore"):
+        share = np.where(crossing, above / np.abs(e0 - e1), 1.0)
+    return float(np.sum(0.5 * above * share * dt))
+
+
+def settling_time(time, value, start, stop, settled, band=0.01):
+    """Time from the phase start to the last exit from settled * (1 +- band).
+
+    A phase that ends outside the band has not settled and raises."""
+    if not 0 < band < 1:
+        raise MeasureError("band must be a share between 0 and 1")
+    t, y = _phase(time, value, start, stop, settled)
+    outside = np.abs(y - settled) > band * settled
+    if outside[-1]:
+        raise MeasureError("the phase ends outside its settling band")
+    if not outside.any():
+        return 0.0
+    k = int(np.nonzero(outside)[0][-1])
+    edge = settled * (1.0 + band) if y[k] > settled else settled * (1.0 - band)
+    leave = t[k] + (edge - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
+    return float(leave - start)
 
 
 # ----------------------------------------------------------------------------

@@ -93,6 +93,101 @@ def test_nan_in_waveform_fails():
         measure.integrate(time, current, 0.0, 100e-6)
 
 
+# phase response
+
+I_SET = 100e-6
+SPAN = 150e-6
+
+
+def kicked_phase(kick=0.2, tau=5e-6, delay=0.0, step=0.1e-6):
+    """Phase from 50 to 250 us: zero until 50 us + delay, then I_SET * (1 + kick * exp(-t / tau))."""
+    time = np.arange(0.0, 300e-6 + step / 2, step)
+    current = np.zeros_like(time)
+    since = time - 50e-6 - delay
+    on = (since >= -step / 2) & (time < 250e-6 + step / 2)
+    current[on] = I_SET * (1.0 + kick * np.exp(-since[on] / tau))
+    return time, current
+
+
+def response(time, current, start=50e-6, stop=250e-6):
+    settled = measure.settled_mean(time, current, start, stop, SPAN)
+    return (settled,
+            measure.overshoot_pct(time, current, start, stop, settled),
+            measure.excess_charge(time, current, start, stop, settled),
+            measure.settling_time(time, current, start, stop, settled))
+
+
+@pytest.mark.parametrize("kick, tau", [(0.2, 5e-6), (0.4, 5e-6), (0.2, 10e-6)])
+def test_overshoot_known_answer(kick, tau):
+    # peak kick, area I * kick * tau, back within 1 % after tau * ln(kick / 0.01)
+    settled, peak, charge, settle = response(*kicked_phase(kick, tau))
+    assert settled == pytest.approx(I_SET, rel=1e-3)
+    assert peak == pytest.approx(100.0 * kick, abs=0.1)
+    assert charge == pytest.approx(I_SET * kick * tau, rel=0.01)
+    assert settle == pytest.approx(tau * np.log(kick / 0.01), rel=0.01)
+
+
+def test_settling_counts_from_the_phase_start():
+    _, _, _, settle = response(*kicked_phase(delay=3e-6))
+    assert settle == pytest.approx(3e-6 + 5e-6 * np.log(20.0), rel=0.01)
+
+
+def test_rise_from_below_has_no_overshoot():
+    _, peak, charge, settle = response(*kicked_phase(kick=-0.2))
+    assert abs(peak) < 0.01
+    assert charge < 1e-3 * I_SET * 0.2 * 5e-6
+    assert settle == pytest.approx(5e-6 * np.log(20.0), rel=0.01)
+
+
+def test_ringing_counts_only_the_part_above():
+    # 10 % either side on every 1 us sample for 20 us: each of 19 crossing segments adds a
+    # triangle of half the step's height and half its width
+    time = np.arange(0.0, 300e-6 + 0.5e-6, 1e-6)
+    current = np.where((time > 49.5e-6) & (time < 250.5e-6), I_SET, 0.0)
+    ring = (time > 49.5e-6) & (time < 69.5e-6)
+    current[ring] *= 1.0 + 0.1 * (-1.0) ** np.arange(ring.sum())
+    _, peak, charge, _ = response(time, current)
+    assert peak == pytest.approx(10.0, abs=0.01)
+    assert charge == pytest.approx(19 * 0.5 * 0.1 * I_SET * 0.5e-6, rel=1e-3)
+
+
+def test_phase_of_the_wrong_sign_fails():
+    time, current = kicked_phase()
+    with pytest.raises(MeasureError):
+        measure.settled_mean(time, -current, 50e-6, 250e-6, SPAN)
+
+
+def test_swapped_phase_edges_fail():
+    time, current = kicked_phase()
+    with pytest.raises(MeasureError):
+        measure.settled_mean(time, current, 250e-6, 50e-6, SPAN)
+    with pytest.raises(MeasureError):
+        measure.settling_time(time, current, 250e-6, 50e-6, I_SET)
+    with pytest.raises(MeasureError):
+        measure.excess_charge(time, current, 250e-6, 50e-6, I_SET)
+
+
+def test_unsettled_phase_fails():
+    time, current = kicked_phase(tau=100e-6)
+    settled = measure.settled_mean(time, current, 50e-6, 250e-6, SPAN)
+    with pytest.raises(MeasureError):
+        measure.settling_time(time, current, 50e-6, 250e-6, settled)
+
+
+def test_broken_phase_input_fails():
+    time, current = kicked_phase()
+    current[600] = np.nan
+    with pytest.raises(MeasureError):
+        measure.overshoot_pct(time, current, 50e-6, 250e-6, I_SET)
+    time, current = kicked_phase()
+    with pytest.raises(MeasureError):
+        measure.excess_charge(time, current, 50e-6, 400e-6, I_SET)
+    with pytest.raises(MeasureError):
+        measure.settled_mean(time, current, 50e-6, 150e-6, SPAN)
+    with pytest.raises(MeasureError):
+        measure.overshoot_pct(time, current, 50e-6, 250e-6, float("nan"))
+
+
 # dnl
 
 def test_ideal_dac_has_no_dnl():
