@@ -48,6 +48,26 @@ XNPC   vdd     ampout vdrep  vss    sg13_hv_nmos w=1u   l=0.8u  $ XNC/20 at long
 XNPL   npl     ampout vdrep  vss    sg13_hv_nmos w=3u   l=0.8u  $ joins XNPC in the low range: together XNC/5, as the output runs 5 units
 XNPS   npl     rng_b  vdd    vdd    sg13_hv_pmos w=2u   l=0.45u $ on in the low range; in the replica's supply side, outside the regulated path
 
+* phase-start charge return
+* As a phase starts, the units' drain steps from 0 to vdref and the channel charge that they
+* give up kicks vgn up (71 mV at code 63, tt), which the reference needs about 5 us to pull
+* back. These gates on vgn have their source and drain stepped the other way at the same edge,
+* from vdrep (vdref, held by the parked loop) to vss, so they take that charge back at every
+* code. Seven units cancel the 20 (tuned by simulation); two of them also serve the low range.
+XNK1   nk      vgn    nk     vss    sg13_hv_nmos w=10u  l=20u   $ unit size, so the charge tracks the units' over corners
+XNK2   nk      vgn    nk     vss    sg13_hv_nmos w=10u  l=20u
+XNK3   nkh     vgn    nkh    vss    sg13_hv_nmos w=10u  l=20u   $ full range only
+XNK4   nkh     vgn    nkh    vss    sg13_hv_nmos w=10u  l=20u
+XNK5   nkh     vgn    nkh    vss    sg13_hv_nmos w=10u  l=20u
+XNK6   nkh     vgn    nkh    vss    sg13_hv_nmos w=10u  l=20u
+XNK7   nkh     vgn    nkh    vss    sg13_hv_nmos w=10u  l=20u
+XKP    nk      son_b  vdrep  vss    sg13_hv_nmos w=1u   l=0.45u $ parked: at vdref
+XKA    nk      son    vss    vss    sg13_hv_nmos w=1u   l=0.45u $ active: at vss
+XKPH   nkh     son_b  nkr    vss    sg13_hv_nmos w=1u   l=0.45u
+XKRH   nkr     rng_b  vdrep  vss    sg13_hv_nmos w=1u   l=0.45u
+XKAH   nkh     son    vss    vss    sg13_hv_nmos w=1u   l=0.45u
+XKLH   nkh     rng    vss    vss    sg13_hv_nmos w=1u   l=0.45u $ low range: held at vss, no step
+
 * sense select
 XSO    sense   son    vdout  vss    sg13_hv_nmos w=1u   l=0.45u $ Vgs ~2.8 V at 0.2 V: NMOS alone; only gate current flows
 XSR    sense   son_b  vdrep  vss    sg13_hv_nmos w=1u   l=0.45u

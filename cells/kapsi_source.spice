@@ -47,6 +47,24 @@ XPPC   vss     ampout vdrep  vdd    sg13_hv_pmos w=2u   l=0.55u $ XPC/20 at long
 XPPL   ppl     ampout vdrep  vdd    sg13_hv_pmos w=6u   l=0.55u $ joins XPPC in the low range: together XPC/5, as the output runs 5 units
 XPPS   ppl     rng    vss    vss    sg13_hv_nmos w=1u   l=0.45u $ on in the low range; in the replica's ground side, outside the regulated path
 
+* phase-start charge return
+* As on the sink side: gates on vgp whose source and drain step from vdrep (VDD - vdref) to
+* VDD as the phase starts take back the charge that the units give up. Tuned by simulation;
+* two of them also serve the low range.
+XPK1   pk      vgp    pk     vdd    sg13_hv_pmos w=10u  l=10u   $ unit size, so the charge tracks the units' over corners
+XPK2   pk      vgp    pk     vdd    sg13_hv_pmos w=10u  l=10u
+XPK3   pkh     vgp    pkh    vdd    sg13_hv_pmos w=10u  l=10u   $ full range only
+XPK4   pkh     vgp    pkh    vdd    sg13_hv_pmos w=10u  l=10u
+XPK5   pkh     vgp    pkh    vdd    sg13_hv_pmos w=10u  l=10u
+XPK6   pkh     vgp    pkh    vdd    sg13_hv_pmos w=10u  l=10u
+XPK7   pkh     vgp    pkh    vdd    sg13_hv_pmos w=10u  l=10u
+XKP    pk      aon    vdrep  vdd    sg13_hv_pmos w=2u   l=0.4u  $ parked: at VDD - vdref
+XKA    pk      aon_b  vdd    vdd    sg13_hv_pmos w=2u   l=0.4u  $ active: at VDD
+XKPH   pkh     aon    pkr    vdd    sg13_hv_pmos w=2u   l=0.4u
+XKRH   pkr     rng    vdrep  vdd    sg13_hv_pmos w=2u   l=0.4u
+XKAH   pkh     aon_b  vdd    vdd    sg13_hv_pmos w=2u   l=0.4u
+XKLH   pkh     rng_b  vdd    vdd    sg13_hv_pmos w=2u   l=0.4u  $ low range: held at VDD, no step
+
 * sense select
 XSO    sense   aon_b  vdout  vdd    sg13_hv_pmos w=2u   l=0.4u  $ Vsg ~2.8 V at VDD-0.2 V: PMOS alone; only gate current flows
 XSR    sense   aon    vdrep  vdd    sg13_hv_pmos w=2u   l=0.4u

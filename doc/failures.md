@@ -39,8 +39,8 @@ Each entry gives what failed, its cause and its fix, in the order met.
 - What: in the kapsi_bias check at ss_hot and ff_hot the reference cascode's drain-source
   voltage fell below its saturation voltage at the one-unit current.
 - Cause: the cascode bias is fixed while its Vgs falls with temperature.
-- Fix: none yet; the DAC figures (full scale, DNL over 20 mismatch samples) were met with it.
-  Kept here until the corner runs of the DAC are read.
+- Fix: closed by note 15. The fixed cascode bias branches left kapsi_bias with the self-cascode
+  references; the DAC's reference is now the 63-unit diode alone, with no cascode.
 
 ## 6. Mismatch seed ignored in hand-written cell decks
 
@@ -143,3 +143,41 @@ Each entry gives what failed, its cause and its fix, in the order met.
   fast corners the solver could not follow seven inputs switching at once.
 - Fix: 1 ns edges on the sequencer's output bridges, still a standard cell's edge under load;
   the ff_cold run then completes.
+
+## 18. DNL sweep stopped at a major carry
+
+- What: after the stage took in the 1:1 copy and the range switches, the dnl bench's sink sweep
+  stopped at code 32 ("timestep too small" in the transient operating point, node vdd), and at
+  code 40 with the source straps shorted.
+- Cause: every code step flipped level-shifter latches, and each DC point was reached only by
+  gmin stepping (72 of 128 points before the change, 4.4 minutes a sweep pair); a small change
+  of the netlist was enough to make one point fail.
+- Fix: the dnl bench drives the DAC's bits as VDD-domain levels through 1 kOhm into bias, DAC
+  and stage, as the stab bench does; the level shifters are exercised by the transient benches.
+  The sweep pair then ran in 2.2 minutes at tt. Points still need gmin stepping: a code step
+  also switches the DAC's decode.
+
+## 19. Low-code anodic charge read high after an abort
+
+- What: the first run of the sequence bench read the code-1 anodic charge 3.9 % high.
+- Cause: the 10 us tail after the anodic phase also counted the discharge gate returning the
+  abort's 9 mV residue (about 0.9 uA), which flows from the end of the phase on.
+- Fix: the sequence bench integrates 1 us past each phase; the pulse bench keeps its 10 us tail,
+  as its residue is 0.01 mV.
+
+## 20. Each phase started with a current overshoot that took 5 us to settle
+
+- What: at code 63, tt, the cathodic current peaked 18 % over its settled value and stayed more
+  than 1 % over it for 5.1 us (20.5 pC); the anodic 9.8 %, 4.5 us, 15.1 pC (pulse bench). At
+  code 1 right after a change from code 63: 64 % and 81 %, 28 us and 19 us (sequence bench).
+- Cause: as the phase starts, the output units' drain steps from 0 to vdref, and the channel
+  charge that they give up kicks their gate line up by 71 mV (sink, code 63); the reference,
+  driven by I_DAC alone, pulls it back in about 5 us.
+- Fix: a charge return in kapsi_sink and kapsi_source. Seven unit-size gates on each gate line
+  have their source and drain stepped from vdrep (vdref, held by the parked loop) to the rail at
+  the same edge, which takes back the charge at every code and corner; two of them also serve
+  the low range. After it (tt): settling to 1 % in 0.05 us (cathodic) and 0.33 us (anodic), 0.8
+  and 3.1 pC over the settled current (pulse bench); 22 us and 12 us at code 1 (sequence bench),
+  where the loop's own settling at 79 nA now sets the time. The peak that remains (25 % cathodic,
+  6.7 % anodic at code 63) is the 30 ns charging of the units' drains through the cascode.
+
