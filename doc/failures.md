@@ -178,6 +178,8 @@ Each entry gives what failed, its cause and its fix, in the order met.
   the same edge, which takes back the charge at every code and corner; two of them also serve
   the low range. After it (tt): settling to 1 % in 0.05 us (cathodic) and 0.33 us (anodic), 0.8
   and 3.1 pC over the settled current (pulse bench); 22 us and 12 us at code 1 (sequence bench),
-  where the loop's own settling at 79 nA now sets the time. The peak that remains (25 % cathodic,
-  6.7 % anodic at code 63) is the 30 ns charging of the units' drains through the cascode.
+  where the loop's own settling at 79 nA now sets the time. The peak that remains is the 30 ns charging of the units' drains through
+  the cascode: 25 % cathodic and 6.7 % anodic at code 63; 110 % and 103 % at code 1, higher
+  than before the change, though its charge is small (code-1 worse phase error 1.04 %, from
+  1.37 %).
 
