@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ_VVP := build/kapsi_seq.vvp
 DEMO    := build/signoff/kapsi.sim.pulse/spec/pulse/tt
 
-.PHONY: all demo test pytest signoff pending seq-bench clean
+.PHONY: all demo test pytest signoff pending seq-bench crossings balance-long clean
 
 all: $(SEQ_VVP)
 
@@ -26,6 +26,24 @@ seq-bench:
 demo: $(SEQ_VVP)
 	signoff sim signoff/kapsi.toml pulse --corner tt
 	$(PYTHON) tools/plot_pulse.py $(DEMO)/pulse.txt doc/pulse_tt.png
+
+# crossings of the corners, once outside CI; the log and doc/crossings.md keep every figure
+JOBS    ?= $(shell nproc)
+CROSSINGS := x_ss_cold_bcs,x_ff_hot_3v0,x_ff_cold_3v0,x_ss_hot_3v6,x_ff_hot_wcs
+CROSS_BENCHES := fs comp tg stab dnl bal safety trip pulse sequence
+crossings: $(SEQ_VVP)
+	mkdir -p build
+	-signoff sim crossings/kapsi_crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) \
+	  --samples 0 -j $(JOBS) --out build/crossings > build/crossings.log 2>&1
+	$(PYTHON) tools/crossings_doc.py build/crossings.log doc/crossings.md
+
+# balance over 200 fixed-seed mismatch samples at typical, once outside CI
+balance-long: $(SEQ_VVP)
+	mkdir -p build
+	-signoff sim signoff/kapsi.toml bal --corner tt --samples 200 -j $(JOBS) --out build/balance_long \
+	  > build/balance_long.log 2>&1
+	grep "^row balance" build/balance_long.log
+	$(PYTHON) tools/balance_stats.py build/balance_long
 
 # what CI runs
 test: pytest signoff pending
