@@ -1,6 +1,8 @@
 # KAPSI design failures
 
-Each entry gives what failed, its cause and its fix, in the order met.
+Each entry gives what failed, its cause and its fix, in the order met. Figures of a failure come
+from the run that showed it: a bench named in the entry, or a hand-run copy of a bench deck
+(not kept, and not part of CI) where the entry says so.
 
 ## 1. Sequencer counted 300 settle cycles in 183 us under d_cosim
 
@@ -11,20 +13,19 @@ Each entry gives what failed, its cause and its fix, in the order met.
 
 ## 2. Interlock let a phase start one gate delay before the discharge gate was off
 
-- What: in the kapsi_ctl check (en raised again while cath was high) son rose to 2.2 V while tg
-  was still high.
+- What: in a hand-run transient deck of kapsi_ctl alone (en raised again while cath was high)
+  son rose to 2.2 V while tg was still high.
 - Cause: each driver was gated by the other drivers' inputs (tg_b), which switch one inverter
   earlier than the outputs and their 100 fF loads.
 - Fix: each driver now senses the other outputs through an inverter with a low threshold, so it
-  starts only once they are near vss. Overlap of son and tg is now at most 0.39 V at all five
-  corners.
+  starts only once they are near vss. No bench of the project prints the overlap today.
 
 ## 3. Discharge gate above 1 kOhm at ss_hot
 
 - What: the first-cut gate (NMOS 4 um, PMOS 10 um) measured 1.14 kOhm at ss_hot with the
-  electrode 0.2 V above the return.
+  electrode 0.2 V above the return (tg bench).
 - Cause: hand analysis took typical mobility and 3.3 V.
-- Fix: both devices doubled in width; 0.62 kOhm at ss_hot.
+- Fix: both devices doubled in width; 0.62 kOhm at ss_hot (tg bench).
 
 ## 4. Sequencer bench passed a sequencer that reads its settings live
 
@@ -36,7 +37,7 @@ Each entry gives what failed, its cause and its fix, in the order met.
 
 ## 5. Reference cascode of the DAC bias leaves saturation at 79 nA, hot corners
 
-- What: in the kapsi_bias check at ss_hot and ff_hot the reference cascode's drain-source
+- What: in a hand-run DC deck of kapsi_bias at ss_hot and ff_hot the reference cascode's drain-source
   voltage fell below its saturation voltage at the one-unit current.
 - Cause: the cascode bias is fixed while its Vgs falls with temperature.
 - Fix: closed by note 15. The fixed cascode bias branches left kapsi_bias with the self-cascode
@@ -51,7 +52,8 @@ Each entry gives what failed, its cause and its fix, in the order met.
 
 ## 7. One wide copy of the DAC unit gave 27 % too much current
 
-- What: a W 6.3 um, L 40 um copy meant as 13 units gave 1.27 uA instead of 1.03 uA.
+- What: a W 6.3 um, L 40 um copy meant as 13 units gave 1.27 uA instead of 1.03 uA (hand-run DC
+  deck of kapsi_bias at tt).
 - Cause: narrow-width effect: the unit is W 0.5 um; a wide device has a lower threshold.
 - Fix: copies are 13 units of the unit's own width (m = 13 on the kit device).
 
@@ -61,13 +63,13 @@ Each entry gives what failed, its cause and its fix, in the order met.
 - Cause: a hold clock uncertainty in the constraints asked for more hold margin than the
   resizer could buy at the fast corner.
 - Fix: setup uncertainty only; hold slack is judged by the flow script's own STA with a 5 %
-  derate (0.47 ns slow, 0.20 ns fast).
+  derate (0.47 ns slow, 0.20 ns fast, flow bench).
 
 ## 9. Slack read as zero
 
 - What: the flow script printed 0 ns setup slack at both corners.
 - Cause: the first STA call used for the figure returned 0 instead of the path slack.
-- Fix: `sta::worst_slack -max` and `-min`; slow setup slack now 796.6 ns.
+- Fix: `sta::worst_slack -max` and `-min`; slow setup slack then 796.6 ns (flow bench).
 
 ## 10. Whole-channel transient stopped at the discharge edge
 
@@ -93,7 +95,7 @@ Each entry gives what failed, its cause and its fix, in the order met.
 
 ## 13. The electrode started charged and the pulse hit the rail
 
-- What: the first whole-channel pulse sank only 80 uA; el sat at 0.15 V.
+- What: the first whole-channel pulse sank only 80 uA; el sat at 0.15 V (pulse bench at tt).
 - Cause: with the TG off at the operating point the floating el and the 1 uF double layer took
   0.89 V instead of the return's 1.65 V.
 - Fix: `.ic v(dl)={vdd/2}`, a discharged double layer as the specification's bench has it.
@@ -115,7 +117,8 @@ Each entry gives what failed, its cause and its fix, in the order met.
 - Cause: the reference cascodes had a fixed gate bias, so vdref was 0.21 V at 5 uA but 0.47 V
   at 79 nA, above the 0.45 V the output has.
 - Fix: self-cascode references (cascode gate on the mirror gate): vdref 0.21 / 0.16 / 0.04 V at
-  codes 63 / 32 / 1 (tt). The fixed cascode bias branches left kapsi_bias.
+  codes 63 / 32 / 1 (tt, hand-run DC decks of the stage, not part of CI). The fixed cascode
+  bias branches left kapsi_bias.
 
 ## 16. Supply steps stopped the solver
 
