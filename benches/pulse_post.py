@@ -23,17 +23,8 @@ SPAN = 150e-6         # settled current: the last part of each phase
 BAND = 0.01           # settling band about the settled current
 
 
-def edges(time, level, threshold):
-    """Rising and falling crossings of a logic waveform."""
-    high = level > threshold
-    change = np.nonzero(high[1:] != high[:-1])[0]
-    rises = [time[k + 1] for k in change if high[k + 1]]
-    falls = [time[k + 1] for k in change if not high[k + 1]]
-    return rises, falls
-
-
 def one_window(time, level, threshold, name):
-    rises, falls = edges(time, level, threshold)
+    rises, falls = measure.edges(time, level, threshold)
     if len(rises) != 1 or len(falls) != 1 or not falls[0] > rises[0]:
         raise MeasureError(f"{name}: expected one pulse, saw {len(rises)} rises, {len(falls)} falls")
     return rises[0], falls[0]
@@ -58,7 +49,7 @@ def main(folder):
     target = CODE / 63 * FULL_SCALE * PHASE
     cath = one_window(time, data["cath"], logic, "cath")
     anod = one_window(time, data["anod"], logic, "anod")
-    dis_rises, dis_falls = edges(time, data["dis"], logic)
+    dis_rises, dis_falls = measure.edges(time, data["dis"], logic)
     if not dis_falls or dis_falls[-1] < anod[1]:
         raise MeasureError("the discharge gate never opened after the pulse")
     opened = dis_falls[-1]

@@ -28,17 +28,8 @@ BAND = 0.01           # settling band about the settled current
 TAIL = 1e-6
 
 
-def edges(time, level, threshold):
-    """Rising and falling crossings of a logic waveform."""
-    high = level > threshold
-    change = np.nonzero(high[1:] != high[:-1])[0]
-    rises = [time[k + 1] for k in change if high[k + 1]]
-    falls = [time[k + 1] for k in change if not high[k + 1]]
-    return rises, falls
-
-
 def windows(time, level, threshold, count, name):
-    rises, falls = edges(time, level, threshold)
+    rises, falls = measure.edges(time, level, threshold)
     if len(rises) != count or len(falls) != count:
         raise MeasureError(f"{name}: expected {count} pulses, saw {len(rises)} rises, "
                            f"{len(falls)} falls")
@@ -73,7 +64,7 @@ def main(folder):
         raise MeasureError("phases out of order: an anodic phase followed the abort")
 
     # residual when the TG opens after the abort's discharge
-    _, dis_falls = edges(time, data["dis"], logic)
+    _, dis_falls = measure.edges(time, data["dis"], logic)
     opened = [fall for fall in dis_falls if cut[1] < fall < cath[0]]
     if len(opened) != 1:
         raise MeasureError(f"expected the TG to open once between the abort and the next "

@@ -69,6 +69,16 @@ def _check_wave(time, value):
 # charge and levels
 # ----------------------------------------------------------------------------
 
+def edges(time, level, threshold):
+    """Rising and falling crossings of a logic waveform: the first sample past each one."""
+    time, level = _check_wave(time, level)
+    high = level > threshold
+    change = np.nonzero(high[1:] != high[:-1])[0]
+    rises = [float(time[k + 1]) for k in change if high[k + 1]]
+    falls = [float(time[k + 1]) for k in change if not high[k + 1]]
+    return rises, falls
+
+
 def value_at(time, value, at):
     """Linear interpolation of a waveform at one time inside it."""
     time, value = _check_wave(time, value)

@@ -278,3 +278,19 @@ def test_phase_margin_refuses_no_crossing():
     db, ph = _two_pole(freq, 1000.0, 1e3, 1e6)
     with pytest.raises(MeasureError):
         measure.phase_margin(freq, db, ph)
+
+
+# logic edges
+
+def test_edges_of_one_pulse():
+    time = np.arange(0.0, 10.0, 1.0)
+    level = np.where((time >= 3) & (time < 7), 1.2, 0.0)
+    assert measure.edges(time, level, 0.6) == ([3.0], [7.0])
+    assert measure.edges(time, 1.2 - level, 0.6) == ([7.0], [3.0])
+
+
+def test_edges_of_a_garbled_level_fail():
+    time = np.arange(0.0, 4.0, 1.0)
+    with pytest.raises(MeasureError):
+        measure.edges(time, np.array([0.0, np.nan, 1.2, 0.0]), 0.6)
+
