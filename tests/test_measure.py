@@ -9,7 +9,21 @@ import pytest
 from kapsi import measure
 from kapsi.measure import MeasureError
 
-CASES = Path(__file__).parent / "cases"
+# A cut-off and a garbled wrdata file, as a crashed or overwritten run leaves them
+TRUNCATED = """\
+ 0.000000e+00  0.000000e+00  0.000000e+00  1.650000e+00
+ 1.000000e-04  0.000000e+00  1.000000e-04  1.650000e+00
+ 1.000000e-04  1.000000e-04  1.000000e-04  6.500000e-01
+ 2.000000e-04  1.000000e-04  2.000000e-04  6.400000e-01
+"""
+GARBLED = """\
+ 0.000000e+00  0.000000e+00  0.000000e+00  1.650000e+00
+ 1.000000e-04  0.000000e+00  1.000000e-04  1.650000e+00
+ 1.000000e-04  1.000000e-04  1.000000e-04  6.500000e-01
+ 2.000000e-04  1.00#000e-04  2.000000e-04  6.400000e-01
+ 3.000000e-04  0.000000e+00  3.000000e-04
+ 3.000000e-04  nan           3.000000e-04  1.650000e+00
+"""
 LSB = 5.0e-6 / 63
 Q_TARGET = 100e-6 * 200e-6
 
@@ -60,9 +74,9 @@ def test_rise_time_of_a_ramp():
 
 # waveform files
 
-def test_written_file_reads_back():
+def test_written_file_reads_back(tmp_path):
     time, current = ideal_pulse()
-    path = CASES / "pulse_ideal.txt"
+    path = tmp_path / "pulse_ideal.txt"
     rows = np.column_stack([time, current, time, np.full_like(time, 1.65)])
     np.savetxt(path, rows, fmt="%.9e")
     data = measure.read_wrdata(path, ["i_el", "v_el"])
@@ -70,20 +84,24 @@ def test_written_file_reads_back():
         pytest.approx(-Q_TARGET, rel=0.01)
 
 
-def test_truncated_waveform_fails():
-    data = measure.read_wrdata(CASES / "pulse_truncated.txt", ["i_el", "v_el"])
+def test_truncated_waveform_fails(tmp_path):
+    path = tmp_path / "pulse_truncated.txt"
+    path.write_text(TRUNCATED)
+    data = measure.read_wrdata(path, ["i_el", "v_el"])
     with pytest.raises(MeasureError):
         measure.integrate(data["time"], data["i_el"], 50e-6, 250e-6)
 
 
-def test_garbled_waveform_fails():
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "pulse_garbled.txt"
+    path.write_text(GARBLED)
     with pytest.raises(MeasureError):
-        measure.read_wrdata(CASES / "pulse_garbled.txt", ["i_el", "v_el"])
+        measure.read_wrdata(path, ["i_el", "v_el"])
 
 
-def test_missing_file_fails():
+def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
-        measure.read_wrdata(CASES / "no_such_run.txt", ["i_el"])
+        measure.read_wrdata(tmp_path / "no_such_run.txt", ["i_el"])
 
 
 def test_nan_in_waveform_fails():
