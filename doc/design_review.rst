@@ -1,45 +1,186 @@
-KAPSI design review: cases held
-===============================
+KAPSI design review
+===================
 
-The plan of the channel was reviewed twice by reading, before and while it was built. The
-findings of the first round (R1 to R8) are tabled with their test and today's result in the
-KAPSI review table. This table keeps the cases of the second round that
-held for the plan. Figures name the run that made them; all runs are at the typical corner on
-the schematic unless a corner is named.
+The channel was reviewed four times by reading: the plan before any circuit existed (findings
+R1 to R8), the plan again while the first build went in (three cases, C1 to C3), the as-built
+netlists after the first build (R9 to R14), and a sweep of a copy of the comp bench after that
+(R15). The table below holds every finding with its failing case, its severity, the fix or the
+reason for none, the test or run that covers it and the result of that run today.
+
+Unless the row says otherwise, a result comes from the whole-channel run of ``.ci/run`` named
+in the README's table of results (``signoff run signoff/kapsi.toml``, every analog block on its
+schematic, five corners, mismatch at tt with fixed seeds). @@RUN@@
+
+1. Findings
+-----------
+
+Every finding of the four rounds is listed once, in the order raised.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 30 30
+   :widths: 4 24 8 24 20 20
 
-   * - Failing case
+   * - #
+     - Failing case
      - Severity
-     - Fix
+     - Fix, or the reason for none
      - Test or run that covers it
-   * - Only the code was latched at trig. Code 63, cathodic first: the user sets
-       ``anodic_first`` (or a shorter ``t_phase``) for the next pulse during the gap; a
-       sequencer reading the live input makes the second phase cathodic too (or short), and
-       the electrode is left about 37 mV (or 10 nC) off the return after the discharge.
-     - High: charge imbalance on every pulse after such a write.
-     - The sequencer latches ``anodic_first``, ``dis_hold`` and all four counts together with
-       the code at an accepted trig; a trig while busy is ignored.
-     - Sequencer bench, case "settings changed while busy" (new settings written during
-       settle, both phases and the gap, every setting at least once; the pulse must be
-       unchanged): 0 failures. Planted fault ``seq_live_order`` (the
-       sequencer reads ``anodic_first`` live) fails that bench.
-   * - The residual row passed with a discharge gate that never conducts: two nearly equal
-       phases leave 0.4 nC, so ``vres_mv`` stays far below 20 mV, while in use the residue
-       builds up pulse after pulse.
-     - High: the only guard of the electrode's long-term drift was untested.
-     - Project row ``discharge_ron``: the whole channel with dis asserted, el forced 20 mV and
-       200 mV either side of ret, TG resistance at most 1 kOhm at every corner.
-     - tg bench: 345 Ohm at tt, 618 Ohm at ss_hot (worst of five corners). On the schematic;
-       the extracted run waits for the drawn stage (pending list).
-   * - The stability bench left out the parked loops. At code 1 the parked sink amplifier
-       regulates a one-unit replica at 79 nA, whose cascode gm puts a slow pole in its loop.
-     - Medium: ringing or oscillation in idle would start each phase from an arbitrary gate
-       voltage.
-     - The stab bench measures each output loop active and parked (both phases), at codes 1,
-       32 and 63, and the least margin is the reported figure.
-     - stab bench: least margin at tt 74.3 deg (sink), 77.1 deg (source), 77.3 deg (copy);
-       parked sink at code 1: 76.2 deg, unity gain 41 kHz. Worst of five corners: 72.3,
-       74.9 and 75.1 deg at ff_cold.
+     - Result today
+   * - R1
+     - The regulation loops could not be closed with the ports as listed: each op-amp's
+       second input had nothing to sense, and a mirrored op-amp_p would have given positive
+       feedback.
+     - High: no regulated output.
+     - kapsi_sink and kapsi_source export the output drain; in all three loops the reference
+       drain goes to the non-inverting input and the sensed drain to the inverting one.
+     - stab bench (loop gain at 0.01 Hz and phase margin of each loop); fs bench.
+     - @@R1@@
+   * - R2
+     - The first phase after a code load started before the references settled: about 50 %
+       short at code 1, one-sided.
+     - High: imbalance and a missed rise.
+     - The sequencer latches the code at trig, keeps it after the pulse and counts a settle
+       (300 us by default) before the first phase after a code or range change.
+     - pulse bench (code 63 after a change from 0); sequence bench, row ``low_code_charge``
+       (code 1 right after a change from 63, each phase's charge, tt).
+     - @@R2@@
+   * - R3
+     - The balance budget was worked at code 32 without systematic terms; P_11's cascode sat
+       far from P_ref's, 1 to 3 % cathodic-high.
+     - High: the balance row.
+     - P_11's drain is held at vdref_p by its own op-amp; mirror units of 200 um² (N) and
+       100 um² (P) sized at code 32.
+     - bal bench: 30 fixed-seed samples (rows ``balance``, ``balance_low``), with no mismatch
+       (systematic part), and ``make balance-long`` (200 samples, outside CI).
+     - @@R3@@
+   * - R4
+     - DAC units at 79 nA in weak inversion: sigma(DNL) about 0.45 LSB at a major carry.
+     - High: the DNL row.
+     - Units W 0.5 um, L 40 um, each its own instance.
+     - dnl bench, 20 fixed-seed samples, both polarities. No bench prints a unit's gm/I.
+     - @@R4@@
+   * - R5
+     - Neither op-amp off-state worked: parked on a shared bias it dragged vdref, unparked it
+       slammed the cascode on.
+     - High: overshoot and a disturbed reference.
+     - Each op-amp parks with its loop closed on a private one-unit replica; the replica's
+       cascode is 1/20 of the output's in the full range and 1/5 in the low range;
+       break-before-make hand-over in kapsi_ctl.
+     - fs bench prints each op-amp's output parked and active, both ranges; pulse bench prints
+       overshoot and settling of each phase.
+     - @@R5@@
+   * - R6
+     - A phase could stay on with no end: vcore or the clock lost mid-phase, or VDD up before
+       vcore.
+     - High: one-sided charge until the electrode hits the rail.
+     - kapsi_ls powers up with its output low; kapsi_ctl forces both phases off and the TG on
+       with vcore below its detector's trip or en low. The phase watchdog (kapsi_guard) is
+       not built yet.
+     - safety bench (rows ``safety_*``). The clock-stopped case waits for kapsi_guard
+       (pending list).
+     - @@R6@@
+   * - R7
+     - An abort left an unbalanced half pulse, and the 1 ms discharge removes about 9 % of it.
+     - High: residue on the electrode.
+     - Reset and abort go to the discharge and never deliver the rest of the pulse; the TG is
+       held closed in idle by default.
+     - sequencer bench (abort and reset in each state); sequence bench, row
+       ``abort_residual`` (abort 100 us into a code-63 phase, tt).
+     - @@R7@@
+   * - R8
+     - The sign-off time was over the 30-minute aim with transient DNL and balance.
+     - Medium: CI time.
+     - dnl, bal and stab are DC and AC benches; fs and comp are short transients; the planted
+       circuit fault aims at fs.
+     - CI log: the time of each configuration's run.
+     - @@R8@@
+   * - C1
+     - Only the code was latched at trig: a setting written for the next pulse during the gap
+       changed the running pulse (the electrode left about 37 mV or 10 nC off).
+     - High: imbalance on every pulse after such a write.
+     - The sequencer latches ``anodic_first``, ``dis_hold``, ``rng_in`` and all four counts
+       with the code at an accepted trig; a trig while busy is ignored.
+     - sequencer bench, settings (range included) written during each state of a running
+       pulse; planted fault ``seq_live_order`` fails it.
+     - @@C1@@
+   * - C2
+     - The residual row passed with a discharge gate that never conducts, since two nearly
+       equal phases leave only 0.4 nC.
+     - High: the only guard of long-term drift untested.
+     - Project row ``discharge_ron``: dis asserted, electrode 20 mV and 200 mV either side of
+       the return, at most 1 kOhm at every corner.
+     - tg bench.
+     - @@C2@@
+   * - C3
+     - The stability bench left out the parked loops, where the code-1 replica puts a slow
+       pole in the loop.
+     - Medium: ringing in idle would start each phase from an arbitrary gate level.
+     - stab measures each loop active and parked, at codes 1, 32 and 63, in both ranges, and
+       reports the least margin.
+     - stab bench.
+     - @@C3@@
+   * - R9
+     - The vcore detector tripped below the level where the level shifters stop following
+       their inputs: at ss, 0 C, 3.0 V with vcore sagging to 0.70 V during a code-63 phase the
+       phase stayed on and the TG could not close.
+     - High: 100 uA one-sided until the electrode hits the rail.
+     - @@R9FIX@@
+     - @@R9TEST@@
+     - @@R9@@
+   * - R10
+     - The 1:1 copy sat outside the drawn stage, and C-only extraction cannot see source-rail
+       drops (1 mV on P_11's gate gives 0.25 % of balance, 5 Ohm in a unit strap about 0.2 %).
+     - High for the drawn stage: balance.
+     - kapsi_mirror11 and its op-amp are inside kapsi_stage; reference, copy, replica and
+       output units have their own source straps joined at one point (estimated resistances
+       in the schematic until the stage is drawn). The drop of each strap from the drawn metal
+       waits for the layout.
+     - bal bench on the schematic with the straps; the layout note and bal on the extracted
+       stage wait for the drawing (pending list).
+     - @@R10@@
+   * - R11
+     - The stability bench wired the leaf cells itself, so the drawn stage would never reach
+       the stability rows.
+     - Medium: margins stay schematic.
+     - kapsi_stage brings each loop out as two pins (op-amp output and the gate line it
+       drives), joined in kapsi_channel; stab instantiates kapsi_stage and injects between
+       them.
+     - stab bench.
+     - @@R11@@
+   * - R12
+     - Figures in the docs that no bench printed (parked levels, son and tg overlap,
+       overshoot duration and charge, idle supply).
+     - Low: unsupported claims.
+     - Each figure in the README and in doc/ names the run that printed it, or is gone; fs
+       prints the parked and active op-amp levels, pulse the overshoot, its charge and the
+       settling of each phase.
+     - This document, the README and the failure notes.
+     - Figures tied to their runs; the son and tg overlap and a unit's gm/I are not printed by
+       any bench and are no longer quoted.
+   * - R13
+     - The 1 % balance stretch was called met on 30 samples at 0.97 %, while a 30-sample sigma
+       scatters about 13 %.
+     - Low: an unsupported claim.
+     - The 30-sample figure is given with its uncertainty, and a 200-sample run outside CI
+       gives the figure.
+     - ``make balance-long`` (200 fixed-seed samples at tt, schematic).
+     - @@R13@@
+   * - R14
+     - Each phase started with a current overshoot: 19 % at tt and 27 % at ff_hot (code 63),
+       82 % at code 1 after a code change, over 1 % for 28 us there. Cause: the units' drain
+       steps from 0 to vdref at the phase start and their channel charge kicks the gate line.
+     - Medium: 0.1 to 0.8 % of the phase charge, and a current spike into tissue.
+     - Charge return in kapsi_sink and kapsi_source: seven unit gates on each gate line whose
+       source and drain step from the parked replica's drain to the rail at the phase edge
+       take the charge back at every code (failure note 20).
+     - pulse bench (overshoot, its charge and settling to 1 %, each phase, every corner);
+       sequence bench (code 1, tt).
+     - @@R14@@
+   * - R15
+     - Near the knee the output loops settle slowly after a step of the electrode voltage: a
+       staircase with 15 us holds read -0.34 % at 0.45 V at ss_hot (source).
+     - Medium: a fast change of the load reads low for hundreds of microseconds.
+     - Not yet: no bench prints the settling after a 0.5 V step of the electrode; the comp
+       bench holds each level 40 us before it reads.
+     - None yet (pending list).
+     - Not measured.
