@@ -180,7 +180,8 @@ Every finding of the four rounds is listed once, in the order raised.
      - Near the knee the output loops settle slowly after a step of the electrode voltage: a
        staircase with 15 us holds read -0.34 % at 0.45 V at ss_hot (source).
      - Medium: a fast change of the load reads low for hundreds of microseconds.
-     - Not yet: no bench prints the settling after a 0.5 V step of the electrode; the comp
-       bench holds each level 40 us before it reads.
-     - None yet (pending list).
-     - Not measured.
+     - None needed in the circuit at 0.45 V: the step bench shows the loops settled well
+       inside a phase. The comp bench holds each level 40 us before it reads.
+     - step bench, project row ``step_settling`` (code 63, electrode stepped 0.5 V to 0.45 V
+       from the active rail, settling to 0.1 %, worse phase, at most 50 us, every corner).
+     - @@R15@@
