@@ -30,12 +30,16 @@ demo: $(SEQ_VVP)
 # crossings of the corners, once outside CI; the log and doc/crossings.md keep every figure
 JOBS    ?= $(shell nproc)
 CROSSINGS := x_ss_cold_bcs,x_ff_hot_3v0,x_ff_cold_3v0,x_ss_hot_3v6,x_ff_hot_wcs
-CROSS_BENCHES := fs comp tg stab dnl bal safety trip pulse sequence
+CROSS_AC_DC   := stab dnl
+CROSS_CHANNEL := fs comp tg bal step safety trip pulse sequence
 crossings: $(SEQ_VVP)
 	mkdir -p build
-	-signoff sim crossings/kapsi_crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) \
-	  --samples 0 -j $(JOBS) --out build/crossings > build/crossings.log 2>&1
-	$(PYTHON) tools/crossings_doc.py build/crossings.log doc/crossings.md
+	-signoff sim crossings/kapsi_crossings.toml $(CROSS_AC_DC) --corner $(CROSSINGS) \
+	  --samples 0 -j $(JOBS) --out build/crossings_ac_dc > build/crossings_ac_dc.log 2>&1
+	-signoff sim crossings/kapsi_crossings.toml $(CROSS_CHANNEL) --corner $(CROSSINGS) \
+	  --samples 0 -j $(JOBS) --out build/crossings_channel > build/crossings_channel.log 2>&1
+	$(PYTHON) tools/crossings_doc.py doc/crossings.md build/crossings_ac_dc.log \
+	  build/crossings_channel.log
 
 # balance over 200 fixed-seed mismatch samples at typical, once outside CI
 balance-long: $(SEQ_VVP)

@@ -63,6 +63,11 @@ def main(folder):
 
     sup_cath = measure.mean_over(time, data["i_dd"], cath[0] + SETTLED, cath[1])
     sup_anod = measure.mean_over(time, data["i_dd"] + data["i_el"], anod[0] + SETTLED, anod[1])
+
+    # idle supply: code 0 in the reset discharge before trig, and code 63 held in the
+    # discharge after the pulse (the TG's current comes from the return, not from VDD)
+    idle_code0 = measure.mean_over(time, data["i_dd"], cath[0] - 800e-6, cath[0] - 350e-6)
+    idle_code63 = measure.mean_over(time, data["i_dd"], anod[1] + 100e-6, opened - 50e-6)
     rise = measure.worst_of([measure.rise_time(time, data["i_el"], cath[0], cath[1]),
                              measure.rise_time(time, data["i_el"], anod[0], anod[1])], "max")
 
@@ -75,6 +80,8 @@ def main(folder):
     print(f"q_err_pct = {q_err:.4f}")
     print(f"vres_mv = {abs(v_res) * 1e3:.4f}")
     print(f"isup_ua = {measure.worst_of([sup_cath, sup_anod], 'max') * 1e6:.3f}")
+    print(f"isup_idle_code0_ua = {idle_code0 * 1e6:.3f}")
+    print(f"isup_idle_code63_ua = {idle_code63 * 1e6:.3f}")
     print(f"rise_us = {rise * 1e6:.4f}")
     print(f"overshoot_pct = {overshoot:.3f}")
     print(f"overshoot_cath_pct = {over_cath:.3f}")

@@ -2,9 +2,9 @@
 # ----------------------------------------------------------------------------
 # crossings_doc.py   crossing figures from a signoff sim log into the doc
 # ----------------------------------------------------------------------------
-"""Reads the log of `make crossings` and writes its figures into doc/crossings.md, between the
-generated-section markers. Every bench line and every row line of the log goes in, failures
-too; a log with no bench line for a crossing fails."""
+"""Reads the logs of `make crossings` and writes their figures into doc/crossings.md, between
+the generated-section markers. Every bench line and every row line of the logs goes in,
+failures too; logs with no bench line for a crossing fail."""
 
 import re
 import sys
@@ -23,10 +23,11 @@ BENCH_LINE = re.compile(r"^(\w+) (x_\w+): (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), (.*)$")
 
 
-def read_log(path):
+def read_logs(paths):
     benches = {name: {} for name in CROSSINGS}
     rows = []
-    for line in Path(path).read_text().splitlines():
+    lines = [line for path in paths for line in Path(path).read_text().splitlines()]
+    for line in lines:
         match = BENCH_LINE.match(line)
         if match and match.group(2) in CROSSINGS:
             benches[match.group(2)][match.group(1)] = match.group(3)
@@ -36,7 +37,7 @@ def read_log(path):
             rows.append((match.group(1), match.group(2)))
     missing = [name for name, found in benches.items() if not found]
     if missing:
-        raise SystemExit(f"{path}: no bench line for {', '.join(missing)}")
+        raise SystemExit(f"no bench line for {', '.join(missing)}")
     return benches, rows
 
 
@@ -47,10 +48,10 @@ def figures_cell(text):
     return ", ".join(item.replace("=", " = ") for item in text.split(", "))
 
 
-def section(benches, rows, log_name):
+def section(benches, rows, log_names):
     out = [BEGIN, "",
-           f"Figures as printed in `{log_name}` by `make crossings`; this section is written by",
-           "tools/crossings_doc.py and is not edited by hand.", ""]
+           f"Figures as printed in {log_names} by `make crossings`; this section is written",
+           "by tools/crossings_doc.py and is not edited by hand.", ""]
     for number, (name, label) in enumerate(CROSSINGS.items(), start=1):
         out += [f"### 3.{number} {label} (`{name}`)", "",
                 "The benches below ran at this crossing.", "",
@@ -66,17 +67,18 @@ def section(benches, rows, log_name):
     return "\n".join(out)
 
 
-def main(log, doc):
-    benches, rows = read_log(log)
+def main(doc, logs):
+    benches, rows = read_logs(logs)
     text = Path(doc).read_text()
     if BEGIN not in text or END not in text:
         raise SystemExit(f"{doc}: generated-section markers missing")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    Path(doc).write_text(head + section(benches, rows, Path(log).name) + tail)
+    names = " and ".join(f"`{Path(log).name}`" for log in logs)
+    Path(doc).write_text(head + section(benches, rows, names) + tail)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: crossings_doc.py LOG DOC")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) < 3:
+        raise SystemExit("usage: crossings_doc.py DOC LOG [LOG ...]")
+    main(sys.argv[1], sys.argv[2:])
