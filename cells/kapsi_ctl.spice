@@ -34,12 +34,21 @@ XMNC  n2 c  vss  vss  sg13_hv_nmos  w=1.5u  l=0.45u
 .subckt kapsi_ctl vdd vss vcore vb en cath anod dis son son_b aon aon_b tg tg_b
 
 * vcore presence detector
-* The pull-up is a 0.1 uA copy of the vb_amp_n diode (w=2u l=4u at 1 uA), so the detector
-* draws no more than that. ok rises at vcore 0.64 V (ss_cold) to 0.46 V (ff_hot), by a DC
-* sweep of this cell with kapsi_bias
-XMPU  vlow   vb     vdd  vdd  sg13_hv_pmos  w=0.5u  l=10u    $ ~0.1 uA: (0.5/10)/(2/4) of 1 uA
-XMSN  vlow   vcore  vss  vss  sg13_hv_nmos  w=2u    l=1u     $ sinks more than the 0.1 uA pull-up once vcore is above 0.46 to 0.64 V (ff_hot to ss_cold)
-CVL   vlow   vss    20f                                       $ holds vlow high at VDD ramp-up
+* Nine hv NMOS in series, gates on vcore, against a weak load: the same device kind as the
+* level shifters' pull-downs, so the trip follows their floor over the corners. ok falls at
+* vcore 0.81 V (ff_hot) to 0.93 V (ss_cold), 147 to 236 mV above the shifters' floor and at
+* least 150 mV below the lowest vcore (trip bench, five corners). vb is not used: the load
+* needs no bias.
+XMPU  vlow   vss    vdd  vdd  sg13_hv_pmos  w=0.5u  l=80u    $ 0.36 uA (ss_hot) to 0.80 uA (ff_cold), the detector's whole draw (trip bench)
+XMSA  vlow   vcore  vs1  vss  sg13_hv_nmos  w=0.5u  l=0.45u  $ hv NMOS at the shifters' pull-down length; nine in series make the detector the weaker contest
+XMSB  vs1    vcore  vs2  vss  sg13_hv_nmos  w=0.5u  l=0.45u
+XMSC  vs2    vcore  vs3  vss  sg13_hv_nmos  w=0.5u  l=0.45u
+XMSD  vs3    vcore  vs4  vss  sg13_hv_nmos  w=0.5u  l=0.45u
+XMSE  vs4    vcore  vs5  vss  sg13_hv_nmos  w=0.5u  l=0.45u
+XMSF  vs5    vcore  vs6  vss  sg13_hv_nmos  w=0.5u  l=0.45u
+XMSG  vs6    vcore  vs7  vss  sg13_hv_nmos  w=0.5u  l=0.45u
+XMSH  vs7    vcore  vs8  vss  sg13_hv_nmos  w=0.5u  l=0.45u
+XMSI  vs8    vcore  vss  vss  sg13_hv_nmos  w=0.5u  l=0.45u
 XIV1  vlow   vok    vdd  vss  kapsi_ctl_inv
 
 * ok = en & vcore present
