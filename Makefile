@@ -31,7 +31,7 @@ demo: $(SEQ_VVP)
 JOBS    ?= $(shell nproc)
 CROSSINGS := x_ss_cold_bcs,x_ff_hot_3v0,x_ff_cold_3v0,x_ss_hot_3v6,x_ff_hot_wcs
 CROSS_AC_DC   := stab dnl
-CROSS_CHANNEL := fs comp tg bal step safety trip pulse sequence
+CROSS_CHANNEL := fs comp tg bal step safety trip powerup pulse sequence
 crossings: $(SEQ_VVP)
 	mkdir -p build
 	-signoff sim crossings/kapsi_crossings.toml $(CROSS_AC_DC) --corner $(CROSSINGS) \

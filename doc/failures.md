@@ -124,19 +124,25 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
 
 - What: the safety bench stopped ("timestep too small") while VDD ramped from 0 V (near
   0.25 V), and at vcore steps: at the fall at tt and ff_cold, at the rise at other settings.
-- Cause: not found. The level shifters alone and the interlock alone pass the same steps. The
-  stop moves between corners and time points with each change tried (tolerances, trap
-  integration, decoupling on vdd and vcore, ideal supplies, 1 Ohm in series with the double
-  layer, a Schmitt trigger in the vcore detector); none passed all five corners, and none is
-  kept. Inputs held at 1.2 V while vcore fell also forward-biased the level shifters' input
-  junctions.
-- Fix so far: reltol 1e-3, abstol 1 nA, vntol 10 uV in the safety bench; vcore steps in 0.1 us;
-  code and phase inputs fall with vcore as their drivers would; dis high in idle as the
-  sequencer holds it. The bench then runs at tt, ss_cold, ss_hot and ff_hot; ff_cold still
-  stops at the vcore fall, and the VDD ramp is not simulated. Both stand in the pending list.
-- Also tried: the level shifters' latches set on (code 63, cath) at power-up with `.ic`, the
-  worst state VDD's rise can leave; it ran only at ff_hot (output 0.22 nA, TG on) and was not
-  kept.
+- Cause: the kit's MOS models restart a rejected time step from the failed Newton iterate, so
+  one step too long across an event, or across a quiet stretch, never recovers. Changes tried
+  before the cause was seen (tolerances, trap integration, decoupling on vdd and vcore, ideal
+  supplies, 1 Ohm in series with the double layer, a Schmitt trigger in the vcore detector)
+  each moved the stop and none is kept. Inputs held at 1.2 V while vcore fell also
+  forward-biased the level shifters' input junctions.
+- Fix: reltol 1e-3, abstol 1 nA, vntol 10 uV; vcore steps in 0.1 us; code and phase inputs
+  fall with vcore as their drivers would; dis high in idle as the sequencer holds it. Then, in
+  the safety bench: no operating point before the transient (its own op had left a state
+  from which ff_cold stopped), the level shifters' latches set on by `.ic` (the worst state that
+  VDD's rise can leave), and breakpoint sources every 10 ns for 0.4 us from each input event.
+  The bench then runs at all five corners, ff_cold too (safety bench, signoff sim, five
+  corners).
+- VDD ramp: a power-up bench ramps VDD from 0 V in 10 us, and vcore up and down in 10 us, with
+  breakpoints through each ramp. Its first run stopped at 151.2 us at every corner (trouble with
+  node vdd). A run of that deck to 152 us with every node saved showed no node moving: the
+  steps had grown to 0.05, 0.09, 0.20 and 0.37 us after the code step's breakpoints ended, and
+  the next step never converged. With a 0.1 us step ceiling the bench runs at all five
+  corners, 5.9 minutes at tt (powerup bench, signoff sim, five corners).
 
 ## 17. Pulse bench stopped at the trigger at the fast corners
 
@@ -186,3 +192,23 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
   than before the change, though its charge is small (code-1 worse phase error 1.04 %, from
   1.37 %).
 
+## 21. vcore detector tripped below the level shifters' floor
+
+- What: at ss, 0 C the vcore detector tripped at 0.638 V, while kapsi_ls stopped following its
+  input at 0.72 V: with vcore sagging to 0.70 V during a phase, the phase stayed on and the
+  discharge gate stayed off (design review R9).
+- Cause: the detector was one hv NMOS (w 2u, l 1u) against a 0.1 uA pull-up, a much easier
+  contest than the shifter's; its trip fell with the threshold faster than the shifters' floor.
+- Fix: nine hv NMOS at the shifters' pull-down length in series against a long PMOS load with
+  its gate at vss. The trip follows the shifters' floor over the corners: 0.81 to 0.93 V, 147 to
+  236 mV above the floor, with 0.36 to 0.80 uA drawn (trip bench, five corners). With vcore
+  held at 0.70 V and at 20 mV below the trip through a code-63 phase the output falls below
+  1 nA and the discharge gate is on at every corner (safety bench, five corners).
+
+## 22. A current-limited level shifter broke the channel's operating point
+
+- What: a first attempt at R9 lowered the level shifters' floor instead: pull-downs of 16
+  detector units (w 8u, ng 16) and a gate-at-vss PMOS (w 0.5u, l 10u) in series with each
+  cross-coupled load. With it the channel's operating point failed at every corner.
+- Cause: not found; the attempt was stopped before its cause was looked for.
+- Fix: the shifters are unchanged, and the detector moved up to their floor instead (note 21).
