@@ -60,7 +60,10 @@ XSTG   vdd 0 vgp el ret vb_amp_n vb_amp_p son son_b aon aon_b tg tg_b
 * wire loads of kapsi_channel on the stage's inputs
 CWVG   vgp     0      30f
 
-.option reltol=1e-5 rshunt=1e12
+.option reltol=1e-5 vntol=1e-9 rshunt=1e12
+* vntol 1 nV: the source straps of 0.5 to 2 Ohm carry the currents as a few microvolts, and with
+* the default 1 uV a point at code 14 (ff, 3.0 V, 85 C) was accepted that left 0.7 uA unbalanced at
+* vgn and read 0 uA (see the failure notes)
 * rshunt 1 TOhm at each node: the code-0 operating point went to NaN without it (see the pulse bench)
 .control
 * one DC sweep per polarity; each file holds the current into the electrode against the code

@@ -212,3 +212,16 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
   cross-coupled load. With it the channel's operating point failed at every corner.
 - Cause: not found; the attempt was stopped before its cause was looked for.
 - Fix: the shifters are unchanged, and the detector moved up to their floor instead (note 21).
+
+## 23. DNL sweep read 0 uA at one code at two fast, hot crossings
+
+- What: at the crossings ff, 3.0 V, 85 C and ff, 3.6 V, 85 C with the passives slow, the dnl
+  bench's sweep read 0 uA at one code (sink code 14, source code 8), a DNL of 14 and 10.5 LSB; a
+  fresh operating point at sink code 14 read 22.28 uA.
+- Cause: a DC point accepted before it had converged. In the bad point N_ref and its
+  self-cascode were both off while the 1:1 copy fed 0.7 uA into vgn, which has no other path
+  (a hand-run copy of the deck that wrote both solutions, x_ff_hot_3v0). The source straps
+  (0.5 to 2 Ohm) carry the currents as a few microvolts, and the default vntol of 1 uV let such
+  a point pass.
+- Fix: vntol 1 nV in the dnl bench. The sweeps then read DNL 0.0013 and 0.0018 LSB there, and
+  the bench takes the same time (dnl bench, signoff sim at x_ff_hot_3v0, x_ff_hot_wcs and tt).
