@@ -20,14 +20,20 @@ RBIAS  0       ibias  1g
 * electrode with its double layer discharged
 REL    el      ret    10k
 
-* code bits in the VDD domain: VCODE is swept over 0..63 and each bit follows it
+* code bits in the VDD domain: VCODE is swept over 0..63 in steps of 0.1; at an integer it is
+* the code, and between codes n and n+1 each changed bit moves linearly over 0.3 to 0.7. The
+* sweep then reaches each code from a nearby solution: with bits that jumped, a point at a
+* major carry needed gmin stepping and fell back to a transient operating point that read a
+* wrong current (see the failure notes). Only the integer points are read.
+.func cbit(x, k) {floor(x / 2**k) - 2 * floor(x / 2**(k + 1))}
+.func ramp(x) {max(0, min(1, (x - floor(x) - 0.3) / 0.4))}
 VCODE  code    0      0
-BB0    b0_s    0      v = {vdd} * (floor((v(code) + 0.25) / 1)  - 2 * floor((v(code) + 0.25) / 2))
-BB1    b1_s    0      v = {vdd} * (floor((v(code) + 0.25) / 2)  - 2 * floor((v(code) + 0.25) / 4))
-BB2    b2_s    0      v = {vdd} * (floor((v(code) + 0.25) / 4)  - 2 * floor((v(code) + 0.25) / 8))
-BB3    b3_s    0      v = {vdd} * (floor((v(code) + 0.25) / 8)  - 2 * floor((v(code) + 0.25) / 16))
-BB4    b4_s    0      v = {vdd} * (floor((v(code) + 0.25) / 16) - 2 * floor((v(code) + 0.25) / 32))
-BB5    b5_s    0      v = {vdd} * (floor((v(code) + 0.25) / 32) - 2 * floor((v(code) + 0.25) / 64))
+BB0    b0_s    0      v = {vdd} * (cbit(floor(v(code)), 0) + (cbit(floor(v(code)) + 1, 0) - cbit(floor(v(code)), 0)) * ramp(v(code)))
+BB1    b1_s    0      v = {vdd} * (cbit(floor(v(code)), 1) + (cbit(floor(v(code)) + 1, 1) - cbit(floor(v(code)), 1)) * ramp(v(code)))
+BB2    b2_s    0      v = {vdd} * (cbit(floor(v(code)), 2) + (cbit(floor(v(code)) + 1, 2) - cbit(floor(v(code)), 2)) * ramp(v(code)))
+BB3    b3_s    0      v = {vdd} * (cbit(floor(v(code)), 3) + (cbit(floor(v(code)) + 1, 3) - cbit(floor(v(code)), 3)) * ramp(v(code)))
+BB4    b4_s    0      v = {vdd} * (cbit(floor(v(code)), 4) + (cbit(floor(v(code)) + 1, 4) - cbit(floor(v(code)), 4)) * ramp(v(code)))
+BB5    b5_s    0      v = {vdd} * (cbit(floor(v(code)), 5) + (cbit(floor(v(code)) + 1, 5) - cbit(floor(v(code)), 5)) * ramp(v(code)))
 RB0    b0_s    b0     1k
 RB1    b1_s    b1     1k
 RB2    b2_s    b2     1k
@@ -67,14 +73,14 @@ CWVG   vgp     0      30f
 * rshunt 1 TOhm at each node: the code-0 operating point went to NaN without it (see the pulse bench)
 .control
 * one DC sweep per polarity; each file holds the current into the electrode against the code
-dc vcode 0 63 1
+dc vcode 0 63.05 0.1
 let sink = (v(ret) - v(el)) / 10k
 wrdata dnl_sink.txt sink
 alter vson dc = 0
 alter vsonb dc = @vdd[dc]
 alter vaon dc = @vdd[dc]
 alter vaonb dc = 0
-dc vcode 0 63 1
+dc vcode 0 63.05 0.1
 let source = (v(el) - v(ret)) / 10k
 wrdata dnl_source.txt source
 .endc

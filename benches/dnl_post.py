@@ -17,11 +17,12 @@ def main(folder):
     for polarity in ("sink", "source"):
         name = f"dnl_{polarity}.txt"
         data = measure.read_wrdata(Path(folder) / name, [polarity])
-        if not len(data[polarity]) == 64:
-            raise measure.MeasureError(f"{name} holds {len(data[polarity])} codes, expected 64")
-        if not np.allclose(data["time"], np.arange(64), atol=1e-6):
-            raise measure.MeasureError(f"{name}: rows are not codes 0 to 63")
-        currents[polarity] = data[polarity]
+        # the sweep steps by 0.1 code; the integer points are the codes
+        codes = data["time"]
+        on_code = np.abs(codes - np.round(codes)) < 1e-6
+        if not np.allclose(codes[on_code], np.arange(64), atol=1e-6):
+            raise measure.MeasureError(f"{name}: the integer points are not codes 0 to 63")
+        currents[polarity] = data[polarity][on_code]
     sink = measure.dnl(currents["sink"])
     source = measure.dnl(currents["source"])
     print(f"i63_sink_dc_ua = {currents['sink'][63] * 1e6:.4f}")

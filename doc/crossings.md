@@ -44,9 +44,9 @@ figures are in section 3. The findings are listed below.
    was added as a row and none went to the pending list.
 2. The first run of the dnl bench read 0 uA at one code at `x_ff_hot_3v0` (sink code 14, DNL
    14.0 LSB) and at `x_ff_hot_wcs` (source code 8, DNL 10.5 LSB). The circuit was not at fault:
-   the DC solver had accepted a point that had not converged (failure note 23). With vntol
-   1 nV in the bench the rerun reads at most 0.0019 LSB at every crossing; section 3 holds
-   the rerun.
+   the DC solver had accepted a point that had not converged (failure note 23). With the bench
+   mended (vntol 1 nV, the code swept in steps of 0.1 with the bits moving between codes) the
+   rerun reads at most 0.0019 LSB at every crossing; section 3 holds the rerun.
 3. The least phase margin is 64.06 deg, sink loop, at `x_ff_cold_3v0` (stab bench, both
    ranges, codes 1, 32 and 63, active and parked).
 4. The phase-start overshoot (design review R14) settles more slowly at three crossings than at

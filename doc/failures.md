@@ -213,15 +213,20 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
 - Cause: not found; the attempt was stopped before its cause was looked for.
 - Fix: the shifters are unchanged, and the detector moved up to their floor instead (note 21).
 
-## 23. DNL sweep read 0 uA at one code at two fast, hot crossings
+## 23. DNL sweep read a wrong current at one code
 
 - What: at the crossings ff, 3.0 V, 85 C and ff, 3.6 V, 85 C with the passives slow, the dnl
   bench's sweep read 0 uA at one code (sink code 14, source code 8), a DNL of 14 and 10.5 LSB; a
-  fresh operating point at sink code 14 read 22.28 uA.
-- Cause: a DC point accepted before it had converged. In the bad point N_ref and its
-  self-cascode were both off while the 1:1 copy fed 0.7 uA into vgn, which has no other path
-  (a hand-run copy of the deck that wrote both solutions, x_ff_hot_3v0). The source straps
-  (0.5 to 2 Ohm) carry the currents as a few microvolts, and the default vntol of 1 uV let such
-  a point pass.
-- Fix: vntol 1 nV in the dnl bench. The sweeps then read DNL 0.0013 and 0.0018 LSB there, and
-  the bench takes the same time (dnl bench, signoff sim at x_ff_hot_3v0, x_ff_hot_wcs and tt).
+  fresh operating point at sink code 14 read 22.28 uA. With that mended, the whole run of
+  `.ci/run` read source code 48 of mismatch sample 2 at tt as 45.7 uA (DNL 19.3 LSB).
+- Cause: DC points that had not converged. In the first, N_ref and its self-cascode were both
+  off while the 1:1 copy fed 0.7 uA into vgn, which has no other path (a hand-run copy of the
+  deck that wrote both solutions, x_ff_hot_3v0); the source straps (0.5 to 2 Ohm) carry the
+  currents as a few microvolts, and the default vntol of 1 uV let the point pass. In the
+  second, gmin and source stepping failed at the major carry and ngspice's transient fallback
+  gave the point.
+- Fix: vntol 1 nV, and the code swept in steps of 0.1 with each changed bit moving linearly
+  between codes, so that each point starts from a nearby solution; only the integer points are
+  read. Then 20 of 20 mismatch samples at tt read DNL 0.04 to 0.17 LSB, 8 minutes on 8 cores
+  (signoff sim, dnl, tt, 20 samples); one point of sample 1 still came from the transient
+  fallback, and its 64 codes still rise with a least step of 0.86 LSB.
