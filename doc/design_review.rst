@@ -7,9 +7,11 @@ netlists after the first build (R9 to R14), and a sweep of a copy of the comp be
 (R15). The table below holds every finding with its failing case, its severity, the fix or the
 reason for none, the test or run that covers it and the result of that run today.
 
-Unless the row says otherwise, a result comes from the whole-channel run of ``.ci/run`` named
-in the README's table of results (``signoff run signoff/kapsi.toml``, every analog block on its
-schematic, five corners, mismatch at tt with fixed seeds). @@RUN@@
+Unless the row says otherwise, a result comes from the whole-channel run of ``.ci/run`` named in
+the README's table of results (``signoff run signoff/kapsi.toml``, every analog block on its
+schematic, five corners, mismatch at tt with fixed seeds). That run is the clean-clone
+``.ci/run`` of commit 08d7bcb on 2026-12-23 (SIGNOFF OPEN, the model row pending); the crossings
+are the run of ``make crossings`` recorded in the crossings document.
 
 1. Findings
 -----------
@@ -34,7 +36,8 @@ Every finding of the four rounds is listed once, in the order raised.
      - kapsi_sink and kapsi_source export the output drain; in all three loops the reference
        drain goes to the non-inverting input and the sensed drain to the inverting one.
      - stab bench (loop gain at 0.01 Hz and phase margin of each loop); fs bench.
-     - @@R1@@
+     - All three loops closed at every corner: least phase margin 63.9 deg (sink,
+       ff_cold); full scale 100.08 to 100.36 uA.
    * - R2
      - The first phase after a code load started before the references settled: about 50 %
        short at code 1, one-sided.
@@ -43,7 +46,8 @@ Every finding of the four rounds is listed once, in the order raised.
        (300 us by default) before the first phase after a code or range change.
      - pulse bench (code 63 after a change from 0); sequence bench, row ``low_code_charge``
        (code 1 right after a change from 63, each phase's charge, tt).
-     - @@R2@@
+     - Code 63 after a change from 0: worse phase 0.20 % at tt, at most 0.36 % (ff_hot).
+       Code 1 right after 63: 1.04 % (tt); 0.88 to 1.29 % at the crossings.
    * - R3
      - The balance budget was worked at code 32 without systematic terms; P_11's cascode sat
        far from P_ref's, 1 to 3 % cathodic-high.
@@ -52,13 +56,15 @@ Every finding of the four rounds is listed once, in the order raised.
        100 um² (P) sized at code 32.
      - bal bench: 30 fixed-seed samples (rows ``balance``, ``balance_low``), with no mismatch
        (systematic part), and ``make balance-long`` (200 samples, outside CI).
-     - @@R3@@
+     - 30 samples: 3-sigma bounds -1.29 % and +1.35 % (sigma 0.44 %). 200 samples (make
+       balance-long, commit 08d7bcb): sigma 0.390 %, -1.13 % and +1.21 %. No mismatch:
+       0.027 to 0.037 % at the crossings.
    * - R4
      - DAC units at 79 nA in weak inversion: sigma(DNL) about 0.45 LSB at a major carry.
      - High: the DNL row.
      - Units W 0.5 um, L 40 um, each its own instance.
      - dnl bench, 20 fixed-seed samples, both polarities. No bench prints a unit's gm/I.
-     - @@R4@@
+     - Largest DNL 0.173 LSB, least step 0.856 LSB (20 samples, tt).
    * - R5
      - Neither op-amp off-state worked: parked on a shared bias it dragged vdref, unparked it
        slammed the cascode on.
@@ -68,7 +74,8 @@ Every finding of the four rounds is listed once, in the order raised.
        break-before-make hand-over in kapsi_ctl.
      - fs bench prints each op-amp's output parked and active, both ranges; pulse bench prints
        overshoot and settling of each phase.
-     - @@R5@@
+     - Parked minus active op-amp output within -39 to +23 mV in both ranges at every
+       corner; phase-start overshoot under R14.
    * - R6
      - A phase could stay on with no end: vcore or the clock lost mid-phase, or VDD up before
        vcore.
@@ -76,9 +83,10 @@ Every finding of the four rounds is listed once, in the order raised.
      - kapsi_ls powers up with its output low; kapsi_ctl forces both phases off and the TG on
        with vcore below its detector's trip or en low. The phase watchdog (kapsi_guard) is
        not built yet.
-     - safety bench (rows ``safety_*``). The clock-stopped case waits for kapsi_guard
-       (pending list).
-     - @@R6@@
+     - safety bench (rows ``safety_*``) and powerup bench (rows ``powerup_*``). The
+       clock-stopped case waits for kapsi_guard (pending list).
+     - Output at most 0.23 nA with vcore absent, lost, sagging or ramped, TG on, at every
+       corner (safety and powerup benches). The clock-stopped case is pending.
    * - R7
      - An abort left an unbalanced half pulse, and the 1 ms discharge removes about 9 % of it.
      - High: residue on the electrode.
@@ -86,14 +94,15 @@ Every finding of the four rounds is listed once, in the order raised.
        held closed in idle by default.
      - sequencer bench (abort and reset in each state); sequence bench, row
        ``abort_residual`` (abort 100 us into a code-63 phase, tt).
-     - @@R7@@
+     - 9.10 mV after the discharge (tt); 9.08 to 9.12 mV at the crossings; sequencer
+       bench 0 failures.
    * - R8
      - The sign-off time was over the 30-minute aim with transient DNL and balance.
      - Medium: CI time.
      - dnl, bal and stab are DC and AC benches; fs and comp are short transients; the planted
        circuit fault aims at fs.
      - CI log: the time of each configuration's run.
-     - @@R8@@
+     - ``.ci/run`` 19.5 min; the signoff run 1168 s on 8 cores.
    * - C1
      - Only the code was latched at trig: a setting written for the next pulse during the gap
        changed the running pulse (the electrode left about 37 mV or 10 nC off).
@@ -102,7 +111,7 @@ Every finding of the four rounds is listed once, in the order raised.
        with the code at an accepted trig; a trig while busy is ignored.
      - sequencer bench, settings (range included) written during each state of a running
        pulse; planted fault ``seq_live_order`` fails it.
-     - @@C1@@
+     - Sequencer bench 0 failures; the planted fault reads 1 failure and is caught.
    * - C2
      - The residual row passed with a discharge gate that never conducts, since two nearly
        equal phases leave only 0.4 nC.
@@ -110,7 +119,7 @@ Every finding of the four rounds is listed once, in the order raised.
      - Project row ``discharge_ron``: dis asserted, electrode 20 mV and 200 mV either side of
        the return, at most 1 kOhm at every corner.
      - tg bench.
-     - @@C2@@
+     - 618 Ohm at worst (ss_hot); 300 to 493 Ohm at the crossings.
    * - C3
      - The stability bench left out the parked loops, where the code-1 replica puts a slow
        pole in the loop.
@@ -118,15 +127,24 @@ Every finding of the four rounds is listed once, in the order raised.
      - stab measures each loop active and parked, at codes 1, 32 and 63, in both ranges, and
        reports the least margin.
      - stab bench.
-     - @@C3@@
+     - Least margins 63.9 / 68.8 / 74.8 deg (sink / source / copy), all at ff_cold; 64.06
+       deg at the crossings.
    * - R9
      - The vcore detector tripped below the level where the level shifters stop following
        their inputs: at ss, 0 C, 3.0 V with vcore sagging to 0.70 V during a code-63 phase the
        phase stayed on and the TG could not close.
      - High: 100 uA one-sided until the electrode hits the rail.
-     - @@R9FIX@@
-     - @@R9TEST@@
-     - @@R9@@
+     - kapsi_ctl's detector is nine hv NMOS at the level shifters' pull-down length in
+       series against a long PMOS load, so that its trip follows the shifters' floor over
+       the corners (failure note 21). The shifters are unchanged: an attempt to lower
+       their floor broke the operating point (failure note 22).
+     - trip bench (rows ``trip_margin``, ``trip_level``, ``trip_detector_current``,
+       ``shifter_powerup``, ``shifter_delay``); safety bench with vcore held at 0.70 V
+       and at 20 mV below the trip through a code-63 phase (rows ``safety_sag``,
+       ``safety_below_trip`` and their TG rows); powerup bench; every corner.
+     - Trip 0.81 to 0.93 V, at least 147 mV above the floor (ss_cold); output at most
+       0.23 nA and the TG on in both cases at every corner. At the crossings: at least
+       147 mV, trip at most 0.95 V (ss, 3.6 V, 85 C).
    * - R10
      - The 1:1 copy sat outside the drawn stage, and C-only extraction cannot see source-rail
        drops (1 mV on P_11's gate gives 0.25 % of balance, 5 Ohm in a unit strap about 0.2 %).
@@ -137,7 +155,8 @@ Every finding of the four rounds is listed once, in the order raised.
        waits for the layout.
      - bal bench on the schematic with the straps; the layout note and bal on the extracted
        stage wait for the drawing (pending list).
-     - @@R10@@
+     - Balance as in R3 with the estimated straps; the layout note and the extracted runs
+       are pending.
    * - R11
      - The stability bench wired the leaf cells itself, so the drawn stage would never reach
        the stability rows.
@@ -146,7 +165,7 @@ Every finding of the four rounds is listed once, in the order raised.
        drives), joined in kapsi_channel; stab instantiates kapsi_stage and injects between
        them.
      - stab bench.
-     - @@R11@@
+     - stab runs through the pins, both ranges: margins as in C3.
    * - R12
      - Figures in the docs that no bench printed (parked levels, son and tg overlap,
        overshoot duration and charge, idle supply).
@@ -164,7 +183,9 @@ Every finding of the four rounds is listed once, in the order raised.
      - The 30-sample figure is given with its uncertainty, and a 200-sample run outside CI
        gives the figure.
      - ``make balance-long`` (200 fixed-seed samples at tt, schematic).
-     - @@R13@@
+     - 30 samples: sigma 0.44 % (95 % interval 0.33 to 0.55 %), bounds -1.29 % and +1.35
+       %. 200 samples: sigma 0.390 % (0.352 to 0.428 %), bounds -1.13 % and +1.21 %. The
+       1 % stretch is missed; the 2 % row holds.
    * - R14
      - Each phase started with a current overshoot: 19 % at tt and 27 % at ff_hot (code 63),
        82 % at code 1 after a code change, over 1 % for 28 us there. Cause: the units' drain
@@ -175,7 +196,11 @@ Every finding of the four rounds is listed once, in the order raised.
        take the charge back at every code (failure note 20).
      - pulse bench (overshoot, its charge and settling to 1 %, each phase, every corner);
        sequence bench (code 1, tt).
-     - @@R14@@
+     - Settling to 1 % at tt 0.05 us cathodic and 0.33 us anodic, 0.8 and 3.1 pC (the run
+       of 3cd1166: 4.9 us, 20 pC cathodic). At ss_cold and ff_hot the cathodic settling
+       is still 4.7 and 4.9 us, with 0.2 and 16.4 pC (3cd1166 at ff_hot: 6.8 us, 40 pC).
+       Peaks 16 to 36 %, a 30 ns charging of the drains. Code 1 after 63: peaks 110 % and
+       103 %, 22 and 12 us, charge error 1.04 %.
    * - R15
      - Near the knee the output loops settle slowly after a step of the electrode voltage: a
        staircase with 15 us holds read -0.34 % at 0.45 V at ss_hot (source).
@@ -184,4 +209,5 @@ Every finding of the four rounds is listed once, in the order raised.
        inside a phase. The comp bench holds each level 40 us before it reads.
      - step bench, project row ``step_settling`` (code 63, electrode stepped 0.5 V to 0.45 V
        from the active rail, settling to 0.1 %, worse phase, at most 50 us, every corner).
-     - @@R15@@
+     - 21.3 us at worst (ss_hot), 8.65 to 21.3 us over the corners; at most 21.0 us at
+       the crossings.

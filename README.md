@@ -2,78 +2,110 @@
 
 KAPSI is one biphasic current-stimulator channel for an implantable neurostimulator on IHP
 SG13G2, built on the kit's 3.3 V `sg13_hv` devices. A 6-bit current DAC (LSB 79.4 nA, 5 uA at
-code 63) feeds regulated output mirrors of ratio 20: 0 to 100 uA in 64 steps into an electrode
-of 10 kOhm in series with 1 uF, returned at VDD/2, from one 3.0 to 3.6 V supply over 0 to 85 C,
-with no trim. Both mirror devices of each output run at about 0.2 V of drain voltage and an
-op-amp holds the output drain equal to the reference's (active-feedback mirror), so the output
-needs about 0.45 V from its rail. A SystemVerilog sequencer sets settle, cathodic-first phases,
-gap and discharge.
+code 63) feeds regulated output mirrors of ratio 20, or 5 in the low range: 0 to 100 uA (or
+0 to 25 uA) in 64 steps into an electrode of 10 kOhm in series with 1 uF, returned at VDD/2,
+from one 3.0 to 3.6 V supply over 0 to 85 C, with no trim. Both mirror devices of each output
+run at about 0.2 V of drain voltage and an op-amp holds the output drain equal to the
+reference's (active-feedback mirror), so the output needs about 0.45 V from its rail. A
+SystemVerilog sequencer sets settle, cathodic-first phases, gap and discharge.
 
-This is the first whole-channel build: every analog block is a first-cut transistor schematic;
-no block is drawn yet, and the Verilog-A model, the phase watchdog and three of the four planted
-faults are not built yet (see "What is not built yet").
+Every analog block is a transistor schematic; no block is drawn yet, and the Verilog-A model,
+the phase watchdog, the circuit fault that moves a figure of the model and the layout fault are
+not built yet (see "What is not built yet").
 
 ## Block diagram
 
 ```
  ibias 5.00 uA ──► kapsi_bias ──► vn_dac, vb_amp_n, vb_amp_p
-                                                                    VDD
- code[5:0] (vcore) ─► 6× kapsi_ls ─► kapsi_dac ── sinks I_DAC ──┐    │
-                                      (0..5 uA)                 ▼    │
-   kapsi_source: P_ref + self-cascode (VSD ~0.2 V) ──── vgp, vdref_p
-                 P_out 20 units ─ vdout_p ─ P_casc ─────────────────────────► el
-                 kapsi_opamp_p #1: inp = vdref_p, inn = vdout_p (or its parking replica)
-   kapsi_mirror11: P_11 (1 unit on vgp) ─ vd11 ─ P_11c; kapsi_opamp_p #2 holds vd11 = vdref_p
-                                                       P_11c sources I_DAC ─┐
-   kapsi_sink:   N_ref + self-cascode (VDS ~0.2 V) ◄───────────────────────┘ vgn, vdref_n
-                 N_out 20 units ─ vdout_n ─ N_casc ─────────────────────────► el
-                 kapsi_opamp_n: inp = vdref_n, inn = vdout_n (or its parking replica)
-   kapsi_dischg: transmission gate el ↔ ret
- en (VDD), cath, anod, dis (vcore) ─► 3× kapsi_ls ─► kapsi_ctl ─► cascode-gate switches, TG
+                                                                      VDD
+ code[5:0], rng (vcore) ─► 7× kapsi_ls ─► kapsi_dac ── sinks I_DAC ─┐   │
+                                          (0..5 uA)                 ▼   │
+ ┌ kapsi_stage ──────────────────────────────────────────────────────────────────┐
+ │ kapsi_source: P_ref + self-cascode (VSD ~0.2 V) ─── vgp, vdref_p              │
+ │               P_out 5 + 15 units (15 off at their gates in the low range)     │
+ │               ─ vdout_p ─ P_casc ─────────────────────────────────────────────► el
+ │               kapsi_opamp_p #1: inp = vdref_p, inn = vdout_p (or its replica)  │
+ │ kapsi_mirror11: P_11 (1 unit on vgp) ─ vd11 ─ P_11c                           │
+ │               kapsi_opamp_p #2 holds vd11 = vdref_p; P_11c sources I_DAC ─┐   │
+ │ kapsi_sink:   N_ref + self-cascode (VDS ~0.2 V) ◄─────────────────────────┘   │
+ │               N_out 5 + 15 units ─ vdout_n ─ N_casc ──────────────────────────► el
+ │               kapsi_opamp_n: inp = vdref_n, inn = vdout_n (or its replica)     │
+ │ charge return: 7 unit gates on each gate line, stepped at each phase edge    │
+ │ kapsi_dischg: transmission gate el ↔ ret                                      │
+ │ each loop's op-amp output and the gate line it drives: two pins, joined above │
+ └───────────────────────────────────────────────────────────────────────────────┘
+ cath, anod, dis (vcore) ─► 3× kapsi_ls ─► kapsi_ctl ─► cascode-gate switches, TG, charge return
+ en (VDD) ──────────────────────────────────┘ (phases off and TG on with en low or vcore below its trip)
  kapsi_seq (SystemVerilog, vcore): trig → latch settings → settle → phase → gap → phase → discharge
 ```
 
-kapsi_stage holds both mirrors, their op-amps and the discharge gate; kapsi_channel is the whole
-channel that every bench includes. One block a file under `cells/`, each device with the reason
-for its size beside it.
+kapsi_stage holds both mirrors, the 1:1 copy, their three op-amps and the discharge gate, with
+the reference, copy, replica and output units on separate source straps that meet at one point;
+kapsi_channel is the whole channel that every transient bench includes. One block a file under
+`cells/`, each device with the reason for its size beside it.
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 8ad4c2e
-(2026-12-23): `signoff run signoff/kapsi.toml`, every analog block on its **schematic** (no
-block is drawn or extracted yet), at the five corners tt (3.3 V, 27 C), ss_cold and ss_hot
-(3.0 V, 0 and 85 C), ff_cold and ff_hot (3.6 V, 0 and 85 C); mismatch runs at tt with fixed
-seeds. Verdict: **SIGNOFF OPEN** (not signed off); `.ci/run` took 23 min, the signoff run
-1379 s on 8 cores. A second clean-clone run on ceed775 (cell comments and docs changed since)
-gave the same figures, every one, with the signoff run at 1271 s.
+All figures below come from one run of `.ci/run` on a clean clone of commit 08d7bcb
+(2026-12-23, empty HOME): `signoff run signoff/kapsi.toml`, every analog block on its
+**schematic** (no block is drawn or extracted yet), at the five corners tt (3.3 V, 27 C),
+ss_cold and ss_hot (3.0 V, 0 and 85 C), ff_cold and ff_hot (3.6 V, 0 and 85 C); mismatch runs
+at tt with fixed seeds. Verdict: **SIGNOFF OPEN** (not signed off: the model row is pending);
+`.ci/run` took 19.5 min, the signoff run 1168 s on 8 cores, and both planted faults were caught.
+
+The specification's rows are listed in the table below.
 
 | row (limit) | bench | result, worst over the corners run | status |
 |---|---|---|---|
-| function_tt: worse phase charge vs 20 nC, code 63 (≤ 5 %) | pulse, tt | 0.34 % (20.055 nC cathodic, 20.069 nC anodic) | met |
-| function: the same at every corner (≤ 5 %) | pulse, 5 corners | 0.53 % at ff_hot (0.16 % to 0.53 %) | met |
-| residual: electrode from return 10 us after the TG opens (≤ 20 mV) | pulse, 5 corners | 0.023 mV at ss_hot | met |
-| supply: supply current beyond the load, code 63 (≤ 80 uA) | pulse, tt | 42.2 uA | met |
-| rise (stretch): 10 to 90 % (≤ 5 us) | pulse, 5 corners | 0.014 us at ss_hot; see the overshoot below the table | met |
-| fullscale_sink / fullscale_source (95 to 105 uA) | fs, 5 corners | 100.10 to 100.37 uA / 100.12 to 100.38 uA | met |
-| compliance_sink / compliance_source: change at 0.45 V across the output (≤ 1 %) | comp, ss_cold and ss_hot | 0.0001 % / 0.0022 % | met |
-| dnl: largest \|DNL\| (≤ 0.5 LSB) | dnl, tt, 20 mismatch samples | 0.139 LSB | met |
-| monotonic: least step (≥ 0) | dnl, tt, 20 mismatch samples | 0.861 LSB | met |
-| balance: anodic minus cathodic at code 32, 3 sigma (±2 %; stretch ±1 %) | bal, tt, 30 mismatch samples | -0.97 % (sigma 0.31 %) | met, stretch met |
-| stability_sink / _source / _copy: least phase margin, codes 1, 32, 63, active and parked (≥ 45 deg) | stab, 5 corners | 72.3 / 74.9 / 75.1 deg, all at ff_cold | met |
+| function_tt: worse phase charge vs 20 nC, code 63 (≤ 5 %) | pulse, tt | 0.20 % | met |
+| function: the same at every corner (≤ 5 %) | pulse, 5 corners | 0.36 % at ff_hot (0.14 to 0.36 %) | met |
+| residual: electrode from return 10 us after the TG opens (≤ 20 mV) | pulse, 5 corners | 0.027 mV at ss_cold | met |
+| supply: supply current beyond the load, code 63 (≤ 80 uA) | pulse, tt | 42.6 uA | met |
+| rise (stretch): 10 to 90 % (≤ 5 us) | pulse, 5 corners | 0.0154 us at ss_hot | met |
+| fullscale_sink / fullscale_source (95 to 105 uA) | fs, 5 corners | 100.08 to 100.34 uA / 100.10 to 100.36 uA | met |
+| compliance_sink / compliance_source: change at 0.45 V across the output (≤ 1 %) | comp, ss_cold and ss_hot | 0 % / 0.0018 % | met |
+| dnl: largest \|DNL\| (≤ 0.5 LSB) | dnl, tt, 20 mismatch samples | 0.173 LSB | met |
+| monotonic: least step (≥ 0) | dnl, tt, 20 mismatch samples | 0.856 LSB | met |
+| balance: anodic minus cathodic at code 32, 3 sigma (±2 %; stretch ±1 %) | bal, tt, 30 mismatch samples | −1.29 % to +1.35 % (sigma 0.44 %, 95 % interval 0.33 to 0.55 %) | met; stretch missed |
+| stability_sink / _source / _copy: least phase margin, both ranges, codes 1, 32, 63, active and parked (≥ 45 deg) | stab, 5 corners | 63.9 / 68.8 / 74.8 deg, all at ff_cold | met |
 | model: Verilog-A model vs transistors at code 63 (≤ 2 %) | none | not built | pending |
 | sequencer_bench / sequencer_reset (0) | seq (Icarus) | 0 failures, 0 unknown outputs | met |
-| flow_drc (0) and slack at slow / fast, 5 % derate (≥ 0) | flow (OpenROAD, sequencer) | 0 violations; setup 796.6 / 798.0 ns, hold 0.47 / 0.20 ns | met |
-| discharge_ron (project row): TG in the channel, el ±20 and ±200 mV about ret (≤ 1 kOhm) | tg, 5 corners | 618 Ohm at ss_hot | met |
-| safety rows (project rows): vcore lost 100 us into a code-63 phase, and VDD on with vcore at 0: output current (≤ 10 nA), TG on | safety, tt, ss_cold, ss_hot, ff_hot | 0.22 nA at ff_hot 1 ms after vcore is lost; TG on in every case | met at 4 corners; ff_cold not measured (pending) |
+| flow_drc (0) and slack at slow / fast, 5 % derate (≥ 0) | flow (OpenROAD, sequencer) | 0 violations; setup 797.0 / 798.2 ns, hold 0.46 / 0.19 ns | met |
 
-Known limits of this first cut, from the same run: each phase starts with a current overshoot,
-worst at the cathodic start (19 % at tt, 27 % at ff_hot), above 1 % for 4.9 us at tt and 6.8 us
-at ff_hot, 20 pC at tt and 40 pC at ff_hot (0.1 % and 0.2 % of the phase charge). Its cause,
-seen in a hand run of the fs deck at tt with vgn saved (not part of CI): as the output drain
-rises from 0 to vdref at the phase start, the output units' gate-drain capacitance kicks vgn up
-by 71 mV, and the reference takes about 5 us to pull it back. Supply current
-without a phase (pulse bench, tt) is 22.2 uA at code 0 and 42.0 uA with code 63 held: the
-DAC, the 1:1 copy and both parking replicas carry I_DAC all the time.
+The project's own rows, from the design review and the second range, are listed in the table
+below; each holds at every corner unless it names one.
+
+| row (limit) | bench | result, worst over the corners run | status |
+|---|---|---|---|
+| fullscale_low_sink / _source: low range, code 63 (23.75 to 26.25 uA) | fs, 5 corners | 25.03 to 25.09 uA / 25.03 to 25.09 uA | met |
+| balance_low: low range at code 32, 3 sigma (±2 %) | bal, tt, 30 mismatch samples | −1.34 % to +1.38 % (sigma 0.45 %) | met |
+| discharge_ron: TG in the channel, el ±20 and ±200 mV about ret (≤ 1 kOhm) | tg, 5 corners | 618 Ohm at ss_hot | met |
+| step_settling: to 0.1 % after a 0.5 V electrode step to 0.45 V from the rail (≤ 50 us) | step, 5 corners | 21.3 us at ss_hot | met |
+| abort_residual: abort 100 us into a code-63 phase, electrode after the discharge (≤ 20 mV) | sequence, tt | 9.10 mV | met |
+| low_code_charge: code 1 right after code 63, worse phase charge error (≤ 5 %) | sequence, tt | 1.04 % | met |
+| safety_powerup / _vcore_lost / _sag / _below_trip: output with vcore absent (latches set), lost, at 0.70 V, 20 mV below the trip (≤ 10 nA), TG on | safety, 5 corners | 0.23 nA at ff_hot; TG on in every case | met |
+| powerup_vdd_ramp / _vcore_fall: VDD ramp from 0 V, vcore falling in 10 us mid-phase (≤ 10 nA), TG on | powerup, 5 corners | 0.22 nA at ff_hot; TG on in every case | met |
+| trip_margin: detector trip above the level shifters' floor (≥ 100 mV) | trip, 5 corners | 147 mV at ss_cold (trip 0.93 V, floor 0.78 V) | met |
+| trip_level (≤ 1.0 V) / trip_detector_current (≤ 1 uA) | trip, 5 corners | 0.93 V at ss_cold / 0.80 uA at ff_cold | met |
+| shifter_powerup (≤ 100 mV) / shifter_delay (≤ 100 ns) | trip, 5 corners | 0.007 mV / 5.2 ns at ss_hot | met |
+
+Figures that bind no row, from the same run unless named:
+
+- Phase-start overshoot (pulse bench, code 63): the cathodic peak is 16 % (ss_cold) to 36 %
+  (ff_hot), a 30 ns charging of the output drains; settling to 1 % takes 0.05 us cathodic and
+  0.33 us anodic at tt, but 4.7 us (ss_cold) and 4.9 us (ff_hot) cathodic, with 0.2 and 16.4 pC
+  over the settled current (0.08 % of the phase charge at ff_hot). At code 1 after code 63
+  (sequence bench, tt) the peaks are 110 % and 103 % and settling takes 22 and 12 us.
+- Supply current without a phase (pulse bench): 22.6 uA at code 0 and 42.5 uA with code 63 held
+  at tt: the DAC, the 1:1 copy and both parking replicas carry I_DAC all the time.
+- Parked against active op-amp output (fs bench): within ±39 mV in both ranges at every corner
+  (−38.9 mV, sink, full range, ss_cold).
+- Balance over 200 fixed-seed samples (`make balance-long`, tt, schematic, commit 08d7bcb): mean
+  +0.039 %, sigma 0.390 % (95 % interval 0.352 to 0.428 %), 3-sigma bounds −1.13 % and
+  +1.21 %; low range mean +0.038 %, sigma 0.400 %, −1.16 % and +1.24 %. The ±1 % stretch is
+  missed; the ±2 % row holds.
+- Crossings (`make crossings`, five more corners, outside CI): every row met; see
+  `doc/crossings.md`.
 
 ## Commands
 
@@ -81,10 +113,11 @@ On a fresh machine with the tools of this one (ngspice 45 with the kit's OSDI mo
 Verilog, the kit under `$PDK_ROOT`, OpenROAD's flow for the sequencer, and `signoff`):
 
     make demo     # the pulse at typical through the whole channel, and doc/pulse_tt.png
-    make test     # what CI runs: pytest, then signoff run on each configuration, then the pending list
+    make test     # what CI runs: pytest, then signoff run on each configuration (with its time), then the pending list
 
 `.ci/run` installs what it uses (make, numpy, pytest, matplotlib), builds from source and runs
-`make test`.
+`make test`. Outside CI: `make crossings` (the crossings, every figure into `doc/crossings.md`) and
+`make balance-long` (200 balance samples).
 
 ![pulse at typical](doc/pulse_tt.png)
 
@@ -92,10 +125,10 @@ Verilog, the kit under `$PDK_ROOT`, OpenROAD's flow for the sequencer, and `sign
 
 The project needs the `signoff` command (version 1.6c here). It judges the channel against the
 specification's rows in `signoff/kapsi.limits.toml`, an unchanged copy of the locked limits,
-through the project's configuration `signoff/kapsi.toml` (kind models: benches, cells and the
-project's own rows). The last line of `signoff run` is its verdict, and only **SIGNOFF PASS** is
-signed off. Today the verdict is SIGNOFF OPEN: everything that fails stands in `signoff/pending`,
-a row each, with its reason, and CI prints that list.
+through the project's configuration `signoff/kapsi.toml` (kind models: benches, cells, the
+project's own rows and the planted faults). The last line of `signoff run` is its verdict, and
+only **SIGNOFF PASS** is signed off. Today the verdict is SIGNOFF OPEN: everything that fails
+stands in `signoff/pending`, a row each, with its reason, and CI prints that list.
 
 ## Layout of the project
 
@@ -103,16 +136,17 @@ a row each, with its reason, and CI prints that list.
 |---|---|
 | `cells/` | one block a file: kapsi_dac, kapsi_bias, kapsi_ls, kapsi_ctl, kapsi_dischg, kapsi_opamp_n, kapsi_opamp_p, kapsi_sink, kapsi_source, kapsi_mirror11; levels kapsi_stage, kapsi_channel |
 | `rtl/kapsi_seq.sv` | the sequencer (vcore domain), run inside the channel decks under ngspice's d_cosim with Icarus |
-| `benches/` | ngspice decks pulse, fs, comp, dnl, bal, stab, tg, safety; their post scripts; `seq/` the sequencer's self-checking bench |
+| `benches/` | ngspice decks pulse, sequence, fs, comp, step, dnl, bal, stab, tg, safety, powerup, trip; their post scripts; `seq/` the sequencer's self-checking bench |
+| `crossings/` | the crossings' configuration for `make crossings` |
 | `flow/` | the stock OpenROAD flow for the sequencer and its STA script |
-| `kapsi/measure.py` | measurements (phase charge, DNL, balance, phase margin, worst-of), tested in `tests/` |
+| `kapsi/measure.py` | measurements (phase charge, DNL, balance, phase margin, overshoot, settling, logic edges, worst-of), tested in `tests/` |
+| `tools/` | the pulse plot, the crossings section of `doc/crossings.md`, the balance statistics |
 | `tests/faults/` | planted faults, each a patch applied to a copy |
-| `docs/` | review table, design failures, plots; `doc/design_review.rst` the cases of the second review |
+| `doc/` | `design_review.rst` (every review finding), `failures.md` (design failures), `crossings.md`, plots |
 
 ## What is not built yet
 
-See `signoff/pending`; in short: the Verilog-A model and its row, kapsi_stage's layout (every
-figure above is on the schematic), kapsi_guard and the clock-stopped case, two planted circuit
-faults and the planted layout fault, a low-code pulse after a code change, an abort mid-phase in
-the whole channel, the VDD ramp from 0 V in the safety bench, and the safety rows at ff_cold,
-where the solver stops at the vcore fall (docs/failures.md, note 16).
+See `signoff/pending`; in short: the Verilog-A model and its row, kapsi_stage's layout with its
+extracted runs and the drop of each source strap (every figure above is on the schematic),
+kapsi_guard (the VDD-domain phase watchdog) with the clock-stopped case, the planted circuit
+fault that moves a figure of the model, and the planted layout fault.
