@@ -87,18 +87,24 @@ def value_at(time, value, at):
     return float(np.interp(at, time, value))
 
 
-def integrate(time, value, start, stop):
-    """Trapezoidal integral of value over [start, stop], ends interpolated."""
+def _window(time, value, start, stop, what):
+    """Samples of [start, stop] with both ends interpolated; what names the span in errors."""
     time, value = _check_wave(time, value)
     if not stop > start:
-        raise MeasureError("window must have stop > start")
+        raise MeasureError(f"{what} must have stop > start")
     if start < time[0] or stop > time[-1]:
-        raise MeasureError(f"window {start:g}..{stop:g} s outside the waveform "
+        raise MeasureError(f"{what} {start:g}..{stop:g} s outside the waveform "
                            f"{time[0]:g}..{time[-1]:g} s")
     inside = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inside], [stop]))
     y = np.concatenate(([np.interp(start, time, value)], value[inside],
                         [np.interp(stop, time, value)]))
+    return t, y
+
+
+def integrate(time, value, start, stop):
+    """Trapezoidal integral of value over [start, stop], ends interpolated."""
+    t, y = _window(time, value, start, stop, "window")
     return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t)))
 
 
@@ -154,19 +160,9 @@ def settled_mean(time, value, start, stop, span):
 
 def _phase(time, value, start, stop, settled):
     """Samples of [start, stop], ends interpolated."""
-    time, value = _check_wave(time, value)
-    if not stop > start:
-        raise MeasureError("phase must have stop > start")
-    if start < time[0] or stop > time[-1]:
-        raise MeasureError(f"phase {start:g}..{stop:g} s outside the waveform "
-                           f"{time[0]:g}..{time[-1]:g} s")
     if not (math.isfinite(settled) and settled > 0):
         raise MeasureError("settled current must be finite and positive")
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    y = np.concatenate(([np.interp(start, time, value)], value[inside],
-                        [np.interp(stop, time, value)]))
-    return t, y
+    return _window(time, value, start, stop, "phase")
 
 
 def overshoot_pct(time, value, start, stop, settled):
