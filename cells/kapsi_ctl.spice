@@ -36,9 +36,10 @@ XMNC  n2 c  vss  vss  sg13_hv_nmos  w=1.5u  l=0.45u
 * vcore presence detector
 * Nine hv NMOS in series, gates on vcore, against a weak load: the same device kind as the
 * level shifters' pull-downs, so the trip follows their floor over the corners. ok falls at
-* vcore 0.81 V (ff_hot) to 0.93 V (ss_cold), 147 to 236 mV above the shifters' floor and at
-* least 150 mV below the lowest vcore (trip bench, five corners). vb is not used: the load
-* needs no bias.
+* vcore 0.81 V (ff_hot) to 0.93 V (ss_cold), 147 to 236 mV above the shifters' floor and
+* 148 mV or more below the corner's vcore (1.08 V at ss_cold) (trip bench, five corners); the
+* trip rises with VDD, to 0.95 V at ss, 3.6 V, 85 C (crossings). vb is not used: the load needs
+* no bias.
 XMPU  vlow   vss    vdd  vdd  sg13_hv_pmos  w=0.5u  l=80u    $ 0.36 uA (ss_hot) to 0.80 uA (ff_cold), the detector's whole draw (trip bench)
 XMSA  vlow   vcore  vs1  vss  sg13_hv_nmos  w=0.5u  l=0.45u  $ hv NMOS at the shifters' pull-down length; nine in series make the detector the weaker contest
 XMSB  vs1    vcore  vs2  vss  sg13_hv_nmos  w=0.5u  l=0.45u
