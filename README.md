@@ -52,6 +52,8 @@ All figures below come from one run of `.ci/run` on a clean clone of commit 08d7
 ss_cold and ss_hot (3.0 V, 0 and 85 C), ff_cold and ff_hot (3.6 V, 0 and 85 C); mismatch runs
 at tt with fixed seeds. Verdict: **SIGNOFF OPEN** (not signed off: the model row is pending);
 `.ci/run` took 19.5 min, the signoff run 1168 s on 8 cores, and both planted faults were caught.
+A second clean-clone run on 813d220 (a shared measurement helper and cell comments changed
+since) gave the same figure for every row, with the signoff run at 1171 s.
 
 The specification's rows are listed in the table below.
 
