@@ -24,7 +24,9 @@ REL    el      ret    10k
 * the code, and between codes n and n+1 each changed bit moves linearly over 0.3 to 0.7. The
 * sweep then reaches each code from a nearby solution: with bits that jumped, a point at a
 * major carry needed gmin stepping and fell back to a transient operating point that read a
-* wrong current (see the failure notes). Only the integer points are read.
+* wrong current (see the failure notes). Some points still need gmin stepping (80 of 1262 at
+* tt), and one point of one mismatch sample still came from the fallback in the whole run.
+* Only the integer points are read.
 .func cbit(x, k) {floor(x / 2**k) - 2 * floor(x / 2**(k + 1))}
 .func ramp(x) {max(0, min(1, (x - floor(x) - 0.3) / 0.4))}
 VCODE  code    0      0

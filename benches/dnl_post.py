@@ -20,6 +20,9 @@ def main(folder):
         # the sweep steps by 0.1 code; the integer points are the codes
         codes = data["time"]
         on_code = np.abs(codes - np.round(codes)) < 1e-6
+        if not np.count_nonzero(on_code) == 64:
+            raise measure.MeasureError(f"{name} holds {np.count_nonzero(on_code)} integer points, "
+                                       "expected codes 0 to 63")
         if not np.allclose(codes[on_code], np.arange(64), atol=1e-6):
             raise measure.MeasureError(f"{name}: the integer points are not codes 0 to 63")
         currents[polarity] = data[polarity][on_code]
