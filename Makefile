@@ -5,10 +5,22 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ_VVP := build/kapsi_seq.vvp
 DEMO    := build/signoff/kapsi.sim.pulse/spec/pulse/tt
+LAYOUT  := build/layout/kapsi_stage.gds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all demo test pytest signoff pending seq-bench crossings balance-long clean
+.PHONY: all layout layout-png demo test pytest signoff pending seq-bench crossings balance-long clean
 
-all: $(SEQ_VVP)
+all: $(SEQ_VVP) $(LAYOUT)
+
+# output stage layout (GDS in build/, never committed) and its strap drops
+layout: $(LAYOUT)
+$(LAYOUT): layout/kapsi_stage.py $(wildcard cells/*.spice)
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/kapsi_stage.py | tee build/layout/kapsi_stage.log
+
+# the layout's picture in doc/
+layout-png: $(LAYOUT)
+	GDS=$(LAYOUT) PNG=doc/kapsi_stage_layout.png $(KLAYOUT) -r tools/plot_layout.py
 
 # sequencer for the d_cosim runs
 $(SEQ_VVP): rtl/kapsi_seq.sv
@@ -55,7 +67,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SEQ_VVP)
+signoff: $(SEQ_VVP) $(LAYOUT)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  start=$$(date +%s); \
