@@ -109,6 +109,11 @@ CNT = 0.16         # contact size (Cnt.a); space 0.18 (Cnt.b)
 GAPX = 1.50        # space between devices in a row: PCell wells and implants stay apart
 
 
+def space(w1, w2):
+    """Space between two parallel wires: 0.6 beside one wider than 5 um (M2.f, M3.f)."""
+    return 0.7 if max(w1, w2) > 5.0 else TSP
+
+
 def fit(w):
     """How many via cuts fit across a wire w wide, at the array pitch."""
     return max(1, int((w - PAD) / (CUT1 + 0.29) + 1e-6) + 1)
@@ -196,6 +201,7 @@ tracks = {}      # net -> list of (y, width, x_left)
 spine_y = {}     # net -> list of y where the spine must reach
 rows_box = []    # (x1, y1, x2, y2, polarity)
 X0 = 0.0
+XR = 273.0         # right edge of every row: the N array's width
 
 
 def track_plan(nets, wide):
@@ -213,6 +219,9 @@ def row(entries, y, wide=None, pol="n"):
         if isinstance(e, tuple) and e[0] == "gap":
             items.append(("gap", e[1]))
             continue
+        if isinstance(e, tuple) and e[0] == "tap":
+            items.append(("tap",))
+            continue
         if isinstance(e, tuple) and e[0] == "dummy":
             _, model, w, l = e
             items.append(("dev", model, w, l, 1, (rail, rail, rail)))
@@ -222,7 +231,7 @@ def row(entries, y, wide=None, pol="n"):
         ng = FOLD.get(e, int(p.get("ng", 1)))
         items.append(("dev", model, w, l, ng, (nets[0], nets[1], nets[2])))
     hmax = max(pcell(i[1], i[2], i[3], i[4])[1] for i in items if i[0] == "dev")
-    low_nets, up_nets = [], []
+    low_nets, up_nets = ([rail], []) if any(i[0] == "tap" for i in items) else ([], [])
     for i in items:
         if i[0] == "dev":
             d, g, s = i[5]
@@ -233,29 +242,49 @@ def row(entries, y, wide=None, pol="n"):
                 up_nets.append(g)
     low = track_plan(low_nets, wide)
     up = track_plan(up_nets, wide)
-    low_h = sum(wd + TSP for _, wd in low) + 0.6
+    low_h = sum(wd + space(0.0, wd) for _, wd in low) + 1.4
     y_dev = y + low_h
-    x = X0
+    width = sum(i[1] for i in items if i[0] == "gap") + sum(
+        0.6 + GAPX for i in items if i[0] == "tap") + sum(
+        pcell(i[1], i[2], i[3], i[4])[4].width() + GAPX for i in items if i[0] == "dev")
+    x = XR - width                    # rows end at one right edge, next to the spine field
     pins = []
     for i in items:
         if i[0] == "gap":
             x += i[1]
             continue
+        if i[0] == "tap":             # a tie inside the row, on its rail's track (LU.a)
+            h = 10.0
+            box("Activ", x, y_dev, x + 0.6, y_dev + h)
+            if pol == "n":
+                box("pSD", x - 0.1, y_dev - 0.1, x + 0.7, y_dev + h + 0.1)
+            for k in range(int((h - 0.3) // 0.4)):
+                box("Cont", x + 0.22, y_dev + 0.22 + k * 0.4, x + 0.38, y_dev + 0.38 + k * 0.4)
+            box("Metal1", x + 0.15, y_dev + 0.15, x + 0.45, y_dev + h - 0.15)
+            pins.append(Pin(rail, x + 0.3, y_dev, False, 0.3))
+            x += 0.6 + GAPX
+            continue
         _, model, w, l, ng, nets = i
-        ppins, width, h = place(model, w, l, ng, nets, x - pcell(model, w, l, ng)[4].left, y_dev)
+        ppins, dw, h = place(model, w, l, ng, nets, x - pcell(model, w, l, ng)[4].left, y_dev)
         pins += ppins
-        x += width + GAPX
+        x += dw + GAPX
     x_end = x
     # lower channel: first track just under the devices
     ty = {}
     yy = y_dev - 0.8
+    prev = 0.0
     for n, wd in low:
+        yy -= space(prev, wd)
         ty[(n, False)] = (yy - wd / 2, wd)
-        yy -= wd + TSP
+        yy -= wd
+        prev = wd
     yy = y_dev + hmax + 1.2
+    prev = 0.0
     for n, wd in up:
+        yy += space(prev, wd)
         ty[(n, True)] = (yy + wd / 2, wd)
-        yy += wd + TSP
+        yy += wd
+        prev = wd
     y_next = yy + 0.6
     for p in pins:
         tyy, wd = ty[(p.net, p.up)]
@@ -263,10 +292,9 @@ def row(entries, y, wide=None, pol="n"):
             box("Metal1", p.x - PAD / 2, p.y - 0.13, p.x + PAD / 2, tyy)
         else:
             box("Metal1", p.x - p.width / 2, p.y + 0.2, p.x + p.width / 2, tyy)
-        nv = fit(wd)
-        via(1, p.x, tyy, 1, nv)
+        via(1, p.x, tyy, 1, fit(min(wd, 1.6)))   # every unit the same three cuts to its strap
         tracks.setdefault(p.net, []).append((tyy, wd, p.x))
-    rows_box.append((X0 - 1.0, y, x_end, y_next, pol))
+    rows_box.append((XR - width, y, x_end, y_next, pol))
     return y_next, x_end
 
 
@@ -315,10 +343,12 @@ NSMALL = [
      "xa11.xm2b", "xa11.xm1b", "xa11.xm7a", "xa11.xm7b", "xa11.xm7c", "xa11.xm7d",
      "xa11.xm7e", "xa11.xm7f"],
 ]
+TAP = ("tap",)
 PSMALL = [
-    ["xsrc.xpc", "xsrc.xprc", "xm11.xp11c", "xsrc.xgp", "xsrc.xgu", "xsrc.xppc", "xsrc.xppl",
-     "xsrc.xso", "xsrc.xsr", "xsrc.xtp", "xsrc.xpu", "xsrc.xkp", "xsrc.xka", "xsrc.xkph",
-     "xsrc.xkrh", "xsrc.xkah", "xsrc.xklh", "xsnk.xgp", "xsnk.xnps", "xsnk.xtp", "xdis.xmp"],
+    [TAP, "xsrc.xpc", TAP, "xsrc.xprc", "xm11.xp11c", "xsrc.xgp", "xsrc.xgu", "xsrc.xppc", TAP,
+     "xsrc.xppl", "xsrc.xso", "xsrc.xsr", "xsrc.xtp", "xsrc.xpu", TAP, "xsrc.xkp", "xsrc.xka",
+     "xsrc.xkph", "xsrc.xkrh", "xsrc.xkah", "xsrc.xklh", TAP, "xsnk.xgp", "xsnk.xnps",
+     "xsnk.xtp", TAP, "xdis.xmp", TAP],
     ["xopp.xm3", "xopp.xm4", "xopp.xm6", "xa11.xm3", "xa11.xm4", "xa11.xm6"],
     ["xopn.xmt1", "xopn.xmt2", "xopn.xmt3", "xopn.xmt4", "xopn.xm1a", "xopn.xm2a",
      "xopn.xm2b", "xopn.xm1b", "xopn.xm7a", "xopn.xm7b", "xopn.xm7c", "xopn.xm7d",
@@ -326,8 +356,8 @@ PSMALL = [
 ]
 
 # strap widths: the units' strap carries up to 100 uA, the others 5 uA (R10)
-WIDE = {"sn_out": 4.0, "sp_out": 4.0, "sn_ref": 1.6, "sn_rep": 1.6, "sp_ref": 1.6,
-        "sp_rep": 1.6, "sp_copy": 1.6}
+WIDE = {"sn_out": 14.0, "sp_out": 14.0, "sn_ref": 2.4, "sn_rep": 2.4, "sp_ref": 2.4,
+        "sp_rep": 2.4, "sp_copy": 2.4}
 
 # ---- taps, wells and oxide -------------------------------------------------------------
 
@@ -356,34 +386,37 @@ def stack(x, y, t_layer):
     return c.dbbox()
 
 
-def capacitors(y, x0):
-    """The three Miller capacitors in a row above the P array. Each plate reaches Metal4 at
-    its own height under the row, where a Metal4 line runs to the net's spine."""
+def capacitors(y, x0, keep_out):
+    """The three Miller capacitors stacked beside the P rows. Each plate reaches Metal4 under
+    its capacitor, where a Metal4 line runs to the net's spine."""
     caps = [k for k, v in DEVS.items() if v[0] == "cap_cmim"]
     lines = []
-    x = x0
-    cy = y + 14.0
-    for k, name in enumerate(sorted(caps)):
+    cy = y
+    for name in sorted(caps):
         _, (ntop, nbot), p = DEVS[name]
         w, l = um(p["w"]), um(p["l"])
+        while any(abs(cy - 5.0 - k) < JOIN_H / 2 + 4.0 for k in keep_out):
+            cy += 2.0                     # the lines stay off the joining bars' Metal4
         c = ly.create_cell("cmim", "SG13_dev", {"w": "%gu" % w, "l": "%gu" % l})
-        top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x, cy)))
-        yb = cy - 2.0 - 2.0 * k           # bottom plate's line
-        yt = cy - 8.0 - 2.0 * k           # top plate's line
-        box("Metal5", x + 1.0, yb - 0.8, x + 3.0, cy)
-        stack(x + 2.0, yb, "Metal5")
-        box("TopMetal1", x + w - 4.0, yt - 1.2, x + w - 1.0, cy + 1.0)
-        stack(x + w - 2.5, yt, "TopMetal1")
-        lines += [(nbot, yb, x + 2.0), (ntop, yt, x + w - 2.5)]
-        x += w + 6.0
-    return lines, x, cy + 70.0
+        top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x0, cy)))
+        yb = cy - 2.5                     # bottom plate's line
+        yt = cy - 7.0                     # top plate's line
+        box("Metal5", x0 + 1.0, yb - 0.8, x0 + 3.0, cy)
+        stack(x0 + 2.0, yb, "Metal5")
+        box("TopMetal1", x0 + w - 4.0, yt - 1.2, x0 + w - 1.0, cy + 1.0)
+        stack(x0 + w - 2.5, yt, "TopMetal1")
+        lines += [(nbot, yb, x0 + 2.0), (ntop, yt, x0 + w - 2.5)]
+        cy += l + 14.0
+    return lines
 
 
 # ---- spines, joining points and ports ------------------------------------------------------
 
-SPINE_W = {"sn_out": 6.0, "sp_out": 6.0, "vss": 2.0, "vdd": 2.0, "sn_ref": 2.0,
+SPINE_W = {"sn_out": 10.0, "sp_out": 10.0, "vss": 2.0, "vdd": 2.0, "sn_ref": 2.0,
            "sn_rep": 2.0, "sp_ref": 2.0, "sp_rep": 2.0, "sp_copy": 2.0}
-FIRST = ["sn_ref", "sn_out", "sn_rep", "vss", "sp_ref", "sp_out", "sp_rep", "sp_copy", "vdd"]
+# Each rail's spine sits between its straps' spines, so that the units' current never flows
+# in the joining bar beside the reference's.
+FIRST = ["sn_ref", "sn_rep", "vss", "sn_out", "sp_ref", "sp_rep", "sp_copy", "vdd", "sp_out"]
 
 
 def spines(xfield, caplines, joins):
@@ -394,10 +427,13 @@ def spines(xfield, caplines, joins):
     need = [n for n in FIRST if n in need] + sorted(n for n in need if n not in FIRST)
     xs = {}
     x = xfield
+    prev = 0.0
     for n in need:
         w = SPINE_W.get(n, TRK)
+        x += space(prev, w)
         xs[n] = x + w / 2
-        x += w + TSP
+        x += w
+        prev = w
     # tracks
     for n, ts in tracks.items():
         by_y = {}
@@ -429,20 +465,72 @@ def spines(xfield, caplines, joins):
     return xs, x
 
 
+JOIN_H = 8.0       # height of the Metal4 joining bar
+
+
 def join(xs, nets, y):
     """The one point where source straps meet their rail: a Metal4 bar across the spines."""
     x1 = min(xs[n] for n in nets) - 3.0
     x2 = max(xs[n] for n in nets) + 1.0
-    box("Metal4", x1, y - 1.0, x2, y + 1.0)
+    box("Metal4", x1, y - JOIN_H / 2, x2, y + JOIN_H / 2)
     for n in nets:
-        via(3, xs[n], y, fit(SPINE_W.get(n, TRK)), 4)
+        via(3, xs[n], y, fit(SPINE_W.get(n, TRK)), fit(JOIN_H))
+
+
+# ---- strap drops (R10) -------------------------------------------------------------------
+# Worst wire: 103 mOhm/sq on Metal2..4, 20 Ohm a Via1..3 cut (the kit's wcs extraction
+# figures). Each unit carries the 5 uA reference current at full scale. The Metal1 strip and
+# the three Via1 cuts under each unit are alike for every unit and the reference, so they
+# move every source alike and are left out.
+
+RSQ, RCUT, IUNIT = 0.103, 20.0, 5e-6
+
+
+def strap_drops(xs, rail, nets, y_join):
+    """Worst drop from a unit's source to the joining point, for each strap, in volts."""
+    out = {}
+    for n in nets:
+        ws = SPINE_W[n]
+        by_y = {}
+        for yy, wd, px in tracks[n]:
+            by_y.setdefault(round(yy, 4), [wd, []])[1].append(px)
+        worst = 0.0
+        spine_in = []
+        for yy, (wd, pxs) in by_y.items():
+            pxs = sorted(pxs)
+            v, i_cum = 0.0, 0.0
+            drops = []
+            for k, px in enumerate(pxs):        # from the far end toward the spine
+                i_cum += IUNIT
+                nxt = pxs[k + 1] if k + 1 < len(pxs) else xs[n]
+                drops.append(v)
+                v += i_cum * RSQ * (nxt - px) / wd
+            i_row = IUNIT * len(pxs)
+            v_track = v + i_row * RCUT / (fit(ws) * fit(wd))    # down the Via2 array
+            spine_in.append((yy, i_row, v_track))
+        # along the spine to the joining bar: the rows beyond a row's height add their current
+        i_all = sum(i for _, i, _ in spine_in)
+        for yy, i_row, v_track in spine_in:
+            v = v_track
+            ends = sorted(abs(y3 - y_join) for y3, _, _ in spine_in
+                          if (y3 - y_join) * (yy - y_join) >= 0 and abs(y3 - y_join) <= abs(yy - y_join))
+            prev = 0.0
+            for e in ends:                     # segments from the bar out to this row
+                i_seg = sum(i3 for y3, i3, _ in spine_in
+                            if (y3 - y_join) * (yy - y_join) >= 0 and abs(y3 - y_join) >= e)
+                v += i_seg * RSQ * (e - prev) / ws
+                prev = e
+            v += i_all * RCUT / (fit(ws) * fit(JOIN_H))               # Via3 onto the bar
+            v += i_all * RSQ * abs(xs[rail] - xs[n]) / JOIN_H         # the bar to the rail
+            worst = max(worst, v)
+        out[n] = (sum(i for _, i, _ in spine_in), worst)
+    return out
 
 
 if __name__ == "__main__":
     used = set()
     y = 0.0
-    xmax = 0.0
-    taps = []
+    taps = []                                    # (y, polarity, x1, x2)
     order = ([(r, "n") for r in array_rows("n") + list(reversed(NSMALL[1:])) + [NSMALL[0]]] +
              [(r, "p") for r in [PSMALL[0]] + PSMALL[1:] + array_rows("p")])
     mids = {}
@@ -457,15 +545,26 @@ if __name__ == "__main__":
         y, xe = row(r, y, WIDE, pol)
         if k in (2, len(order) - 3):          # the middle array rows: joining points
             mids[pol] = (y0 + y) / 2
-        xmax = max(xmax, xe)
         taps.append((y, pol))
         y += 1.4
         used.update(e for e in r if isinstance(e, str))
     missing = set(k for k, v in DEVS.items() if v[0] != "cap_cmim") - used
     assert not missing, missing
     y_ptop = y
-    caplines, xc, y_top = capacitors(y + 2.0, X0)
-    xmax = max(xmax, xc)
+    xmax = max(b[2] for b in rows_box)
+    xmin_p = min(b[0] for b in rows_box if b[4] == "p")
+    xmin = min(b[0] for b in rows_box)
+    # a tie spans the rows on either side of it
+    spans = []
+    for yy, pol in taps:
+        near = [b for b in rows_box if b[4] == pol and (abs(b[3] - yy) < 0.01 or
+                                                         abs(b[1] - (yy + 1.4)) < 0.01 or
+                                                         abs(b[1] - (yy + 2.0)) < 0.01)]
+        x1 = min(b[0] for b in near) if near else xmin_p
+        spans.append((yy, pol, x1 - 1.0))
+    # the Miller capacitors on the free side of the P rows
+    caplines = capacitors(y_np + 14.0, xmin_p - 80.0 if xmin_p - 80.0 > X0 else X0,
+                          list(mids.values()))
     joins = {"vss": [mids["n"]] + [t[0] + 0.7 for t in taps if t[1] == "n"],
              "vdd": [mids["p"]] + [t[0] + 0.7 for t in taps if t[1] == "p"]}
     for n in ("sn_ref", "sn_out", "sn_rep"):
@@ -475,15 +574,22 @@ if __name__ == "__main__":
     xs, xf = spines(xmax + 4.0, caplines, joins)
     join(xs, ["sn_ref", "sn_out", "sn_rep", "vss"], mids["n"])
     join(xs, ["sp_ref", "sp_out", "sp_rep", "sp_copy", "vdd"], mids["p"])
-    for yy, pol in taps:
-        tap_strip(X0 - 1.0, xmax, yy + 0.4, pol)
+    for yy, pol, x1 in spans:
+        tap_strip(x1, xmax, yy + 0.4, pol)
         rail = "vss" if pol == "n" else "vdd"
         box("Metal1", xmax, yy + 0.55, xs[rail], yy + 0.85)
         via(1, xs[rail], yy + 0.7)
         via(2, xs[rail], yy + 0.7)
         box("Metal2", xs[rail] - 0.4, yy + 0.45, xs[rail] + 0.4, yy + 0.95)   # M2.d
-    box("NWell", X0 - 3.0, y_np + 1.5, xmax + 1.0, y_ptop + 0.5)
-    box("ThickGateOx", X0 - 3.0, -1.5, xmax + 1.0, y_ptop + 0.5)
-    print("drawn: %.1f um x %.1f um" % (xf - X0 + 3.0, y_top + 1.5))
+    print("source straps at full scale: current, worst drop from a unit to the joining point")
+    for rail, nets, yj in (("vss", ["sn_ref", "sn_rep", "sn_out"], mids["n"]),
+                           ("vdd", ["sp_ref", "sp_rep", "sp_copy", "sp_out"], mids["p"])):
+        for n, (i, v) in strap_drops(xs, rail, nets, yj).items():
+            print("  %-8s %6.1f uA  %6.4f mV" % (n, i * 1e6, v * 1e3))
+    pw = min(x1 for _, pol, x1 in spans if pol == "p")
+    box("NWell", pw - 2.0, y_np + 1.5, xmax + 1.0, y_ptop + 0.5)
+    box("ThickGateOx", min(x1 for _, _, x1 in spans) - 2.0, -1.5, xmax + 1.0, y_ptop + 0.5)
+    bb = top.dbbox()
+    print("drawn: %.1f um x %.1f um" % (bb.width(), bb.height()))
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     ly.write(OUT)
