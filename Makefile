@@ -16,7 +16,8 @@ all: $(SEQ_VVP) $(LAYOUT)
 layout: $(LAYOUT)
 $(LAYOUT): layout/kapsi_stage.py $(wildcard cells/*.spice)
 	mkdir -p build/layout
-	$(KLAYOUT) -r layout/kapsi_stage.py | tee build/layout/kapsi_stage.log
+	$(KLAYOUT) -r layout/kapsi_stage.py > build/layout/kapsi_stage.log; st=$$?; \
+	  cat build/layout/kapsi_stage.log; exit $$st
 
 # the layout's picture in doc/
 layout-png: $(LAYOUT)

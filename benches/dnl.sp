@@ -68,10 +68,12 @@ XSTG   vdd 0 vgp el ret vb_amp_n vb_amp_p son son_b aon aon_b tg tg_b
 * wire loads of kapsi_channel on the stage's inputs
 CWVG   vgp     0      30f
 
-.option reltol=1e-5 vntol=1e-9 rshunt=1e12
-* vntol 1 nV: the source straps of 0.5 to 2 Ohm carry the currents as a few microvolts, and with
-* the default 1 uV a point at code 14 (ff, 3.0 V, 85 C) was accepted that left 0.7 uA unbalanced at
-* vgn and read 0 uA (see the failure notes)
+.option reltol=1e-5 rshunt=1e12
+* vntol stays at its default. It was 1 nV while the schematic held source straps of 0.5 to 2 Ohm
+* (a point at code 14, ff, 3.0 V, 85 C, was accepted with 0.7 uA unbalanced at vgn). On the
+* extracted stage, which has no resistors, 1 nV sent one mismatch sample's sweep through 144
+* transient operating points (over 20 minutes). The default gave the same currents within
+* 1 pA in 4 minutes (see the failure notes).
 * rshunt 1 TOhm at each node: the code-0 operating point went to NaN without it (see the pulse bench)
 .control
 * one DC sweep per polarity; each file holds the current into the electrode against the code

@@ -15,6 +15,7 @@
 
 import os
 import re
+import sys
 import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -582,14 +583,19 @@ if __name__ == "__main__":
         via(2, xs[rail], yy + 0.7)
         box("Metal2", xs[rail] - 0.4, yy + 0.45, xs[rail] + 0.4, yy + 0.95)   # M2.d
     print("source straps at full scale: current, worst drop from a unit to the joining point")
+    over = []
     for rail, nets, yj in (("vss", ["sn_ref", "sn_rep", "sn_out"], mids["n"]),
                            ("vdd", ["sp_ref", "sp_rep", "sp_copy", "sp_out"], mids["p"])):
         for n, (i, v) in strap_drops(xs, rail, nets, yj).items():
             print("  %-8s %6.1f uA  %6.4f mV" % (n, i * 1e6, v * 1e3))
+            over += [n] if v > 0.1e-3 else []
     pw = min(x1 for _, pol, x1 in spans if pol == "p")
     box("NWell", pw - 2.0, y_np + 1.5, xmax + 1.0, y_ptop + 0.5)
     box("ThickGateOx", min(x1 for _, _, x1 in spans) - 2.0, -1.5, xmax + 1.0, y_ptop + 0.5)
     bb = top.dbbox()
     print("drawn: %.1f um x %.1f um" % (bb.width(), bb.height()))
+    if over:                          # R10: no GDS from a drawing whose straps drop too much
+        print("strap drop above 0.1 mV: " + " ".join(over))
+        sys.exit(1)
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     ly.write(OUT)

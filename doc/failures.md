@@ -230,3 +230,41 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
   read. Then 20 of 20 mismatch samples at tt read DNL 0.04 to 0.17 LSB, 8 minutes on 8 cores
   (signoff sim, dnl, tt, 20 samples); one point of sample 1 still came from the transient
   fallback, and its 64 codes still rise with a least step of 0.86 LSB.
+
+## 24. DNL sweep took over 20 minutes on the extracted stage
+
+- What: with the stage extracted, mismatch sample 6 of the dnl bench at tt took over 20 minutes
+  (`signoff sim`, dnl, tt, 20 samples), past the bench's time limit. 144 of its points fell
+  back to a transient operating point. The other samples took about 5 minutes each.
+- Cause: vntol 1 nV (note 23). It was chosen for the schematic's source-strap resistors, which
+  carried the currents as a few microvolts. The extracted stage has no resistors (C only), and
+  at 1 nV Newton stalled at many points of that sample.
+- Fix: vntol back at its default. A hand-run copy of sample 6's deck read the same 64 sink
+  currents within 1 pA in 4 minutes, with no transient fallback.
+
+## 25. First layout: source straps dropped up to 0.26 mV
+
+- What: in the first drawing of kapsi_stage, the units' strap (4 um of Metal2 along rows about
+  270 um long) dropped 0.26 mV from the far unit to the joining point, and the P units' strap
+  0.33 mV. The limit is 0.1 mV (design review R10).
+- Cause: the spine field sits at the rows' right end, so each row's 40 uA ran the row's whole
+  length. The P rows, narrower than the N rows, started at the left edge and so ran a further
+  130 um to the spines. The joining bar and its vias carried the full 100 uA through 0.4 Ohm.
+- Fix: unit straps 14 um wide with 10 um spines, every row ending at the spine field, and a
+  joining bar 8 um high with its rail's spine between the straps. The worst drop is now 0.083 mV.
+  `make layout` refuses to write a layout whose strap drops exceed 0.1 mV.
+
+## 26. Layout: n-well ties too far from the first PMOS row
+
+- What: the kit's DRC deck reported LU.a (p+ active in n-well more than 20 um from a well tie)
+  on the first PMOS row.
+- Cause: that row's lower channel holds about 20 source and drain tracks, so its tie below was
+  more than 20 um from the devices' lower edge.
+- Fix: well ties inside the row, between devices, each on the vdd track of the row's channel.
+
+## 27. Layout: a capacitor line shorted vdd to amp_p
+
+- What: after the Miller capacitors moved beside the P rows, LVS found the ports vdd and amp_p
+  shorted.
+- Cause: one capacitor's Metal4 line crossed the P straps' Metal4 joining bar at the same height.
+- Fix: each capacitor moves up until its lines clear the joining bars by 4 um.
