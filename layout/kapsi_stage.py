@@ -192,14 +192,14 @@ def place(model, w, l, ng, nets, x0, y0):
 
 # ---- rows and channels -----------------------------------------------------------
 # A row is a list of entries: a device's instance path, ("dummy", model, w, l) for a unit
-# whose every terminal is on the rail, or ("gap", um). ng in FOLD draws a device as fingers
+# whose every terminal is on the rail, ("tap",) for a tie on the rail inside the row, or
+# ("gap", um). ng in FOLD draws a device as fingers
 # (LVS merges them; the schematic gives the total width).
 
 FOLD = {"xsnk.xnc": 2, "xsrc.xpc": 4, "xopp.xm6": 2, "xa11.xm6": 2,
         "xopn.xm1a": 3, "xopn.xm1b": 3, "xopn.xm2a": 3, "xopn.xm2b": 3}
 
-tracks = {}      # net -> list of (y, width, x_left)
-spine_y = {}     # net -> list of y where the spine must reach
+tracks = {}      # net -> list of (track y, track width, pin x)
 rows_box = []    # (x1, y1, x2, y2, polarity)
 X0 = 0.0
 XR = 273.0         # right edge of every row: the N array's width
@@ -255,7 +255,7 @@ def row(entries, y, wide=None, pol="n"):
             x += i[1]
             continue
         if i[0] == "tap":             # a tie inside the row, on its rail's track (LU.a)
-            h = 10.0
+            h = hmax
             box("Activ", x, y_dev, x + 0.6, y_dev + h)
             if pol == "n":
                 box("pSD", x - 0.1, y_dev - 0.1, x + 0.7, y_dev + h + 0.1)
@@ -302,8 +302,9 @@ def row(entries, y, wide=None, pol="n"):
 # ---- placement ------------------------------------------------------------------------
 # N array and P array: 3 rows of 10 units, mirrored about the array's centre: reference (R)
 # and replica (P) at the centre, full-range units (H) and low-range units (L) in pairs about
-# it, charge-return units (K) and the copy (C) filling the remaining symmetric places, one
-# dummy unit at each row's end and a row of dummies above and below.
+# it, charge-return units (K) in the remaining symmetric places, and in the last one (D) a
+# dummy in the N array and the 1:1 copy P_11 in the P array; one dummy unit at each row's end
+# and a row of dummies above and below.
 
 PLAN = ["H K H L H H L H K H",
         "K H K H R P L D H K",
