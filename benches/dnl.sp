@@ -20,12 +20,14 @@ RBIAS  0       ibias  1g
 * electrode with its double layer discharged
 REL    el      ret    10k
 
-* code bits in the VDD domain: VCODE is swept over 0..63 in steps of 0.1; at an integer it is
+* code bits in the VDD domain: VCODE is swept over 0..63 in steps of 0.05; at an integer it is
 * the code, and between codes n and n+1 each changed bit moves linearly over 0.3 to 0.7. The
 * sweep then reaches each code from a nearby solution: with bits that jumped, a point at a
 * major carry needed gmin stepping and fell back to a transient operating point that read a
-* wrong current (see the failure notes). Some points still need gmin stepping (80 of 1262 at
-* tt), and one point of one mismatch sample still came from the fallback in the whole run.
+* wrong current (see the failure notes). On the extracted stage, steps of 0.1 still left one
+* mismatch sample's sweep stopped at a point that gmin stepping, source stepping and the
+* transient fallback all failed; at 0.05 its 64 codes read within 11 pA of a run with more
+* Newton iterations, and fewer points needed gmin stepping (54 against 80).
 * Only the integer points are read.
 .func cbit(x, k) {floor(x / 2**k) - 2 * floor(x / 2**(k + 1))}
 .func ramp(x) {max(0, min(1, (x - floor(x) - 0.3) / 0.4))}
@@ -77,14 +79,14 @@ CWVG   vgp     0      30f
 * rshunt 1 TOhm at each node: the code-0 operating point went to NaN without it (see the pulse bench)
 .control
 * one DC sweep per polarity; each file holds the current into the electrode against the code
-dc vcode 0 63.05 0.1
+dc vcode 0 63.02 0.05
 let sink = (v(ret) - v(el)) / 10k
 wrdata dnl_sink.txt sink
 alter vson dc = 0
 alter vsonb dc = @vdd[dc]
 alter vaon dc = @vdd[dc]
 alter vaonb dc = 0
-dc vcode 0 63.05 0.1
+dc vcode 0 63.02 0.05
 let source = (v(el) - v(ret)) / 10k
 wrdata dnl_source.txt source
 .endc

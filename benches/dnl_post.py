@@ -17,7 +17,7 @@ def main(folder):
     for polarity in ("sink", "source"):
         name = f"dnl_{polarity}.txt"
         data = measure.read_wrdata(Path(folder) / name, [polarity])
-        # the sweep steps by 0.1 code; the integer points are the codes
+        # the sweep steps by 0.05 code; the integer points are the codes
         codes = data["time"]
         on_code = np.abs(codes - np.round(codes)) < 1e-6
         if not np.count_nonzero(on_code) == 64:

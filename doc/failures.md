@@ -268,3 +268,15 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
   shorted.
 - Cause: one capacitor's Metal4 line crossed the P straps' Metal4 joining bar at the same height.
 - Fix: each capacitor moves up until its lines clear the joining bars by 4 um.
+
+## 28. DNL sweep stopped at one point of one mismatch sample
+
+- What: with vntol at its default (note 24), sample 16 of the dnl bench at tt (`signoff sim`,
+  dnl, tt, 20 samples, extracted stage) stopped at code 45.4 of the sink sweep. Gmin stepping,
+  source stepping and the transient fallback all failed there ("trouble with node vdd"), so
+  the row had no value. Samples 3 and 19 took 24 and 28 points from the transient fallback.
+- Cause: the sweep's points, 0.1 code apart, were still too far apart for Newton to start
+  from the last solution at a point where the bits move.
+- Fix: steps of 0.05. On a hand-run copy of sample 16 the sweep finished with 54 gmin steps
+  and no fallback, in 3 minutes against 4.5, and its 64 codes read within 11 pA of a run with
+  200 Newton iterations a point (itl2), which also finished.
