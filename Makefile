@@ -36,7 +36,7 @@ seq-bench:
 	vvp -n build/kapsi_seq_tb.vvp
 
 # pulse at typical with its plot
-demo: $(SEQ_VVP)
+demo: $(SEQ_VVP) $(LAYOUT)
 	signoff sim signoff/kapsi.toml pulse --corner tt
 	$(PYTHON) tools/plot_pulse.py $(DEMO)/pulse.txt doc/pulse_tt.png
 
@@ -45,7 +45,7 @@ JOBS    ?= $(shell nproc)
 CROSSINGS := x_ss_cold_bcs,x_ff_hot_3v0,x_ff_cold_3v0,x_ss_hot_3v6,x_ff_hot_wcs
 CROSS_AC_DC   := stab dnl
 CROSS_CHANNEL := fs comp tg bal step safety trip powerup pulse sequence
-crossings: $(SEQ_VVP)
+crossings: $(SEQ_VVP) $(LAYOUT)
 	mkdir -p build
 	-signoff sim crossings/kapsi_crossings.toml $(CROSS_AC_DC) --corner $(CROSSINGS) \
 	  --samples 0 -j $(JOBS) --out build/crossings_ac_dc > build/crossings_ac_dc.log 2>&1
@@ -55,7 +55,7 @@ crossings: $(SEQ_VVP)
 	  build/crossings_channel.log
 
 # balance over 200 fixed-seed mismatch samples at typical, once outside CI
-balance-long: $(SEQ_VVP)
+balance-long: $(SEQ_VVP) $(LAYOUT)
 	mkdir -p build
 	-signoff sim signoff/kapsi.toml bal --corner tt --samples 200 -j $(JOBS) --out build/balance_long \
 	  > build/balance_long.log 2>&1

@@ -303,8 +303,9 @@ def row(entries, y, wide=None, pol="n"):
 # N array and P array: 3 rows of 10 units, mirrored about the array's centre: reference (R)
 # and replica (P) at the centre, full-range units (H) and low-range units (L) in pairs about
 # it, charge-return units (K) in the remaining symmetric places, and in the last one (D) a
-# dummy in the N array and the 1:1 copy P_11 in the P array; one dummy unit at each row's end
-# and a row of dummies above and below.
+# dummy in the N array and the 1:1 copy P_11 in the P array; one dummy unit at each row's end.
+# The rows stand apart, with their channels between them, so every unit sees the same space
+# above and below: the outer rows need no row of dummies.
 
 PLAN = ["H K H L H H L H K H",
         "K H K H R P L D H K",
@@ -321,14 +322,13 @@ def array_rows(side):
             "K": [s + ".x%sk%d" % (side, k) for k in (1, 3, 4, 5, 6, 7, 2)],
             "D": [("dummy",) + unit] if side == "n" else ["xm11.xp11"]}
     dummy = ("dummy",) + unit
-    rows = [[dummy] * 12]
+    rows = []
     for line in PLAN:
         r = [dummy]
         for ch in line.split():
             r.append(pool[ch].pop(0))
         r.append(dummy)
         rows.append(r)
-    rows.append([dummy] * 12)
     assert all(len(v) == 0 for k, v in pool.items() if k != "D"), pool
     return rows
 
@@ -545,7 +545,7 @@ if __name__ == "__main__":
             y += 2.0
         y0 = y
         y, xe = row(r, y, WIDE, pol)
-        if k in (2, len(order) - 3):          # the middle array rows: joining points
+        if k in (1, len(order) - 2):          # the middle array rows: joining points
             mids[pol] = (y0 + y) / 2
         taps.append((y, pol))
         y += 1.4

@@ -9,9 +9,11 @@ run at about 0.2 V of drain voltage and an op-amp holds the output drain equal t
 reference's (active-feedback mirror), so the output needs about 0.45 V from its rail. A
 SystemVerilog sequencer sets settle, cathodic-first phases, gap and discharge.
 
-Every analog block is a transistor schematic; no block is drawn yet, and the Verilog-A model,
-the phase watchdog, the circuit fault that moves a figure of the model and the layout fault are
-not built yet (see "What is not built yet").
+The output stage (kapsi_stage: both mirrors, the 1:1 copy, their three op-amps and the
+discharge gate) is drawn with the kit's PCells (`layout/kapsi_stage.py`, `doc/layout.md`), and
+every bench simulates its extraction; the bias, the DAC, the level shifters and the interlock
+are transistor schematics. The Verilog-A model, the phase watchdog and the circuit fault that
+moves a figure of the model are not built yet (see "What is not built yet").
 
 ## Block diagram
 
@@ -43,6 +45,11 @@ kapsi_stage holds both mirrors, the 1:1 copy, their three op-amps and the discha
 the reference, copy, replica and output units on separate source straps that meet at one point;
 kapsi_channel is the whole channel that every transient bench includes. One block a file under
 `cells/`, each device with the reason for its size beside it.
+
+![kapsi_stage layout](doc/kapsi_stage_layout.png)
+
+The drawn stage above is 354 um x 474 um: the N array at the bottom, the P array at the top, the
+Miller capacitors beside the P rows and the spines on the right (`doc/layout.md`).
 
 ## Results
 
@@ -112,13 +119,15 @@ Figures that bind no row, from the same run unless named:
 ## Commands
 
 On a fresh machine with the tools of this one (ngspice 45 with the kit's OSDI models, Icarus
-Verilog, the kit under `$PDK_ROOT`, OpenROAD's flow for the sequencer, and `signoff`):
+Verilog, KLayout, Magic and netgen, the kit under `$PDK_ROOT`, OpenROAD's flow for the
+sequencer, and `signoff`):
 
     make demo     # the pulse at typical through the whole channel, and doc/pulse_tt.png
     make test     # what CI runs: pytest, then signoff run on each configuration (with its time), then the pending list
 
-`.ci/run` installs what it uses (make, numpy, pytest, matplotlib), builds from source and runs
-`make test`. Outside CI: `make crossings` (the crossings, every figure into `doc/crossings.md`) and
+`.ci/run` installs what it uses (make, numpy, pytest, matplotlib), builds from source (the
+sequencer and the stage's layout) and runs `make test`. `make layout` draws the stage and prints
+its strap drops; `make layout-png` redraws `doc/kapsi_stage_layout.png`. Outside CI: `make crossings` (the crossings, every figure into `doc/crossings.md`) and
 `make balance-long` (200 balance samples).
 
 ![pulse at typical](doc/pulse_tt.png)
@@ -128,27 +137,31 @@ Verilog, the kit under `$PDK_ROOT`, OpenROAD's flow for the sequencer, and `sign
 The project needs the `signoff` command (version 1.6c here). It judges the channel against the
 specification's rows in `signoff/kapsi.limits.toml`, an unchanged copy of the locked limits,
 through the project's configuration `signoff/kapsi.toml` (kind models: benches, cells, the
-project's own rows and the planted faults). The last line of `signoff run` is its verdict, and
-only **SIGNOFF PASS** is signed off. Today the verdict is SIGNOFF OPEN: everything that fails
-stands in `signoff/pending`, a row each, with its reason, and CI prints that list.
+project's own rows and the planted faults; kapsi_stage there has its layout key, so every bench
+simulates the extracted stage). A second configuration, `signoff/kapsi_stage.toml` (kind
+analog), judges the drawn stage alone: the kit's DRC deck, LVS, C-only extraction, the stage_fs
+rows and the planted layout fault. The last line of `signoff run` is its verdict, and only
+**SIGNOFF PASS** is signed off. Today kapsi_stage.toml ends SIGNOFF PASS and kapsi.toml ends
+SIGNOFF OPEN: everything that fails stands in `signoff/pending`, a row each, with its reason,
+and CI prints that list.
 
 ## Layout of the project
 
 | path | what |
 |---|---|
 | `cells/` | one block a file: kapsi_dac, kapsi_bias, kapsi_ls, kapsi_ctl, kapsi_dischg, kapsi_opamp_n, kapsi_opamp_p, kapsi_sink, kapsi_source, kapsi_mirror11; levels kapsi_stage, kapsi_channel |
+| `layout/kapsi_stage.py` | the output stage's layout (KLayout with the kit's PCells); `make layout` writes `build/layout/kapsi_stage.gds`, never committed |
 | `rtl/kapsi_seq.sv` | the sequencer (vcore domain), run inside the channel decks under ngspice's d_cosim with Icarus |
-| `benches/` | ngspice decks pulse, sequence, fs, comp, step, dnl, bal, stab, tg, safety, powerup, trip; their post scripts; `seq/` the sequencer's self-checking bench |
+| `benches/` | ngspice decks pulse, sequence, fs, comp, step, dnl, bal, stab, tg, safety, powerup, trip, and stage_fs (the stage alone); their post scripts; `seq/` the sequencer's self-checking bench |
 | `crossings/` | the crossings' configuration for `make crossings` |
 | `flow/` | the stock OpenROAD flow for the sequencer and its STA script |
 | `kapsi/measure.py` | measurements (phase charge, DNL, balance, phase margin, overshoot, settling, logic edges, worst-of), tested in `tests/` |
-| `tools/` | the pulse plot, the crossings section of `doc/crossings.md`, the balance statistics |
+| `tools/` | the pulse plot, the layout picture, the crossings section of `doc/crossings.md`, the balance statistics |
 | `tests/faults/` | planted faults, each a patch applied to a copy |
-| `doc/` | `design_review.rst` (every review finding), `failures.md` (design failures), `crossings.md`, plots |
+| `doc/` | `design_review.rst` (every review finding), `failures.md` (design failures), `layout.md` (the drawn stage and its strap drops), `crossings.md`, plots |
 
 ## What is not built yet
 
-See `signoff/pending`; in short: the Verilog-A model and its row, kapsi_stage's layout with its
-extracted runs and the drop of each source strap (every figure above is on the schematic),
-kapsi_guard (the VDD-domain phase watchdog) with the clock-stopped case, the planted circuit
-fault that moves a figure of the model, and the planted layout fault.
+See `signoff/pending`; in short: the Verilog-A model and its row, kapsi_guard (the VDD-domain
+phase watchdog) with the clock-stopped case, and the planted circuit fault that moves a figure
+of the model.

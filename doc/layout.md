@@ -12,7 +12,7 @@ and in what order.
 ![kapsi_stage layout](kapsi_stage_layout.png)
 
 The picture above comes from `make layout-png` (`tools/plot_layout.py`). The drawing is one
-column of device rows, NMOS below and PMOS above, 354 um x 515 um. The rows run, from the
+column of device rows, NMOS below and PMOS above, 354 um x 474 um. The rows run, from the
 bottom up:
 
 1. the N array;
@@ -42,8 +42,9 @@ Routing works the same way in every row:
 
 ## 2. Matched arrays
 
-Each array is 3 rows of 10 units, with one dummy unit at each row's end and a row of 12 dummies
-above and below it. The units are placed point-symmetric about the array's centre, as shown
+Each array is 3 rows of 10 units, with one dummy unit at each row's end. The rows stand apart,
+with their channels between them, so every unit sees the same space above and below it, and
+the outer rows need no row of dummies. The units are placed point-symmetric about the array's centre, as shown
 below:
 - R (reference) and P (parking replica) sit at the centre.
 - H (the 15 full-range units) and L (the 5 low-range units) sit in pairs about the centre. The
