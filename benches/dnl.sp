@@ -70,12 +70,15 @@ XSTG   vdd 0 vgp el ret vb_amp_n vb_amp_p son son_b aon aon_b tg tg_b
 * wire loads of kapsi_channel on the stage's inputs
 CWVG   vgp     0      30f
 
-.option reltol=1e-5 rshunt=1e12
+.option reltol=1e-5 rshunt=1e12 gmin=1e-11
 * vntol stays at its default. It was 1 nV while the schematic held source straps of 0.5 to 2 Ohm
 * (a point at code 14, ff, 3.0 V, 85 C, was accepted with 0.7 uA unbalanced at vgn). On the
 * extracted stage, which has no resistors, 1 nV sent one mismatch sample's sweep through 144
 * transient operating points (over 20 minutes). The default gave the same currents within
 * 1 pA in 4 minutes (see the failure notes).
+* gmin 10 pS (the default is 1 pS): at the default, one mismatch sample still took 70 points
+* from the transient fallback (over 20 minutes); at 10 pS it took one. 10 pS at a junction's
+* 1 to 3 V is 10 to 30 pA, smooth in the code, against an LSB of 79 nA at the reference.
 * rshunt 1 TOhm at each node: the code-0 operating point went to NaN without it (see the pulse bench)
 .control
 * one DC sweep per polarity; each file holds the current into the electrode against the code

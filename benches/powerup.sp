@@ -63,8 +63,11 @@ RTS3   ts3     0      1meg
 RTS4   ts4     0      1meg
 RTS5   ts5     0      1meg
 
-.option method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 rshunt=1e12
-* Currents are good to about 1 nA with these tolerances, a tenth of the 10 nA limit.
+.option method=gear reltol=1e-4 abstol=1e-9 vntol=1e-5 rshunt=1e12
+* Currents are good to about 1 nA with these tolerances, a tenth of the 10 nA limit. reltol
+* 1e-4: with the extracted stage and 1e-3 the run stopped at 402.8 us at tt, as vcore fell
+* through the detector's trip (timestep too small, node vdd); more iterations a step (itl4 100)
+* or a larger gmin stopped at the same instant (failure notes).
 .control
 * The operating point is the all-off state at VDD 0. A 0.1 us step ceiling: with 2 us the
 * step grew to 0.37 us after the code step and the next one never converged (failure notes).

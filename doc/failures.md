@@ -280,3 +280,22 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
 - Fix: steps of 0.05. On a hand-run copy of sample 16 the sweep finished with 54 gmin steps
   and no fallback, in 3 minutes against 4.5, and its 64 codes read within 11 pA of a run with
   200 Newton iterations a point (itl2), which also finished.
+- Then: in the next clean-clone run, sample 6 (another draw, as the layout had changed) took
+  70 points from the fallback at steps of 0.05 and passed the 20-minute limit. Hand-run copies
+  of its deck: steps of 0.1 finished in 5 minutes, steps of 0.1 with itl2 200 took fallbacks
+  again, and steps of 0.05 with gmin 10 pS (the default is 1 pS) finished in 4 minutes with
+  one fallback. The bench now runs at 0.05 with gmin 10 pS: at a junction's 1 to 3 V that is
+  10 to 30 pA, smooth in the code, against 79 nA a reference LSB. Whether a draw converges
+  well still varies from sample to sample; the bench notes each fallback.
+
+## 29. Power-up bench stopped as vcore fell, on the extracted stage
+
+- What: in the first clean-clone run with the stage extracted, the powerup bench stopped at
+  402.8 us at tt (timestep too small, node vdd), as vcore fell through the detector's trip.
+  The four other corners ran.
+- Cause: not found. The stop is at the same instant with reltol 1e-3 and with more Newton
+  iterations per step (itl4 100), and also with gmin 10 pS and itl4 50 (hand-run copies of
+  that run's deck).
+- Fix: reltol 1e-4, as the kit's MOS models have needed elsewhere. The hand-run copy then ran
+  to its end in 9.5 minutes, and read 0.17 nA after the ramp, 100.235 uA in the phase,
+  0.0022 nA 1 ms after the fall, with the TG on.
