@@ -8,10 +8,12 @@ netlists after the first build (R9 to R14), and a sweep of a copy of the comp be
 reason for none, the test or run that covers it and the result of that run today.
 
 Unless the row says otherwise, a result comes from the whole-channel run of ``.ci/run`` named in
-the README's table of results (``signoff run signoff/kapsi.toml``, every analog block on its
-schematic, five corners, mismatch at tt with fixed seeds). That run is the clean-clone
-``.ci/run`` of commit 08d7bcb on 2026-12-23 (SIGNOFF OPEN, the model row pending); the crossings
-are the run of ``make crossings`` recorded in the crossings document.
+the README's table of results (``signoff run signoff/kapsi.toml``, five corners, mismatch at tt
+with fixed seeds), with the output stage extracted from its layout (C only) and the other
+blocks on their schematics. That run is the clean-clone ``.ci/run`` of commit 7124077 on
+2026-12-23. Figures marked 08d7bcb come from the earlier clean-clone run with every block on its
+schematic, and the crossings are the schematic run of ``make crossings`` recorded in the
+crossings document.
 
 1. Findings
 -----------
@@ -36,8 +38,8 @@ Every finding of the four rounds is listed once, in the order raised.
      - kapsi_sink and kapsi_source export the output drain; in all three loops the reference
        drain goes to the non-inverting input and the sensed drain to the inverting one.
      - stab bench (loop gain at 0.01 Hz and phase margin of each loop); fs bench.
-     - All three loops closed at every corner: least phase margin 63.9 deg (sink,
-       ff_cold); full scale 100.08 to 100.36 uA.
+     - All three loops closed at every corner: least phase margin 60.2 deg (sink,
+       ff_cold); full scale 100.10 to 100.38 uA.
    * - R2
      - The first phase after a code load started before the references settled: about 50 %
        short at code 1, one-sided.
@@ -46,8 +48,8 @@ Every finding of the four rounds is listed once, in the order raised.
        (300 us by default) before the first phase after a code or range change.
      - pulse bench (code 63 after a change from 0); sequence bench, row ``low_code_charge``
        (code 1 right after a change from 63, each phase's charge, tt).
-     - Code 63 after a change from 0: worse phase 0.20 % at tt, at most 0.36 % (ff_hot).
-       Code 1 right after 63: 1.04 % (tt); 0.88 to 1.29 % at the crossings.
+     - Code 63 after a change from 0: worse phase 0.32 % at tt, at most 0.43 % (ff_hot).
+       Code 1 right after 63: 1.08 % (tt); 0.88 to 1.29 % at the crossings (schematic).
    * - R3
      - The balance budget was worked at code 32 without systematic terms; P_11's cascode sat
        far from P_ref's, 1 to 3 % cathodic-high.
@@ -56,15 +58,18 @@ Every finding of the four rounds is listed once, in the order raised.
        100 um² (P) sized at code 32.
      - bal bench: 30 fixed-seed samples (rows ``balance``, ``balance_low``), with no mismatch
        (systematic part), and ``make balance-long`` (200 samples, outside CI).
-     - 30 samples: 3-sigma bounds -1.29 % and +1.35 % (sigma 0.44 %). 200 samples (make
-       balance-long, commit 08d7bcb): sigma 0.390 %, -1.13 % and +1.21 %. No mismatch:
-       0.027 to 0.037 % at the crossings.
+     - 30 samples: 3-sigma bounds -1.05 % and +1.33 % (mean +0.14 %, sigma 0.40 %). 200
+       samples (make balance-long, commit 08d7bcb, schematic): sigma 0.390 %, -1.13 % and
+       +1.21 %. No mismatch: 0.027 to 0.037 % at the crossings (schematic).
    * - R4
      - DAC units at 79 nA in weak inversion: sigma(DNL) about 0.45 LSB at a major carry.
      - High: the DNL row.
      - Units W 0.5 um, L 40 um, each its own instance.
      - dnl bench, 20 fixed-seed samples, both polarities. No bench prints a unit's gm/I.
-     - Largest DNL 0.173 LSB, least step 0.856 LSB (20 samples, tt).
+     - 18 of 20 samples (tt): largest DNL 0.144 LSB, least step 0.856 LSB. Sample 10 read
+       62 LSB at a point from ngspice's transient fallback and sample 7 did not finish in
+       20 minutes: the rows are unmet and pending (failure notes 24 and 28). 08d7bcb
+       (schematic): 0.173 LSB and 0.856 LSB on all 20.
    * - R5
      - Neither op-amp off-state worked: parked on a shared bias it dragged vdref, unparked it
        slammed the cascode on.
@@ -74,7 +79,7 @@ Every finding of the four rounds is listed once, in the order raised.
        break-before-make hand-over in kapsi_ctl.
      - fs bench prints each op-amp's output parked and active, both ranges; pulse bench prints
        overshoot and settling of each phase.
-     - Parked minus active op-amp output within -39 to +23 mV in both ranges at every
+     - Parked minus active op-amp output within -34 to +25 mV in both ranges at every
        corner; phase-start overshoot under R14.
    * - R6
      - A phase could stay on with no end: vcore or the clock lost mid-phase, or VDD up before
@@ -94,7 +99,7 @@ Every finding of the four rounds is listed once, in the order raised.
        held closed in idle by default.
      - sequencer bench (abort and reset in each state); sequence bench, row
        ``abort_residual`` (abort 100 us into a code-63 phase, tt).
-     - 9.10 mV after the discharge (tt); 9.08 to 9.12 mV at the crossings; sequencer
+     - 9.10 mV after the discharge (tt); 9.08 to 9.12 mV at the crossings (schematic); sequencer
        bench 0 failures.
    * - R8
      - The sign-off time was over the 30-minute aim with transient DNL and balance.
@@ -119,7 +124,7 @@ Every finding of the four rounds is listed once, in the order raised.
      - Project row ``discharge_ron``: dis asserted, electrode 20 mV and 200 mV either side of
        the return, at most 1 kOhm at every corner.
      - tg bench.
-     - 618 Ohm at worst (ss_hot); 300 to 493 Ohm at the crossings.
+     - 618 Ohm at worst (ss_hot); 300 to 493 Ohm at the crossings (schematic).
    * - C3
      - The stability bench left out the parked loops, where the code-1 replica puts a slow
        pole in the loop.
@@ -127,8 +132,8 @@ Every finding of the four rounds is listed once, in the order raised.
      - stab measures each loop active and parked, at codes 1, 32 and 63, in both ranges, and
        reports the least margin.
      - stab bench.
-     - Least margins 63.9 / 68.8 / 74.8 deg (sink / source / copy), all at ff_cold; 64.06
-       deg at the crossings.
+     - Least margins 60.2 / 66.3 / 73.0 deg (sink / source / copy), all at ff_cold, through
+       the extracted stage's loop-break pins; 64.06 deg at the crossings (schematic).
    * - R9
      - The vcore detector tripped below the level where the level shifters stop following
        their inputs: at ss, 0 C, 3.0 V with vcore sagging to 0.70 V during a code-63 phase the
@@ -149,14 +154,15 @@ Every finding of the four rounds is listed once, in the order raised.
      - The 1:1 copy sat outside the drawn stage, and C-only extraction cannot see source-rail
        drops (1 mV on P_11's gate gives 0.25 % of balance, 5 Ohm in a unit strap about 0.2 %).
      - High for the drawn stage: balance.
-     - kapsi_mirror11 and its op-amp are inside kapsi_stage; reference, copy, replica and
-       output units have their own source straps joined at one point (estimated resistances
-       in the schematic until the stage is drawn). The drop of each strap from the drawn metal
-       waits for the layout.
-     - bal bench on the schematic with the straps; the layout note and bal on the extracted
-       stage wait for the drawing (pending list).
-     - Balance as in R3 with the estimated straps; the layout note and the extracted runs
-       are pending.
+     - kapsi_mirror11 and its op-amp are inside kapsi_stage, and P_11 sits in the P array with
+       P_ref and the replica. Reference, copy, replica and output units each have their own
+       source strap. The straps of each rail meet at one point, a Metal4 bar, with the rail's
+       spine between them. The unit straps are 14 um of Metal2 (layout note, section 3).
+     - ``make layout`` prints each strap's worst drop at full scale from the drawn metal (wcs
+       sheet and via resistance), and writes no GDS above 0.1 mV (tested in
+       ``tests/test_layout.py``); bal on the extracted stage, 30 samples.
+     - Worst drops 0.083 mV (N units) and 0.072 mV (P units); the references' 0.046 and
+       0.035 mV. Balance on the extracted stage: -1.05 % to +1.33 % (3 sigma of 30 samples).
    * - R11
      - The stability bench wired the leaf cells itself, so the drawn stage would never reach
        the stability rows.
@@ -165,7 +171,7 @@ Every finding of the four rounds is listed once, in the order raised.
        drives), joined in kapsi_channel; stab instantiates kapsi_stage and injects between
        them.
      - stab bench.
-     - stab runs through the pins, both ranges: margins as in C3.
+     - stab runs through the pins of the extracted stage, both ranges: margins as in C3.
    * - R12
      - Figures in the docs that no bench printed (parked levels, son and tg overlap,
        overshoot duration and charge, idle supply).
@@ -183,9 +189,9 @@ Every finding of the four rounds is listed once, in the order raised.
      - The 30-sample figure is given with its uncertainty, and a 200-sample run outside CI
        gives the figure.
      - ``make balance-long`` (200 fixed-seed samples at tt, schematic).
-     - 30 samples: sigma 0.44 % (95 % interval 0.33 to 0.55 %), bounds -1.29 % and +1.35
-       %. 200 samples: sigma 0.390 % (0.352 to 0.428 %), bounds -1.13 % and +1.21 %. The
-       1 % stretch is missed; the 2 % row holds.
+     - 30 samples: sigma 0.40 %, bounds -1.05 % and +1.33 %. 200 samples (08d7bcb,
+       schematic): sigma 0.390 % (0.352 to 0.428 %), bounds -1.13 % and +1.21 %. The 1 %
+       stretch is missed; the 2 % row holds.
    * - R14
      - Each phase started with a current overshoot: 19 % at tt and 27 % at ff_hot (code 63),
        82 % at code 1 after a code change, over 1 % for 28 us there. Cause: the units' drain
@@ -196,11 +202,11 @@ Every finding of the four rounds is listed once, in the order raised.
        take the charge back at every code (failure note 20).
      - pulse bench (overshoot, its charge and settling to 1 %, each phase, every corner);
        sequence bench (code 1, tt).
-     - Settling to 1 % at tt 0.05 us cathodic and 0.33 us anodic, 0.8 and 3.1 pC (the run
-       of 3cd1166: 4.9 us, 20 pC cathodic). At ss_cold and ff_hot the cathodic settling
-       is still 4.7 and 4.9 us, with 0.2 and 16.4 pC (3cd1166 at ff_hot: 6.8 us, 40 pC).
-       Peaks 16 to 36 %, a 30 ns charging of the drains. Code 1 after 63: peaks 110 % and
-       103 %, 22 and 12 us, charge error 1.04 %.
+     - Settling to 1 % at tt 0.09 us cathodic and 1.18 us anodic, 3.3 and 4.8 pC. At
+       ss_cold and ff_hot the cathodic settling is still 4.2 and 5.4 us, with 0.5 and
+       18.8 pC. Peaks 21 to 56 % (08d7bcb, schematic: 16 to 36 %, 16.4 pC at ff_hot), a
+       30 ns charging of the drains. Code 1 after 63: peaks 140 % and 77 %, 24 and 15 us,
+       charge error 1.08 %.
    * - R15
      - Near the knee the output loops settle slowly after a step of the electrode voltage: a
        staircase with 15 us holds read -0.34 % at 0.45 V at ss_hot (source).
@@ -209,5 +215,5 @@ Every finding of the four rounds is listed once, in the order raised.
        inside a phase. The comp bench holds each level 40 us before it reads.
      - step bench, project row ``step_settling`` (code 63, electrode stepped 0.5 V to 0.45 V
        from the active rail, settling to 0.1 %, worse phase, at most 50 us, every corner).
-     - 21.3 us at worst (ss_hot), 8.65 to 21.3 us over the corners; at most 21.0 us at
-       the crossings.
+     - 20.8 us at worst (ss_hot), 8.43 to 20.8 us over the corners; at most 21.0 us at
+       the crossings (schematic).

@@ -53,30 +53,32 @@ Miller capacitors beside the P rows and the spines on the right (`doc/layout.md`
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 08d7bcb
-(2026-12-23, empty HOME): `signoff run signoff/kapsi.toml`, every analog block on its
-**schematic** (no block is drawn or extracted yet), at the five corners tt (3.3 V, 27 C),
-ss_cold and ss_hot (3.0 V, 0 and 85 C), ff_cold and ff_hot (3.6 V, 0 and 85 C); mismatch runs
-at tt with fixed seeds. Verdict: **SIGNOFF OPEN** (not signed off: the model row is pending);
-`.ci/run` took 19.5 min, the signoff run 1168 s on 8 cores, and both planted faults were caught.
-A second clean-clone run on 813d220 (a shared measurement helper and cell comments changed
-since) gave the same figure for every row, with the signoff run at 1171 s.
+All figures below come from one run of `.ci/run` on a clean clone of commit 7124077
+(2026-12-23, empty HOME): `signoff run signoff/kapsi.toml` at the five corners tt (3.3 V,
+27 C), ss_cold and ss_hot (3.0 V, 0 and 85 C), ff_cold and ff_hot (3.6 V, 0 and 85 C), with
+mismatch runs at tt with fixed seeds. In every figure of the tables the output stage is its
+**extracted** layout (C only) and the bias, DAC, level shifters and interlock are schematics;
+signoff's table calls such a run "schematic" because not every block is drawn. The signoff
+run's spec phase took 1983 s and the planted faults 76 s; both faults were caught. It ended
+SIGNOFF FAIL on dnl and monotonic only, which now stand in `signoff/pending`. A second
+clean-clone run on effeba1 (pending list, comments and documents changed since) is recorded in
+`doc/layout.md`, section 4.
 
 The specification's rows are listed in the table below.
 
 | row (limit) | bench | result, worst over the corners run | status |
 |---|---|---|---|
-| function_tt: worse phase charge vs 20 nC, code 63 (≤ 5 %) | pulse, tt | 0.20 % | met |
-| function: the same at every corner (≤ 5 %) | pulse, 5 corners | 0.36 % at ff_hot (0.14 to 0.36 %) | met |
-| residual: electrode from return 10 us after the TG opens (≤ 20 mV) | pulse, 5 corners | 0.027 mV at ss_cold | met |
+| function_tt: worse phase charge vs 20 nC, code 63 (≤ 5 %) | pulse, tt | 0.32 % | met |
+| function: the same at every corner (≤ 5 %) | pulse, 5 corners | 0.43 % at ff_hot (0.10 to 0.43 %) | met |
+| residual: electrode from return 10 us after the TG opens (≤ 20 mV) | pulse, 5 corners | 0.029 mV at ss_cold | met |
 | supply: supply current beyond the load, code 63 (≤ 80 uA) | pulse, tt | 42.6 uA | met |
-| rise (stretch): 10 to 90 % (≤ 5 us) | pulse, 5 corners | 0.0154 us at ss_hot | met |
-| fullscale_sink / fullscale_source (95 to 105 uA) | fs, 5 corners | 100.08 to 100.34 uA / 100.10 to 100.36 uA | met |
-| compliance_sink / compliance_source: change at 0.45 V across the output (≤ 1 %) | comp, ss_cold and ss_hot | 0 % / 0.0018 % | met |
-| dnl: largest \|DNL\| (≤ 0.5 LSB) | dnl, tt, 20 mismatch samples | 0.173 LSB | met |
-| monotonic: least step (≥ 0) | dnl, tt, 20 mismatch samples | 0.856 LSB | met |
-| balance: anodic minus cathodic at code 32, 3 sigma (±2 %; stretch ±1 %) | bal, tt, 30 mismatch samples | −1.29 % to +1.35 % (sigma 0.44 %, 95 % interval 0.33 to 0.55 %) | met; stretch missed |
-| stability_sink / _source / _copy: least phase margin, both ranges, codes 1, 32, 63, active and parked (≥ 45 deg) | stab, 5 corners | 63.9 / 68.8 / 74.8 deg, all at ff_cold | met |
+| rise (stretch): 10 to 90 % (≤ 5 us) | pulse, 5 corners | 0.0368 us at ff_hot | met |
+| fullscale_sink / fullscale_source (95 to 105 uA) | fs, 5 corners | 100.10 to 100.37 uA / 100.12 to 100.38 uA | met |
+| compliance_sink / compliance_source: change at 0.45 V across the output (≤ 1 %) | comp, ss_cold and ss_hot | 0.0002 % / 0.0015 % | met |
+| dnl: largest \|DNL\| (≤ 0.5 LSB) | dnl, tt, 20 mismatch samples | 18 samples at most 0.144 LSB; sample 10 reads 62 LSB at a point from ngspice's transient fallback, sample 7 did not finish in 20 minutes | unmet, pending |
+| monotonic: least step (≥ 0) | dnl, tt, 20 mismatch samples | 18 samples at least 0.856 LSB; sample 10 −61 LSB (the same point), sample 7 no value | unmet, pending |
+| balance: anodic minus cathodic at code 32, 3 sigma (±2 %; stretch ±1 %) | bal, tt, 30 mismatch samples | −1.05 % to +1.33 % (mean +0.14 %, sigma 0.40 %) | met; stretch missed |
+| stability_sink / _source / _copy: least phase margin, both ranges, codes 1, 32, 63, active and parked (≥ 45 deg) | stab, 5 corners | 60.2 / 66.3 / 73.0 deg, all at ff_cold | met |
 | model: Verilog-A model vs transistors at code 63 (≤ 2 %) | none | not built | pending |
 | sequencer_bench / sequencer_reset (0) | seq (Icarus) | 0 failures, 0 unknown outputs | met |
 | flow_drc (0) and slack at slow / fast, 5 % derate (≥ 0) | flow (OpenROAD, sequencer) | 0 violations; setup 797.0 / 798.2 ns, hold 0.46 / 0.19 ns | met |
@@ -86,35 +88,40 @@ below; each holds at every corner unless it names one.
 
 | row (limit) | bench | result, worst over the corners run | status |
 |---|---|---|---|
-| fullscale_low_sink / _source: low range, code 63 (23.75 to 26.25 uA) | fs, 5 corners | 25.03 to 25.09 uA / 25.03 to 25.09 uA | met |
-| balance_low: low range at code 32, 3 sigma (±2 %) | bal, tt, 30 mismatch samples | −1.34 % to +1.38 % (sigma 0.45 %) | met |
+| fullscale_low_sink / _source: low range, code 63 (23.75 to 26.25 uA) | fs, 5 corners | 25.03 to 25.09 uA / 25.03 to 25.10 uA | met |
+| balance_low: low range at code 32, 3 sigma (±2 %) | bal, tt, 30 mismatch samples | −1.09 % to +1.36 % (sigma 0.41 %) | met |
 | discharge_ron: TG in the channel, el ±20 and ±200 mV about ret (≤ 1 kOhm) | tg, 5 corners | 618 Ohm at ss_hot | met |
-| step_settling: to 0.1 % after a 0.5 V electrode step to 0.45 V from the rail (≤ 50 us) | step, 5 corners | 21.3 us at ss_hot | met |
+| step_settling: to 0.1 % after a 0.5 V electrode step to 0.45 V from the rail (≤ 50 us) | step, 5 corners | 20.8 us at ss_hot | met |
 | abort_residual: abort 100 us into a code-63 phase, electrode after the discharge (≤ 20 mV) | sequence, tt | 9.10 mV | met |
-| low_code_charge: code 1 right after code 63, worse phase charge error (≤ 5 %) | sequence, tt | 1.04 % | met |
-| safety_powerup / _vcore_lost / _sag / _below_trip: output with vcore absent (latches set), lost, at 0.70 V, 20 mV below the trip (≤ 10 nA), TG on | safety, 5 corners | 0.23 nA at ff_hot; TG on in every case | met |
-| powerup_vdd_ramp / _vcore_fall: VDD ramp from 0 V, vcore falling in 10 us mid-phase (≤ 10 nA), TG on | powerup, 5 corners | 0.22 nA at ff_hot; TG on in every case | met |
-| trip_margin: detector trip above the level shifters' floor (≥ 100 mV) | trip, 5 corners | 147 mV at ss_cold (trip 0.93 V, floor 0.78 V) | met |
+| low_code_charge: code 1 right after code 63, worse phase charge error (≤ 5 %) | sequence, tt | 1.08 % | met |
+| safety_powerup / _vcore_lost / _sag / _below_trip: output with vcore absent (latches set), lost, at 0.70 V, 20 mV below the trip (≤ 10 nA), TG on | safety, 5 corners | 0.225 nA at ff_hot; TG on in every case | met |
+| powerup_vdd_ramp / _vcore_fall: VDD ramp from 0 V, vcore falling in 10 us mid-phase (≤ 10 nA), TG on | powerup, 5 corners | 0.23 nA at ff_cold; TG on in every case | met |
+| trip_margin: detector trip above the level shifters' floor (≥ 100 mV) | trip, 5 corners | 147 mV at ss_cold (trip 0.93 V) | met |
 | trip_level (≤ 1.0 V) / trip_detector_current (≤ 1 uA) | trip, 5 corners | 0.93 V at ss_cold / 0.80 uA at ff_cold | met |
 | shifter_powerup (≤ 100 mV) / shifter_delay (≤ 100 ns) | trip, 5 corners | 0.007 mV / 5.2 ns at ss_hot | met |
 
+The drawn stage alone (`signoff run signoff/kapsi_stage.toml`: DRC, LVS, C-only extraction and
+four full-scale rows, at 98 to 102 uA and 24.5 to 25.5 uA, fed 5 uA through the DAC's output
+impedance) ends SIGNOFF PASS; its figures and the strap drops are in `doc/layout.md`.
+
 Figures that bind no row, from the same run unless named:
 
-- Phase-start overshoot (pulse bench, code 63): the cathodic peak is 16 % (ss_cold) to 36 %
-  (ff_hot), a 30 ns charging of the output drains; settling to 1 % takes 0.05 us cathodic and
-  0.33 us anodic at tt, but 4.7 us (ss_cold) and 4.9 us (ff_hot) cathodic, with 0.2 and 16.4 pC
-  over the settled current (0.08 % of the phase charge at ff_hot). At code 1 after code 63
-  (sequence bench, tt) the peaks are 110 % and 103 % and settling takes 22 and 12 us.
-- Supply current without a phase (pulse bench): 22.6 uA at code 0 and 42.5 uA with code 63 held
-  at tt: the DAC, the 1:1 copy and both parking replicas carry I_DAC all the time.
-- Parked against active op-amp output (fs bench): within ±39 mV in both ranges at every corner
-  (−38.9 mV, sink, full range, ss_cold).
-- Balance over 200 fixed-seed samples (`make balance-long`, tt, schematic, commit 08d7bcb): mean
-  +0.039 %, sigma 0.390 % (95 % interval 0.352 to 0.428 %), 3-sigma bounds −1.13 % and
-  +1.21 %; low range mean +0.038 %, sigma 0.400 %, −1.16 % and +1.24 %. The ±1 % stretch is
-  missed; the ±2 % row holds.
-- Crossings (`make crossings`, five more corners, outside CI): every row met; see
-  `doc/crossings.md`.
+- Phase-start overshoot (pulse bench, code 63, extracted stage): the cathodic peak is 21 %
+  (ss_cold) to 56 % (ff_hot). Settling to 1 % takes 0.09 us cathodic and 1.18 us anodic at tt,
+  but 4.2 us (ss_cold) and 5.4 us (ff_hot) cathodic, with 0.5 and 18.8 pC over the settled
+  current (0.09 % of the phase charge at ff_hot). The schematic run of 08d7bcb gave peaks of
+  16 to 36 % and 16.4 pC at ff_hot.
+- Supply current without a phase (pulse bench): 22.6 uA at code 0 and 42.5 uA with code 63
+  held at tt: the DAC, the 1:1 copy and both parking replicas carry I_DAC all the time.
+- Parked against active op-amp output (fs bench): within −34 to +25 mV in both ranges at every
+  corner.
+- Balance over 200 fixed-seed samples (`make balance-long`, tt, commit 08d7bcb, **schematic**
+  stage with estimated straps): mean +0.039 %, sigma 0.390 % (95 % interval 0.352 to 0.428 %),
+  3-sigma bounds −1.13 % and +1.21 %. It was not run on the extracted stage.
+- Crossings (`make crossings`, five more corners, outside CI, **schematic** stage): every row
+  met; see `doc/crossings.md`. They were not run on the extracted stage.
+- `.ci/run` took 34.5 minutes on 8 cores (stopping after kapsi.toml), over the 30-minute aim
+  (in `signoff/pending`).
 
 ## Commands
 

@@ -85,8 +85,8 @@ How the drop of each strap is worked out:
   the reference, so they are left out.
 
 `make layout` stops without writing the GDS if any strap drops more than 0.1 mV. The table below
-gives the drops that `make layout` printed for this layout (its log is
-`build/layout/kapsi_stage.log`).
+gives the drops that `make layout` printed for this layout at commit 7124077 (its log is
+`build/layout/kapsi_stage.log`; the drops have not changed since the unit straps were widened).
 
 | strap | units | current at full scale | width (track / spine) | worst drop |
 |---|---|---|---|---|
