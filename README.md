@@ -61,8 +61,9 @@ mismatch runs at tt with fixed seeds. In every figure of the tables the output s
 signoff's table calls such a run "schematic" because not every block is drawn. The signoff
 run's spec phase took 1983 s and the planted faults 76 s; both faults were caught. It ended
 SIGNOFF FAIL on dnl and monotonic only, which now stand in `signoff/pending`. A second
-clean-clone run on effeba1 (pending list, comments and documents changed since) is recorded in
-`doc/layout.md`, section 4.
+clean-clone run on effeba1 (pending list, comments and documents changed since) gave the same
+figure for every row and ended SIGNOFF OPEN (signoff run 1826 s, faults caught), with
+kapsi_stage.toml at SIGNOFF PASS (18 s); `.ci/run` took 30.9 minutes.
 
 The specification's rows are listed in the table below.
 
@@ -120,8 +121,8 @@ Figures that bind no row, from the same run unless named:
   3-sigma bounds −1.13 % and +1.21 %. It was not run on the extracted stage.
 - Crossings (`make crossings`, five more corners, outside CI, **schematic** stage): every row
   met; see `doc/crossings.md`. They were not run on the extracted stage.
-- `.ci/run` took 34.5 minutes on 8 cores (stopping after kapsi.toml), over the 30-minute aim
-  (in `signoff/pending`).
+- `.ci/run` took 30.9 minutes on 8 cores (effeba1), over the 30-minute aim (in
+  `signoff/pending`).
 
 ## Commands
 

@@ -115,6 +115,11 @@ alone:
   the DAC's output impedance (91 MOhm, 52 fF), and biases the op-amps from diodes of
   kapsi_bias's size.
 
+In the clean-clone `.ci/run` of commit effeba1 it ended SIGNOFF PASS in 18 s. The stage_fs rows
+(98 to 102 uA full range, 24.5 to 25.5 uA low range) read 100.31 to 100.49 uA (sink) and 100.33
+to 100.51 uA (source), and 25.08 to 25.12 / 25.08 to 25.13 uA in the low range, over the five
+corners; the planted layout fault was caught.
+
 The channel's configuration (`signoff/kapsi.toml`) gives kapsi_stage its layout key with
 `parasitics = "c"`. Every bench there therefore simulates the extracted stage, and the stage's
 estimated wire loads and strap resistors are gone from the schematic. The figures are in the
