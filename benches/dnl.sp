@@ -77,8 +77,10 @@ CWVG   vgp     0      30f
 * transient operating points (over 20 minutes). The default gave the same currents within
 * 1 pA in 4 minutes (see the failure notes).
 * gmin 10 pS (the default is 1 pS): at the default, one mismatch sample still took 70 points
-* from the transient fallback (over 20 minutes); at 10 pS it took one. 10 pS at a junction's
-* 1 to 3 V is 10 to 30 pA, smooth in the code, against an LSB of 79 nA at the reference.
+* from the transient fallback (over 20 minutes); at 10 pS that draw took one. 10 pS at a
+* junction's 1 to 3 V is 10 to 30 pA, smooth in the code, against an LSB of 79 nA. It is not a
+* cure: in the clean-clone runs of 7124077 and effeba1, sample 7 still did not finish in 20
+* minutes and sample 10 read a wrong point from the fallback (dnl and monotonic are pending).
 * rshunt 1 TOhm at each node: the code-0 operating point went to NaN without it (see the pulse bench)
 .control
 * one DC sweep per polarity; each file holds the current into the electrode against the code
