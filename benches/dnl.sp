@@ -1,17 +1,20 @@
-* KAPSI dnl bench: DC transfer of both polarities over 64 codes
+* KAPSI dnl bench: whole channel, code staircase of both polarities, settled reading of each code
 * ----------------------------------------------------------------------------
-* dnl.sp   DC sweep over the 64 codes, sink then source
+* dnl.sp   64-code staircase through the code pins, sink then source
 * ----------------------------------------------------------------------------
 .include ../cells/kapsi_stage.spice
+.include ../cells/kapsi_channel.spice
 
-* The channel's analog path (bias, DAC with its decode, stage) is driven here with the code bits
-* and phase drives as VDD-domain levels, as in the stab bench. Through kapsi_ls every code step
-* flips level-shifter latches, which a DC sweep solved only by gmin stepping at each code
-* (several minutes a sweep, and it stopped at a major carry; see the failure notes).
-
-* supplies and return
+* supplies, decoupled, and return
+* Without CDD the 1 Ohm source let the switching currents of six level shifters move vdd at a
+* major carry, and Newton failed there for one mismatch draw ("timestep too small", node vdd;
+* see the failure notes). The readings are DC, which the decoupling does not change.
 VDD    vdd_s   0      {vdd}
 RDD    vdd_s   vdd    1
+CDD    vdd     0      100n
+VCORE  vcore_s 0      {vcore}
+RCORE  vcore_s vcore  10
+CCORE  vcore   0      100n
 VRET   ret_s   0      {vdd/2}
 RRET   ret_s   ret    100
 IBIAS  0       ibias  5u
@@ -20,79 +23,105 @@ RBIAS  0       ibias  1g
 * electrode with its double layer discharged
 REL    el      ret    10k
 
-* code bits in the VDD domain: VCODE is swept over 0..63 in steps of 0.05; at an integer it is
-* the code, and between codes n and n+1 each changed bit moves linearly over 0.3 to 0.7. The
-* sweep then reaches each code from a nearby solution: with bits that jumped, a point at a
-* major carry needed gmin stepping and fell back to a transient operating point that read a
-* wrong current (see the failure notes). On the extracted stage, steps of 0.1 still left one
-* mismatch sample's sweep stopped at a point that gmin stepping, source stepping and the
-* transient fallback all failed; at 0.05 its 64 codes read within 11 pA of a run with more
-* Newton iterations, and fewer points needed gmin stepping (54 against 80).
-* Only the integer points are read.
-.func cbit(x, k) {floor(x / 2**k) - 2 * floor(x / 2**(k + 1))}
-.func ramp(x) {max(0, min(1, (x - floor(x) - 0.3) / 0.4))}
-VCODE  code    0      0
-BB0    b0_s    0      v = {vdd} * (cbit(floor(v(code)), 0) + (cbit(floor(v(code)) + 1, 0) - cbit(floor(v(code)), 0)) * ramp(v(code)))
-BB1    b1_s    0      v = {vdd} * (cbit(floor(v(code)), 1) + (cbit(floor(v(code)) + 1, 1) - cbit(floor(v(code)), 1)) * ramp(v(code)))
-BB2    b2_s    0      v = {vdd} * (cbit(floor(v(code)), 2) + (cbit(floor(v(code)) + 1, 2) - cbit(floor(v(code)), 2)) * ramp(v(code)))
-BB3    b3_s    0      v = {vdd} * (cbit(floor(v(code)), 3) + (cbit(floor(v(code)) + 1, 3) - cbit(floor(v(code)), 3)) * ramp(v(code)))
-BB4    b4_s    0      v = {vdd} * (cbit(floor(v(code)), 4) + (cbit(floor(v(code)) + 1, 4) - cbit(floor(v(code)), 4)) * ramp(v(code)))
-BB5    b5_s    0      v = {vdd} * (cbit(floor(v(code)), 5) + (cbit(floor(v(code)) + 1, 5) - cbit(floor(v(code)), 5)) * ramp(v(code)))
-RB0    b0_s    b0     1k
-RB1    b1_s    b1     1k
-RB2    b2_s    b2     1k
-RB3    b3_s    b3     1k
-RB4    b4_s    b4     1k
-RB5    b5_s    b5     1k
+* code pins (vcore domain) through a standard cell's 2 kOhm; the staircase is set in .control
+VC0    c0_s    0      0
+VC1    c1_s    0      0
+VC2    c2_s    0      0
+VC3    c3_s    0      0
+VC4    c4_s    0      0
+VC5    c5_s    0      0
+RC0    c0_s    c0     2k
+RC1    c1_s    c1     2k
+RC2    c2_s    c2     2k
+RC3    c3_s    c3     2k
+RC4    c4_s    c4     2k
+RC5    c5_s    c5     2k
 
-* full range, sink on: interlock outputs as levels, each through a driver's 1 kOhm
-VHI    hi_s    0      {vdd}
+* phase pins: cathodic held for the sink staircase, anodic for the source one; full range,
+* discharge off
+VCATH  cath_s  0      {vcore}
+VANOD  anod_s  0      0
 VLO    lo_s    0      0
-VSON   son_s   0      {vdd}
-VSONB  sonb_s  0      0
-VAON   aon_s   0      0
-VAONB  aonb_s  0      {vdd}
-RRNG   lo_s    rng    1k
-RRNGB  hi_s    rng_b  1k
-RSON   son_s   son    1k
-RSONB  sonb_s  son_b  1k
-RAON   aon_s   aon    1k
-RAONB  aonb_s  aon_b  1k
-RTG    lo_s    tg     1k
-RTGB   hi_s    tg_b   1k
+RCATH  cath_s  cath   2k
+RANOD  anod_s  anod   2k
+RRNG   lo_s    rng    2k
+RDIS   lo_s    dis    2k
 
-* bias, dac and the stage with its loops joined, as in kapsi_channel
-XBIAS  vdd 0 ibias vn_dac vb_amp_n vb_amp_p  kapsi_bias
-XDAC   vdd 0 vn_dac b0 b1 b2 b3 b4 b5 vgp  kapsi_dac
-XSTG   vdd 0 vgp el ret vb_amp_n vb_amp_p son son_b aon aon_b tg tg_b
-+      rng rng_b loop_n loop_n loop_p loop_p loop_c loop_c  kapsi_stage
+* enable (VDD domain)
+VEN    en_s    0      {vdd}
+REN    en_s    en     1k
 
-* wire loads of kapsi_channel on the stage's inputs
-CWVG   vgp     0      30f
+XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_channel
 
-.option reltol=1e-5 rshunt=1e12 gmin=1e-11
-* vntol stays at its default. It was 1 nV while the schematic held source straps of 0.5 to 2 Ohm
-* (a point at code 14, ff, 3.0 V, 85 C, was accepted with 0.7 uA unbalanced at vgn). On the
-* extracted stage, which has no resistors, 1 nV sent one mismatch sample's sweep through 144
-* transient operating points (over 20 minutes). The default gave the same currents within
-* 1 pA in 4 minutes (see the failure notes).
-* gmin 10 pS (the default is 1 pS): at the default, one mismatch sample still took 70 points
-* from the transient fallback (over 20 minutes); at 10 pS that draw took one. 10 pS at a
-* junction's 1 to 3 V is 10 to 30 pA, smooth in the code, against an LSB of 79 nA. It is not a
-* cure: in the clean-clone runs of 7124077 and effeba1, sample 7 still did not finish in 20
-* minutes and sample 10 read a wrong point from the fallback (dnl and monotonic are pending).
-* rshunt 1 TOhm at each node: the code-0 operating point went to NaN without it (see the pulse bench)
+* Each code is read from a settled transient, never from a DC point: a DC sweep through the
+* code switched the decode and the level-shifter latches at every step, and for some mismatch
+* draws its points came from ngspice's transient fallback (see the failure notes). Code 0 of
+* each polarity is the transient's own operating point; the post script fails the run on any
+* fallback note in the log.
+* The bench wants each code's DC solution, not the path to it, so the solver runs backward Euler
+* (gear of order 1) with the truncation-error control relaxed (trtol 1e4): every step is then
+* bounded only by Newton, the breakpoints and the doubling from one step to the next, and a
+* step far beyond the loops' time constants damps every mode. Gear of order 2 rang at such
+* steps (about 0.001 LSB from step to step), and with the default trtol a polarity took 112 CPU
+* seconds against 24. A hand-run copy with tmax 1 us, reltol 1e-5 and the default trtol read
+* the same 64 sink currents within 1e-5 LSB (nominal draw, tt).
+* abstol 100 pA and rshunt 1 TOhm as in the pulse bench (at code 0 the operating point went to
+* NaN without rshunt).
+.option method=gear maxord=1 trtol=1e4 reltol=1e-4 abstol=1e-10 rshunt=1e12
 .control
-* one DC sweep per polarity; each file holds the current into the electrode against the code
-dc vcode 0 63.02 0.05
+* code schedule: code n is held hold[n] from tcode[n], with 2 ns edges
+* Low codes settle slowest (the reference gates are charged by I_DAC alone), so a hold is
+* 400 us + 1.6 ms / n; code 0 is held as code 1. The steps double through a hold, so each
+* doubling of every hold costs about one step a code: at half these holds the worst residue
+* was 1e-5 LSB, at a quarter 4e-4 LSB (nominal draw, tt).
+let vc    = @vcore[dc]
+let tedge = 2n
+let hold  = vector(64)
+let tcode = vector(65)
+let tcode[0] = 0
+let n = 0
+while n < 64
+  let hold[n] = 400u + 1.6m / max(n, 1)
+  let tcode[n + 1] = tcode[n] + hold[n]
+  let n = n + 1
+end
+let tstop = tcode[64]
+let tmax  = hold[1]
+
+* one PWL a code pin: each code's edge, a flat point a quarter hold before its end and the
+* hold's end. The flat point makes the solver land on the start of the residue window.
+let k = 0
+foreach pin vc0 vc1 vc2 vc3 vc4 vc5
+  let pv = vector(2 + 64 * 6)
+  let pv[0] = 0
+  let pv[1] = 0
+  let j = 2
+  let n = 0
+  while n < 64
+    let level = vc * (floor(n / 2^k) - 2 * floor(n / 2^(k + 1)))
+    let pv[j]     = tcode[n] + tedge
+    let pv[j + 1] = level
+    let pv[j + 2] = tcode[n + 1] - hold[n] / 4
+    let pv[j + 3] = level
+    let pv[j + 4] = tcode[n + 1]
+    let pv[j + 5] = level
+    let j = j + 6
+    let n = n + 1
+  end
+  alter $pin pwl = pv
+  let k = k + 1
+end
+
+* one transient a polarity; each file holds the current into the electrode, the code and
+* phase pins, and vcore
+save v(el) v(ret) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(cath) v(anod) v(vcore)
+tran 10u $&tstop 0 $&tmax
 let sink = (v(ret) - v(el)) / 10k
-wrdata dnl_sink.txt sink
-alter vson dc = 0
-alter vsonb dc = @vdd[dc]
-alter vaon dc = @vdd[dc]
-alter vaonb dc = 0
-dc vcode 0 63.02 0.05
+wrdata dnl_sink.txt sink v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(cath) v(anod) v(vcore)
+alter vcath dc = 0
+alter vanod dc = $&vc
+tran 10u $&tstop 0 $&tmax
 let source = (v(el) - v(ret)) / 10k
-wrdata dnl_source.txt source
+wrdata dnl_source.txt source v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(cath) v(anod) v(vcore)
 .endc
 .end

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# measure.py   phase charge and response, DNL, balance for KAPSI
+# measure.py   phase charge and response, DNL, staircase, balance for KAPSI
 # ----------------------------------------------------------------------------
 """Measurements on simulator output. Every function raises MeasureError on input it cannot
 measure, so that a bench never prints a number made from a broken waveform."""
@@ -242,6 +242,121 @@ def worst_of(values, bound="max"):
     if bound == "abs":
         return max(values, key=abs)
     raise MeasureError(f"unknown bound {bound!r}")
+
+
+# ----------------------------------------------------------------------------
+# code staircase
+# ----------------------------------------------------------------------------
+# A staircase drives the code pins (LSB first) through settled holds. A hold's reading is the
+# current at its last sample; what is still left of its settling is bounded from the change over
+# the hold's last quarter (see settle_residue).
+
+def staircase(time, pins, supply, codes=64, band=0.1):
+    """Holds of a code staircase: (code, start, stop) for each in time order.
+
+    A sample belongs to a hold when every pin lies within band * supply of 0 or of supply; a
+    hold is a run of such samples with one code, and starts and stops at its first and last
+    sample. The holds must be codes 0, 1, ... codes - 1, each once and in that order."""
+    time = np.asarray(time, dtype=float)
+    pins = [np.asarray(pin, dtype=float) for pin in pins]
+    for pin in pins:
+        _check_wave(time, pin)
+    _check_wave(time, supply)
+    supply = np.asarray(supply, dtype=float)
+    if not 2 ** len(pins) >= codes or not 0 < band < 0.5:
+        raise MeasureError("staircase needs enough pins for its codes and a band below one half")
+    if not np.all(supply > 0):
+        raise MeasureError("pin supply not positive")
+    code = np.zeros(time.size, dtype=int)
+    defined = np.ones(time.size, dtype=bool)
+    for bit, pin in enumerate(pins):
+        high = pin > (1.0 - band) * supply
+        low = pin < band * supply
+        defined &= high | low
+        code += high.astype(int) << bit
+    holds = []
+    k = 0
+    while k < time.size:
+        if not defined[k]:
+            k += 1
+            continue
+        first = k
+        while k + 1 < time.size and defined[k + 1] and code[k + 1] == code[first]:
+            k += 1
+        holds.append((int(code[first]), float(time[first]), float(time[k])))
+        k += 1
+    read = [hold[0] for hold in holds]
+    if read != list(range(codes)):
+        raise MeasureError(f"staircase reads codes {read[:8]}{' ...' if len(read) > 8 else ''} "
+                           f"({len(read)} holds), expected 0 to {codes - 1} in order")
+    for number, start, stop in holds:
+        if not stop > start:
+            raise MeasureError(f"code {number} holds for no time")
+    return holds
+
+
+def settle_residue(time, value, start, stop, floor):
+    """Bound on what is left of a settling at the end of the hold [start, stop].
+
+    With W a quarter of the hold, d2 = |v(stop) - v(stop - W)| and d1 = |v(stop - W) -
+    v(stop - 2W)|. For a single-pole settling the change over a window bounds what is left
+    once the window is 0.7 time constants or longer, which d2 <= d1 / 2 shows; then the
+    residue is d2. If the window is shorter (d1 / 2 < d2 < d1), the residue is the single-pole
+    extrapolation d2 * r / (1 - r), r = d2 / d1, which exceeds d2. A d2 at or below floor (the
+    solver's own scatter) is taken as it is. A hold whose change does not fall (r above 0.99:
+    a time constant over 25 hold lengths, or a ramp) has not settled and raises."""
+    if not (math.isfinite(floor) and floor >= 0):
+        raise MeasureError("residue floor must be finite and not negative")
+    time, value = _check_wave(time, value)
+    if not stop > start:
+        raise MeasureError("hold must have stop > start")
+    window = 0.25 * (stop - start)
+    at = [value_at(time, value, stop - step * window) for step in (2, 1, 0)]
+    d1 = abs(at[1] - at[0])
+    d2 = abs(at[2] - at[1])
+    if d2 <= floor or d2 <= 0.5 * d1:
+        return d2
+    if not d2 <= 0.99 * d1:
+        raise MeasureError(f"hold {start:g}..{stop:g} s has not settled: its last quarter moved "
+                           f"{d2:.3g}, the quarter before {d1:.3g}")
+    ratio = d2 / d1
+    return d2 * ratio / (1.0 - ratio)
+
+
+# ----------------------------------------------------------------------------
+# solver log
+# ----------------------------------------------------------------------------
+# ngspice notes each way it tried to an operating point. The last Newton solve of gmin
+# stepping that completes is on the circuit itself, so those two notes are kept; any failed
+# stepping, the transient fallback, a step too small or any other warning or error is not.
+
+SOLVER_NOTES = (
+    "Note: No compatibility mode selected!",
+    "Note: Starting dynamic gmin stepping",
+    "Note: Dynamic gmin stepping completed",
+    "Note: Simulation executed from .control section",
+)
+SOLVER_TROUBLE = ("note", "warning", "error", "fail", "transient op", "too small", "singular",
+                  "trouble", "abort", "converge")
+
+
+def solver_trouble(path):
+    """Lines of an ngspice log that say a solution was not reached directly or by completed gmin
+    stepping. A missing or empty log raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such log")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise MeasureError(f"{path}: empty log")
+    trouble = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        plain = line.strip()
+        if plain in SOLVER_NOTES:
+            continue
+        if any(word in plain.lower() for word in SOLVER_TROUBLE):
+            trouble.append(f"{path.name}:{number}: {plain}")
+    return trouble
 
 
 # ----------------------------------------------------------------------------

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_measure.py   known answers for the KAPSI measurements
 # ----------------------------------------------------------------------------
+import importlib.util
 from pathlib import Path
 
 import numpy as np
@@ -235,6 +236,270 @@ def test_dnl_rejects_short_or_flat_input():
         measure.dnl(np.arange(63) * LSB)
     with pytest.raises(MeasureError):
         measure.dnl(np.zeros(64))
+
+
+# code staircase
+
+VCORE = 1.2
+HOLD = 100e-6
+PINS = ["c0", "c1", "c2", "c3", "c4", "c5"]
+
+
+def code_staircase(order=range(64), lsb=LSB, tau=5e-6, slow=None, step=1e-6, bit0=1):
+    """A staircase of codes in the given order: one sample a hold's edge, with the pins half way,
+    then one sample a step; the current settles on each code's lsb * (n + (bit0 - 1) * (n & 1))
+    with time constant tau (slow = (code, tau) gives one code its own)."""
+    times, pins, current = [], [], []
+    value, old = 0.0, 0
+    for index, code in enumerate(order):
+        start = index * (HOLD + step)
+        target = lsb * (code + (bit0 - 1) * (code & 1))
+        constant = slow[1] if slow and slow[0] == code else tau
+        if index:
+            times.append(start)
+            pins.append([0.5 * VCORE * (((old >> b) & 1) + ((code >> b) & 1)) for b in range(6)])
+            current.append(value)
+        since = np.arange(step, HOLD + step / 2, step)
+        settle = target + (value - target) * np.exp(-since / constant)
+        times.extend(start + since)
+        pins.extend([[VCORE * ((code >> b) & 1) for b in range(6)]] * since.size)
+        current.extend(settle)
+        value, old = settle[-1], code
+    return np.array(times), np.array(pins).T, np.array(current)
+
+
+def test_staircase_known_answer():
+    time, pins, current = code_staircase()
+    holds = measure.staircase(time, pins, np.full_like(time, VCORE))
+    assert [hold[0] for hold in holds] == list(range(64))
+    readings = [measure.value_at(time, current, stop) for _, _, stop in holds]
+    # each hold reads n * LSB with exp(-100 us / 5 us) of a step left
+    assert readings == pytest.approx(np.arange(64) * LSB, abs=1e-6 * LSB)
+    assert measure.dnl(readings)[0] == pytest.approx(0.0, abs=1e-6)
+    # code 40: starts one step after its edge sample, stops at its last sample
+    _, start, stop = holds[40]
+    assert start == pytest.approx(40 * (HOLD + 1e-6) + 1e-6)
+    assert stop - start == pytest.approx(HOLD - 1e-6)
+
+
+def test_staircase_reads_a_doubled_lsb():
+    # bit 0 worth two LSB: every odd code one LSB high
+    time, pins, current = code_staircase(bit0=2)
+    holds = measure.staircase(time, pins, np.full_like(time, VCORE))
+    readings = [measure.value_at(time, current, stop) for _, _, stop in holds]
+    worst, step = measure.dnl(readings)
+    assert worst == pytest.approx(1.0, abs=0.05)
+    assert step == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [
+    [0, 1, 2, 3, 4, 6, 5] + list(range(7, 64)),   # two holds swapped
+    list(range(40)) + list(range(41, 64)),          # code 40 missing
+    list(range(64)) + [0],                          # one hold too many
+])
+def test_staircase_out_of_order_fails(order):
+    time, pins, _ = code_staircase(order=order)
+    with pytest.raises(MeasureError):
+        measure.staircase(time, pins, np.full_like(time, VCORE))
+
+
+def test_staircase_with_swapped_pins_fails():
+    time, pins, _ = code_staircase()
+    with pytest.raises(MeasureError):
+        measure.staircase(time, pins[[1, 0, 2, 3, 4, 5]], np.full_like(time, VCORE))
+
+
+def test_staircase_with_a_stuck_pin_fails():
+    time, pins, _ = code_staircase()
+    pins[3] = 0.5 * VCORE
+    with pytest.raises(MeasureError):
+        measure.staircase(time, pins, np.full_like(time, VCORE))
+
+
+# settling residue
+
+def single_pole(tau, span=100e-6, step=0.01e-6):
+    time = np.arange(0.0, span + step / 2, step)
+    return time, LSB * (1.0 - np.exp(-time / tau))
+
+
+@pytest.mark.parametrize("tau", [5e-6, 15e-6])
+def test_residue_of_a_long_window_is_its_last_change(tau):
+    # W = 25 us, at least 1.7 tau: the last quarter's change, which bounds what is left
+    time, current = single_pole(tau)
+    residue = measure.settle_residue(time, current, 0.0, 100e-6, 1e-9 * LSB)
+    change = np.exp(-75e-6 / tau) - np.exp(-100e-6 / tau)
+    assert residue / LSB == pytest.approx(change, rel=1e-3)
+    assert residue / LSB >= np.exp(-100e-6 / tau)
+
+
+def test_residue_of_a_short_window_is_extrapolated():
+    # W = 25 us against tau = 80 us: r = exp(-W / tau) = 0.73, and the extrapolation gives
+    # what is left exactly, 3.7 times the last change
+    time, current = single_pole(80e-6)
+    residue = measure.settle_residue(time, current, 0.0, 100e-6, 1e-9 * LSB)
+    assert residue / LSB == pytest.approx(np.exp(-100e-6 / 80e-6), rel=1e-3)
+
+
+def test_residue_counts_from_the_hold_not_the_file():
+    time, current = single_pole(5e-6)
+    # the same settling read over its first half: W = 12.5 us
+    residue = measure.settle_residue(time, current, 0.0, 50e-6, 1e-9 * LSB)
+    assert residue / LSB == pytest.approx(np.exp(-37.5 / 5) - np.exp(-50 / 5), rel=1e-3)
+
+
+def test_residue_at_the_floor_is_taken_as_it_is():
+    time = np.linspace(0.0, 100e-6, 101)
+    current = LSB * (1.0 + 1e-6 * np.sin(time / 3e-6))
+    residue = measure.settle_residue(time, current, 0.0, 100e-6, 1e-4 * LSB)
+    assert residue <= 2e-6 * LSB
+
+
+@pytest.mark.parametrize("slope", [1.0, -1.0, 2.0])
+def test_hold_that_does_not_settle_fails(slope):
+    # a ramp, or a current that grows, moves as much in the last quarter as before
+    time = np.linspace(0.0, 100e-6, 1001)
+    current = LSB * (1.0 + 0.01 * slope * (time / 100e-6) ** (2 if slope == 2.0 else 1))
+    with pytest.raises(MeasureError):
+        measure.settle_residue(time, current, 0.0, 100e-6, 1e-4 * LSB)
+
+
+def test_residue_of_swapped_or_broken_holds_fails():
+    time, current = single_pole(5e-6)
+    with pytest.raises(MeasureError):
+        measure.settle_residue(time, current, 100e-6, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        measure.settle_residue(time, current, 0.0, 200e-6, 0.0)
+    current[-100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.settle_residue(time, current, 0.0, 100e-6, 0.0)
+
+
+# solver log
+
+CLEAN_LOG = """\
+Note: No compatibility mode selected!
+
+Circuit: * run at tt, 3.3 v, 27 c
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+
+Initial Transient Solution
+xdut.xstg.vgn                          1.10282
+No. of Data Rows : 1815
+Note: Simulation executed from .control section
+"""
+
+
+def test_clean_log_has_no_trouble(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(CLEAN_LOG)
+    assert measure.solver_trouble(path) == []
+
+
+@pytest.mark.parametrize("line", [
+    "Warning: Dynamic gmin stepping failed",
+    "Note: Starting true gmin stepping",
+    "Warning: source stepping failed",
+    "Note: Transient op started",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-05, timestep = 1.25e-19: trouble with node vdd",
+    "Error: no such vector sink",
+])
+def test_fallback_or_failure_in_log_is_trouble(tmp_path, line):
+    path = tmp_path / "run.log"
+    path.write_text(CLEAN_LOG.replace("Note: Dynamic gmin stepping completed\n", line + "\n"))
+    trouble = measure.solver_trouble(path)
+    assert len(trouble) == 1 and line in trouble[0]
+
+
+def test_missing_or_empty_log_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.solver_trouble(tmp_path / "run.log")
+    (tmp_path / "run.log").write_text("\n")
+    with pytest.raises(MeasureError):
+        measure.solver_trouble(tmp_path / "run.log")
+
+
+# dnl post script on written staircases
+
+def dnl_post():
+    spec = importlib.util.spec_from_file_location(
+        "dnl_post", Path(__file__).resolve().parents[1] / "benches" / "dnl_post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_run(folder, sink=None, source=None, log=CLEAN_LOG):
+    """A run folder as the dnl deck leaves it: run.log and one wrdata file a polarity."""
+    (folder / "run.log").write_text(log)
+    for polarity, wave, high in (("sink", sink, 0), ("source", source, 1)):
+        time, pins, current = wave if wave is not None else code_staircase()
+        phase = np.full_like(time, VCORE)
+        columns = [current, *pins, phase * (1 - high), phase * high, phase]
+        rows = np.column_stack([c for column in columns for c in (time, column)])
+        np.savetxt(folder / f"dnl_{polarity}.txt", rows, fmt="%.12e")
+
+
+def test_post_reads_both_staircases(tmp_path, capsys):
+    write_run(tmp_path, source=code_staircase(lsb=1.01 * LSB))
+    dnl_post().main(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["i63_sink_dc_ua"]) == pytest.approx(63 * LSB * 1e6, abs=1e-4)
+    assert float(printed["i63_source_dc_ua"]) == pytest.approx(63 * 1.01 * LSB * 1e6, abs=1e-4)
+    assert float(printed["dnl_max_lsb"]) < 1e-4
+    assert float(printed["step_min_lsb"]) == pytest.approx(1.0, abs=1e-4)
+    assert float(printed["settle_residue_lsb"]) < 1e-5
+
+
+def test_post_takes_the_worse_polarity(tmp_path, capsys):
+    for sink, source in ((code_staircase(bit0=2), None), (None, code_staircase(bit0=2))):
+        write_run(tmp_path, sink=sink, source=source)
+        dnl_post().main(tmp_path)
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed["dnl_max_lsb"]) == pytest.approx(1.0, abs=0.05)
+        assert float(printed["step_min_lsb"]) == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("polarity", ["sink", "source"])
+def test_post_fails_on_an_unsettled_hold(tmp_path, capsys, polarity):
+    # tau 80 us in a 100 us hold: 0.29 LSB left, read as the worst of both staircases
+    write_run(tmp_path, **{polarity: code_staircase(slow=(1, 80e-6))})
+    with pytest.raises(MeasureError, match=f"{polarity} code 1 has not settled"):
+        dnl_post().main(tmp_path)
+    printed = capsys.readouterr().out
+    assert float(printed.split(" = ")[1]) == pytest.approx(np.exp(-100 / 80), rel=0.01)
+    assert "dnl_max_lsb" not in printed
+
+
+def test_post_fails_on_a_fallback(tmp_path):
+    write_run(tmp_path, log=CLEAN_LOG + "Note: Transient op started\n")
+    with pytest.raises(MeasureError, match="Transient op"):
+        dnl_post().main(tmp_path)
+
+
+def test_post_fails_on_swapped_phases(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "dnl_sink.txt").rename(tmp_path / "swap.txt")
+    (tmp_path / "dnl_source.txt").rename(tmp_path / "dnl_sink.txt")
+    (tmp_path / "swap.txt").rename(tmp_path / "dnl_source.txt")
+    with pytest.raises(MeasureError, match="cath"):
+        dnl_post().main(tmp_path)
+
+
+def test_post_fails_on_a_missing_or_garbled_file(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "dnl_source.txt").unlink()
+    with pytest.raises(MeasureError):
+        dnl_post().main(tmp_path)
+    write_run(tmp_path)
+    text = (tmp_path / "dnl_sink.txt").read_text().splitlines()
+    (tmp_path / "dnl_sink.txt").write_text("\n".join(text[:2000] + [text[2000][:40]]))
+    with pytest.raises(MeasureError):
+        dnl_post().main(tmp_path)
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(MeasureError):
+        dnl_post().main(tmp_path)
 
 
 # balance and worst-of
