@@ -59,21 +59,21 @@ XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_ch
 * each polarity is the transient's own operating point; the post script fails the run on any
 * fallback note in the log.
 * The bench wants each code's DC solution, not the path to it, so the solver runs backward Euler
-* (gear of order 1) with the truncation-error control relaxed (trtol 1e4): every step is then
-* bounded only by Newton, the breakpoints and the doubling from one step to the next, and a
-* step far beyond the loops' time constants damps every mode. Gear of order 2 rang at such
-* steps (about 0.001 LSB from step to step), and with the default trtol a polarity took 112 CPU
-* seconds against 24. A hand-run copy with tmax 1 us, reltol 1e-5 and the default trtol read
-* the same 64 sink currents within 1e-5 LSB (nominal draw, tt).
+* (gear of order 1) with the truncation-error control relaxed (trtol 1e4): each step is then
+* bounded by Newton, the breakpoints and the doubling from step to step, and a step far beyond
+* the loops' time constants damps every mode. Hand-run copies (nominal draw, tt): gear of order
+* 2 left a residue of 1.1e-4 LSB against 2e-6; with the default trtol a staircase took 4.7
+* (gear of order 2) to 18 (backward Euler) times the CPU time; with tmax 1 us, reltol 1e-5 and
+* the default trtol the 64 sink currents read the same within 1e-5 LSB.
 * abstol 100 pA and rshunt 1 TOhm as in the pulse bench (at code 0 the operating point went to
 * NaN without rshunt).
 .option method=gear maxord=1 trtol=1e4 reltol=1e-4 abstol=1e-10 rshunt=1e12
 .control
-* code schedule: code n is held hold[n] from tcode[n], with 2 ns edges
+* code schedule: code n is held hold[n] from tcode[n], with 2 ns edges; tmax the longest hold
 * Low codes settle slowest (the reference gates are charged by I_DAC alone), so a hold is
-* 400 us + 1.6 ms / n; code 0 is held as code 1. The steps double through a hold, so each
-* doubling of every hold costs about one step a code: at half these holds the worst residue
-* was 1e-5 LSB, at a quarter 4e-4 LSB (nominal draw, tt).
+* 400 us + 1.6 ms / n; code 0 is held as code 1. The steps double through a hold, so halving
+* every hold saves about one step a code (3 % of the time): the worst residue was then 3e-5
+* LSB, and 1e-3 LSB at a quarter (nominal draw, tt).
 let vc    = @vcore[dc]
 let tedge = 2n
 let hold  = vector(64)

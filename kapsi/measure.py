@@ -251,7 +251,7 @@ def worst_of(values, bound="max"):
 # current at its last sample; what is still left of its settling is bounded from the change over
 # the hold's last quarter (see settle_residue).
 
-def staircase(time, pins, supply, codes=64, band=0.1):
+def staircase(time, pins, supply, codes=64, band=0.05):
     """Holds of a code staircase: (code, start, stop) for each in time order.
 
     A sample belongs to a hold when every pin lies within band * supply of 0 or of supply; a

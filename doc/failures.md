@@ -299,3 +299,35 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
 - Fix: reltol 1e-4, as the kit's MOS models have needed elsewhere. The hand-run copy then ran
   to its end in 9.5 minutes, and read 0.17 nA after the ramp, 100.235 uA in the phase,
   0.0022 nA 1 ms after the fall, with the TG on.
+
+## 30. DNL sweep gave no value for every mismatch draw
+
+- What: in the clean-clone runs of 7124077 and effeba1 (dnl, tt, 20 samples, extracted stage),
+  sample 7 ran into the bench's 20-minute limit and sample 10 read 62 LSB at a point from
+  ngspice's transient fallback; the other draws passed through about 100 fallback notes each
+  (design review R16).
+- Cause: the DC sweep reached each code through fractional bit levels in the decode, and a
+  point that Newton, gmin stepping and source stepping could not solve was taken from the
+  transient fallback and read as if it were one. Whether that happened depended on the draw;
+  the extraction matches the schematic (notes 24 and 28).
+- Fix: the dnl bench is a transient staircase through the channel's own code pins (2 ns
+  edges through 2 kOhm, cath held for the sink staircase, anod for the source one), each code
+  held 400 us + 1.6 ms / n and read at the end of its hold; code 0 is each transient's
+  operating point. The post script fails the run on any fallback or failure note in run.log,
+  bounds each reading's settling residue from the change over the hold's last quarter, and
+  reads no code whose residue exceeds 0.05 LSB; a new row holds the residue to 0.01 LSB.
+
+## 31. DNL staircase stopped at a major carry for one mismatch draw
+
+- What: in the first run of the staircase (dnl, tt, 20 samples, 5 ns edges, no decoupling),
+  sample 3's sink staircase stopped 7.7 ns into the edge from code 31 to 32 ("timestep too
+  small", node vdd); the other 19 samples read.
+- Cause: at the carry all six level shifters switch at once, and their switching current
+  moved vdd through the bench's 1 Ohm supply. After a 2 ns step across the switching, Newton
+  did not converge again at any step size (hand-run copies from code 28 of that draw stopped
+  at the same instant with itl4 100, with tmax 20 us, with the default abstol and with trtol
+  3e3; edges of 1 to 3 ns, gear of order 2, reltol 1e-5 or trtol 1e3 ran through, the last two
+  at 2.4 times the time).
+- Fix: 100 nF across vdd and vcore at the supplies' resistors, as on a board; the readings are
+  DC and do not change. The hand-run copy then ran through with 5 ns edges, and with tmax
+  20 us, the default abstol or trtol 3e3. The bench's edges are 2 ns.
