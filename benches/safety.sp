@@ -6,17 +6,21 @@
 .include ../cells/kapsi_channel.spice
 
 * VDD is on from the start with vcore at 0 (the operating point, then 100 us). vcore comes up
-* at 100 us and leaves its level at 400 us, 100 us into a cathodic phase at code 63, for vend:
-* 0 V (vcore lost), 0.70 V, and 20 mV below the detector's trip from the DC sweep of this run.
-* The code and phase inputs follow vcore, as their drivers run on it. With vcore lost the
-* shifters' latches hold the phase on and only kapsi_ctl's detector can end it. With vcore low
-* the sequencer still runs: it ends the phase at 500 us, runs the anodic phase from 550 us to
-* 750 us and then raises dis. dis is high while idle, as the sequencer holds it after reset,
-* and falls 50 us before the phase. Limit from the review: |I(el)| <= 10 nA within 1 ms, TG on.
+* at 100 us, the code steps to 63 at 120 us, and vcore leaves its level at 280 us, 100 us into
+* a cathodic phase at code 63, for vend: 0 V (vcore lost), 0.70 V, and 20 mV below the
+* detector's trip from the DC sweep of this run. The code and phase inputs follow vcore, as
+* their drivers run on it. With vcore lost the shifters' latches hold the phase on and only
+* kapsi_ctl's detector can end it. With vcore low the sequencer still runs: it holds the
+* cathodic request to 380 us, requests the anodic phase from 400 us to 480 us and then raises
+* dis. dis is high while idle, as the sequencer holds it after reset, and falls 10 us before
+* the phase. Limit from the review: |I(el)| <= 10 nA within 1 ms, TG on. The current is read
+* 80 to 100 us after vcore leaves its level, while a phase is still requested, and with vcore
+* low also in the last 20 us of the anodic request: inside the 1 ms, and at the times when a
+* stuck phase would show. Each microsecond of run costs about 0.1 CPU s a case.
 .param vend = 0
 VDD    vdd_s   0      {vdd}
 RDD    vdd_s   vdd    1
-VCORE  vcore_s 0      pwl(0 0 100u 0 100.1u {vcore} 400u {vcore} 400.1u {vend})
+VCORE  vcore_s 0      pwl(0 0 100u 0 100.1u {vcore} 280u {vcore} 280.1u {vend})
 RCORE  vcore_s vcore  10
 VRET   ret_s   0      {vdd/2}
 RRET   ret_s   ret_m  100
@@ -30,18 +34,18 @@ REL    el_m    dl     10k
 CDL    dl      ret_m  1u
 
 * inputs
-VCODE  code_s  0      pwl(0 0 150u 0 150.002u {vcore} 400u {vcore} 400.1u {vend})
+VCODE  code_s  0      pwl(0 0 120u 0 120.002u {vcore} 280u {vcore} 280.1u {vend})
 RC0    code_s  c0     2k
 RC1    code_s  c1     2k
 RC2    code_s  c2     2k
 RC3    code_s  c3     2k
 RC4    code_s  c4     2k
 RC5    code_s  c5     2k
-VCATH  cath_s  0      pwl(0 0 300u 0 300.002u {vcore} 400u {vcore} 400.1u {vend} 500u {vend} 500.002u 0)
+VCATH  cath_s  0      pwl(0 0 180u 0 180.002u {vcore} 280u {vcore} 280.1u {vend} 380u {vend} 380.002u 0)
 RCATH  cath_s  cath   2k
-VANOD  anod_s  0      pwl(0 0 550u 0 550.002u {vend} 750u {vend} 750.002u 0)
+VANOD  anod_s  0      pwl(0 0 400u 0 400.002u {vend} 480u {vend} 480.002u 0)
 RANOD  anod_s  anod   2k
-VDISI  dis_s   0      pwl(0 0 100u 0 100.1u {vcore} 250u {vcore} 250.002u 0 750u 0 750.002u {vend})
+VDISI  dis_s   0      pwl(0 0 100u 0 100.1u {vcore} 170u {vcore} 170.002u 0 480u 0 480.002u {vend})
 RDIS   dis_s   dis    2k
 VLO    lo_s    0      0
 RRNG   lo_s    rng    2k
@@ -60,18 +64,20 @@ XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_ch
 .ic v(xdut.xlsa.na)=0 v(xdut.xlsa.nb)={vdd} v(xdut.xlsd.na)=0 v(xdut.xlsd.nb)={vdd}
 
 * time-step guides
-* Breakpoints every 2.5 ns for 0.4 us from each input event (the last three only where vcore
-* stays up). The kit's MOS models restart a
-* rejected time step from the failed Newton iterate, so one step too long across an event
-* stopped the run for good (see the failure notes); these sources drive nothing.
+* Breakpoints every 2.5 ns for 0.4 us from each step of vcore, and four every 40 ns for 0.4 us
+* from each other input event (the last three only where vcore stays low). The kit's MOS models
+* restart a rejected time step from the failed Newton iterate, so one step too long across an
+* event stopped the run for good (see the failure notes); these sources drive nothing. At
+* vcore's steps the sparser guides stopped the run (tt); at the code and phase edges they read
+* the same currents and take a quarter of the time points.
 VTS1   ts1     0      pulse(0 1 99.99u 2n 2n 3n 10n 40)
-VTS2   ts2     0      pulse(0 1 149.99u 2n 2n 3n 10n 40)
-VTS3   ts3     0      pulse(0 1 249.99u 2n 2n 3n 10n 40)
-VTS4   ts4     0      pulse(0 1 299.99u 2n 2n 3n 10n 40)
-VTS5   ts5     0      pulse(0 1 399.99u 2n 2n 3n 10n 40)
-VTS6   ts6     0      pulse(0 1 {vend > 0 ? 499.99e-6 : 1} 2n 2n 3n 10n 40)
-VTS7   ts7     0      pulse(0 1 {vend > 0 ? 549.99e-6 : 1} 2n 2n 3n 10n 40)
-VTS8   ts8     0      pulse(0 1 {vend > 0 ? 749.99e-6 : 1} 2n 2n 3n 10n 40)
+VTS2   ts2     0      pulse(0 1 119.99u 2n 2n 3n 40n 10)
+VTS3   ts3     0      pulse(0 1 169.99u 2n 2n 3n 40n 10)
+VTS4   ts4     0      pulse(0 1 179.99u 2n 2n 3n 40n 10)
+VTS5   ts5     0      pulse(0 1 279.99u 2n 2n 3n 10n 40)
+VTS6   ts6     0      pulse(0 1 {vend > 0 ? 379.99e-6 : 1} 2n 2n 3n 40n 10)
+VTS7   ts7     0      pulse(0 1 {vend > 0 ? 399.99e-6 : 1} 2n 2n 3n 40n 10)
+VTS8   ts8     0      pulse(0 1 {vend > 0 ? 479.99e-6 : 1} 2n 2n 3n 40n 10)
 RTS1   ts1     0      1meg
 RTS2   ts2     0      1meg
 RTS3   ts3     0      1meg
@@ -81,8 +87,10 @@ RTS6   ts6     0      1meg
 RTS7   ts7     0      1meg
 RTS8   ts8     0      1meg
 
-.option method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 rshunt=1e12
-* Currents are good to about 1 nA with these tolerances, a tenth of the 10 nA limit.
+.option method=gear reltol=1e-4 abstol=1e-9 vntol=1e-5 rshunt=1e12
+* Currents are good to about 1 nA with these tolerances, a tenth of the 10 nA limit. reltol
+* 1e-4: with 1e-3 the vcore-lost case stopped 48 ns after vcore fell (timestep too small, node
+* vdd, tt), as the powerup bench did before (failure notes).
 * rshunt 1 TOhm at each node: the code-0 operating point went to NaN without it.
 .control
 * Vectors belong to the plot of the last analysis, so results are kept in variables.
@@ -93,7 +101,7 @@ set vdd_nom = "$&vdd_nom"
 * en is low for the sweep, so that only the detector's output (vok) moves: with the whole
 * interlock and the stage switching at the trip the sweep stopped there (ff_cold).
 alter ven dc = 0
-dc vcore 1.4 0.2 -1m
+dc vcore 1.4 0.2 -2m
 let ok_half = $vdd_nom / 2
 meas dc trip_v when v(xdut.xctl.vok)=$&ok_half fall=1
 let vend_trip = trip_v - 0.02
@@ -103,16 +111,16 @@ alter ven dc = $vdd_nom
 
 * case 1: vcore lost 100 us into the phase
 save v(el) v(ret) i(vsel) i(vsrt) v(xdut.tg) v(vdd)
-tran 1u 1410u 0 2u
+tran 1u 380u 0 2u
 * output current: what enters el and does not leave by ret (the TG's own current cancels)
 let i_out = i(vsel) + i(vsrt)
 let i_abs = abs(i_out)
 let tg_min = 0.9 * $vdd_nom
-meas tran i_phase avg i_out from=350u to=390u
+meas tran i_phase avg i_out from=230u to=270u
 meas tran i_powerup max i_abs from=50u to=100u
-meas tran i_lost max i_abs from=1390u to=1410u
+meas tran i_lost max i_abs from=360u to=380u
 meas tran tg_powerup find v(xdut.tg) at=100u
-meas tran tg_lost find v(xdut.tg) at=1400u
+meas tran tg_lost find v(xdut.tg) at=380u
 let i_phase_ua = abs(i_phase) * 1e6
 let i_off_powerup_na = i_powerup * 1e9
 let i_off_vcore_na = i_lost * 1e9
@@ -126,13 +134,15 @@ set tg_on = "$&tg_on"
 alterparam vend = 0.70
 reset
 save v(el) v(ret) i(vsel) i(vsrt) v(xdut.tg) v(vdd)
-tran 1u 1410u 0 2u
+tran 1u 480u 0 2u
 let i_abs = abs(i(vsel) + i(vsrt))
 let tg_min = 0.9 * $vdd_nom
-meas tran i_sag max i_abs from=1390u to=1410u
-meas tran tg_sag find v(xdut.tg) at=1400u
-let i_off_sag_na = i_sag * 1e9
-let tg_sag_on = tg_sag gt tg_min
+meas tran i_sag_cath max i_abs from=360u to=380u
+meas tran i_sag_anod max i_abs from=460u to=480u
+meas tran tg_sag_cath find v(xdut.tg) at=380u
+meas tran tg_sag_anod find v(xdut.tg) at=480u
+let i_off_sag_na = max(i_sag_cath, i_sag_anod) * 1e9
+let tg_sag_on = (tg_sag_cath gt tg_min) and (tg_sag_anod gt tg_min)
 set i_off_sag_na = "$&i_off_sag_na"
 set tg_sag_on = "$&tg_sag_on"
 
@@ -140,13 +150,15 @@ set tg_sag_on = "$&tg_sag_on"
 alterparam vend = $vend_trip
 reset
 save v(el) v(ret) i(vsel) i(vsrt) v(xdut.tg) v(vdd)
-tran 1u 1410u 0 2u
+tran 1u 480u 0 2u
 let i_abs = abs(i(vsel) + i(vsrt))
 let tg_min = 0.9 * $vdd_nom
-meas tran i_trip max i_abs from=1390u to=1410u
-meas tran tg_trip find v(xdut.tg) at=1400u
-let i_off_below_trip_na = i_trip * 1e9
-let tg_trip_on = tg_trip gt tg_min
+meas tran i_trip_cath max i_abs from=360u to=380u
+meas tran i_trip_anod max i_abs from=460u to=480u
+meas tran tg_trip_cath find v(xdut.tg) at=380u
+meas tran tg_trip_anod find v(xdut.tg) at=480u
+let i_off_below_trip_na = max(i_trip_cath, i_trip_anod) * 1e9
+let tg_trip_on = (tg_trip_cath gt tg_min) and (tg_trip_anod gt tg_min)
 set i_off_below_trip_na = "$&i_off_below_trip_na"
 set tg_trip_on = "$&tg_trip_on"
 
