@@ -49,8 +49,10 @@ VIC    drv_c   amp_c  dc 0 ac 0
 * wire loads of kapsi_channel on the stage's inputs
 CWVG   vgp     0      30f
 
-.option reltol=1e-5 rshunt=1e12
+.option reltol=1e-5 rshunt=1e12 noopiter
 * rshunt 1 TOhm at each node: the code-0 operating point went to NaN without it (see the pulse bench)
+* noopiter: every operating point here needs gmin stepping (about 1800 iterations, and most of
+* the bench's time); the direct Newton attempt before it always failed, so it is skipped.
 .control
 let vd = @vdd[dc]
 
@@ -59,7 +61,9 @@ let vd = @vdd[dc]
 * measured both active and parked. One file per case: stab_LOOP_RANGE_CODE_PHASE_PLACE.txt
 * with |T| in dB and its phase (loop 1 sink, 2 source, 3 copy; range 1 full, 2 low; phase 1
 * sink on, 2 source on; place 1 return, 2 near the rail); stab_post.py takes the margins and
-* the least of each loop.
+* the least of each loop. Near the rail only the active output loop is measured: the parked
+* loop closes through its replica and the copy through P_11, neither of which sees el (both
+* read the same margin at either level within 0.1 deg, stab bench at ff_cold).
 foreach range 1 2
   if $range = 1
     alter vrng dc = 0
@@ -114,32 +118,41 @@ foreach range 1 2
         end
         alter vel dc = $&vel
         foreach loop 1 2 3
-          alter vin ac = 0
-          alter vip ac = 0
-          alter vic ac = 0
-          if $loop = 1
-            alter vin ac = 1
+          set wanted = 0
+          if $place = 1
+            set wanted = 1
           end
-          if $loop = 2
-            alter vip ac = 1
+          if $loop = $phase
+            set wanted = 1
           end
-          if $loop = 3
-            alter vic ac = 1
+          if $wanted = 1
+            alter vin ac = 0
+            alter vip ac = 0
+            alter vic ac = 0
+            if $loop = 1
+              alter vin ac = 1
+            end
+            if $loop = 2
+              alter vip ac = 1
+            end
+            if $loop = 3
+              alter vic ac = 1
+            end
+            ac dec 20 0.01 10meg
+            if $loop = 1
+              let t = -v(amp_n) / v(drv_n)
+            end
+            if $loop = 2
+              let t = -v(amp_p) / v(drv_p)
+            end
+            if $loop = 3
+              let t = -v(amp_c) / v(drv_c)
+            end
+            let tdb = db(t)
+            let tph = 180 / pi * cph(t)
+            wrdata stab_{$loop}_{$range}_{$code}_{$phase}_{$place}.txt tdb tph
+            destroy
           end
-          ac dec 40 0.01 100meg
-          if $loop = 1
-            let t = -v(amp_n) / v(drv_n)
-          end
-          if $loop = 2
-            let t = -v(amp_p) / v(drv_p)
-          end
-          if $loop = 3
-            let t = -v(amp_c) / v(drv_c)
-          end
-          let tdb = db(t)
-          let tph = 180 / pi * cph(t)
-          wrdata stab_{$loop}_{$range}_{$code}_{$phase}_{$place}.txt tdb tph
-          destroy
         end
       end
     end

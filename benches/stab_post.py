@@ -5,7 +5,7 @@
 """Reads the stab bench's loop-gain files (stab_LOOP_RANGE_CODE_PHASE_PLACE.txt) from
 $SIGNOFF_DIR (or the folder given) and prints the least phase margin of each loop over both
 ranges, codes 1, 32 and 63, both phases (so each output loop active and parked) and both
-electrode levels."""
+electrode levels. Near the rail the bench measures the active output loop alone."""
 
 import os
 import sys
@@ -30,6 +30,8 @@ def main(folder):
             for code in CODES:
                 for phase, phase_name in PHASES.items():
                     for place, place_name in PLACES.items():
+                        if place == 2 and loop != phase:
+                            continue
                         name = f"stab_{loop}_{rng}_{code}_{phase}_{place}.txt"
                         data = measure.read_wrdata(folder / name, ["tdb", "tph"])
                         fu, pm = measure.phase_margin(data["time"], data["tdb"], data["tph"])
