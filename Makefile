@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # Makefile   KAPSI build, demo and tests
 # ----------------------------------------------------------------------------
+SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ_VVP := build/kapsi_seq.vvp
@@ -68,12 +69,12 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# each configuration's wall and CPU time (user + sys of signoff and every simulation it ran)
 signoff: $(SEQ_VVP) $(LAYOUT)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  start=$$(date +%s); \
-	  signoff run $$config || exit 1; \
-	  echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+	  TIMEFORMAT="== $$config took %0R s wall, %0U s user + %0S s sys"; \
+	  time { signoff run $$config || exit 1; }; \
 	done
 
 pending:
