@@ -20,7 +20,7 @@ RRET   ret_s   ret    100
 IBIAS  0       ibias  5u
 RBIAS  0       ibias  1g
 
-* electrode with its double layer discharged
+* electrode access resistance (the double layer is open at DC)
 REL    el      ret    10k
 
 * code pins (vcore domain) through a standard cell's 2 kOhm; the staircase is set in .control
