@@ -331,3 +331,29 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
 - Fix: 100 nF across vdd and vcore at the supplies' resistors, as on a board; the readings are
   DC and do not change. The hand-run copy then ran through with 5 ns edges, and with tmax
   20 us, the default abstol or trtol 3e3. The bench's edges are 2 ns.
+
+## 32. Shortened safety bench stopped as vcore was lost
+
+- What: with the safety bench's run cut from 1.41 ms to 0.38 ms (vcore lost at 280 us, the
+  current read 80 to 100 us later), the vcore-lost case stopped 48 ns after vcore fell
+  ("timestep too small", node vdd, tt) at reltol 1e-3. With the guides at vcore's step thinned
+  to four breakpoints every 40 ns, the sag cases stopped 57 to 167 ns after it, at reltol 1e-4
+  and at 1e-3 (hand-run copies of the tt deck).
+- Cause: the solver trap of note 16, met at another instant of another timeline.
+- Fix: reltol 1e-4, and the dense guides (every 2.5 ns for 0.4 us) kept at vcore's steps; the
+  code and phase edges take four breakpoints every 40 ns. The bench then runs at all five
+  corners in 104 to 127 CPU s a corner (signoff sim, safety), against 872 CPU s for the five
+  in the clean-clone run of b8888f3.
+
+## 33. Power-up bench stopped at ff_hot with sparser ramp guides
+
+- What: with four breakpoints every 40 ns through the 10 us ramps in place of every 10 ns, the
+  powerup bench stopped at 106.37 us at ff_hot ("timestep too small", node vdd), as vcore rose
+  through the detector's trip; tt, ss_cold, ss_hot and ff_cold ran (signoff sim, powerup).
+- Cause: the solver trap of note 16. Every stop met on the supply benches so far falls where the
+  detector or a level shifter switches on a slowly moving vcore (note 29, and this one).
+- Fix: four breakpoints every 20 ns through VDD's ramp, and through vcore's ramps only while
+  vcore is between 0.55 and 1.0 V, where the shifters and the detector switch. The ramps had
+  taken 54,000 of the run's 61,000 time points; the bench now takes 22,000 and runs at all five
+  corners in 136 to 172 CPU s a corner (signoff sim, powerup), against 2,217 CPU s for the five
+  in the clean-clone run of b8888f3.
