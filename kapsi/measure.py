@@ -79,6 +79,20 @@ def edges(time, level, threshold):
     return rises, falls
 
 
+def pulses(time, level, threshold, count):
+    """(rise, fall) of each high pulse of a logic waveform, exactly count of them, in order.
+
+    A level that starts or ends high, or shows another number of pulses, raises."""
+    rises, falls = edges(time, level, threshold)
+    if len(rises) != count or len(falls) != count:
+        raise MeasureError(f"expected {count} pulses, saw {len(rises)} rises and "
+                           f"{len(falls)} falls")
+    pairs = list(zip(rises, falls))
+    if not all(fall > rise for rise, fall in pairs):
+        raise MeasureError("a pulse falls before it rises")
+    return pairs
+
+
 def value_at(time, value, at):
     """Linear interpolation of a waveform at one time inside it."""
     time, value = _check_wave(time, value)
@@ -119,6 +133,19 @@ def charge_error_pct(charge, target):
     if target == 0 or not math.isfinite(charge) or not math.isfinite(target):
         raise MeasureError("charge and a non-zero target must be finite")
     return 100.0 * abs(charge - target) / abs(target)
+
+
+def charge_balance_pct(cathodic, anodic, coded):
+    """Cathodic minus anodic charge magnitude, share of the coded charge of one phase.
+
+    The cathodic charge is positive and the anodic negative, as the bench integrates them."""
+    values = (cathodic, anodic, coded)
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("charges must be finite")
+    if not (cathodic > 0 and anodic < 0 and coded > 0):
+        raise MeasureError("balance needs a positive cathodic, a negative anodic and a "
+                           "positive coded charge")
+    return 100.0 * (cathodic + anodic) / coded
 
 
 def rise_time(time, value, start, stop, low=0.1, high=0.9):

@@ -312,3 +312,67 @@ def test_edges_of_a_garbled_level_fail():
     with pytest.raises(MeasureError):
         measure.edges(time, np.array([0.0, np.nan, 1.2, 0.0]), 0.6)
 
+
+
+def test_pulses_in_order():
+    time = np.arange(0.0, 20.0, 1.0)
+    level = np.where(((time >= 2) & (time < 5)) | ((time >= 9) & (time < 15)), 1.2, 0.0)
+    assert measure.pulses(time, level, 0.6, 2) == [(2.0, 5.0), (9.0, 15.0)]
+
+
+def test_pulses_of_another_count_fail():
+    time = np.arange(0.0, 20.0, 1.0)
+    level = np.where((time >= 2) & (time < 5), 1.2, 0.0)
+    with pytest.raises(MeasureError):
+        measure.pulses(time, level, 0.6, 2)
+
+
+def test_pulses_of_an_inverted_level_fail():
+    time = np.arange(0.0, 20.0, 1.0)
+    level = np.where((time >= 2) & (time < 5), 0.0, 1.2)
+    with pytest.raises(MeasureError):
+        measure.pulses(time, level, 0.6, 1)
+
+
+# charge balance of one pulse
+
+Q_SHORT = 100e-6 * 50e-6
+
+
+def short_pulse(cathodic, anodic):
+    """50 us phases from 10 and 80 us on a 0.1 us grid, edges on grid points."""
+    index = np.arange(1501)
+    current = np.zeros(index.size)
+    current[(index >= 100) & (index < 600)] = cathodic
+    current[(index >= 800) & (index < 1300)] = anodic
+    return index * 0.1e-6, current
+
+
+def test_charge_balance_known_answer():
+    time, current = short_pulse(100.5e-6, -100e-6)
+    first = measure.integrate(time, current, 5e-6, 70e-6)
+    second = measure.integrate(time, current, 75e-6, 140e-6)
+    assert measure.charge_balance_pct(first, second, Q_SHORT) == pytest.approx(0.5, abs=0.01)
+    assert measure.charge_error_pct(first, Q_SHORT) == pytest.approx(0.5, abs=0.01)
+
+
+def test_charge_balance_sign_follows_the_larger_phase():
+    assert measure.charge_balance_pct(1.01 * Q_SHORT, -Q_SHORT, Q_SHORT) == pytest.approx(1.0)
+    assert measure.charge_balance_pct(Q_SHORT, -1.01 * Q_SHORT, Q_SHORT) == pytest.approx(-1.0)
+
+
+def test_charge_balance_of_a_doubled_phase():
+    assert measure.charge_balance_pct(2 * Q_SHORT, -Q_SHORT, Q_SHORT) == pytest.approx(100.0)
+
+
+def test_charge_balance_of_swapped_phases_fails():
+    with pytest.raises(MeasureError):
+        measure.charge_balance_pct(-Q_SHORT, Q_SHORT, Q_SHORT)
+
+
+@pytest.mark.parametrize("cathodic, anodic, coded", [
+    (Q_SHORT, -Q_SHORT, 0.0), (Q_SHORT, -Q_SHORT, -Q_SHORT), (float("nan"), -Q_SHORT, Q_SHORT),
+    (Q_SHORT, 0.0, Q_SHORT)])
+def test_charge_balance_rejects_broken_input(cathodic, anodic, coded):
+    with pytest.raises(MeasureError):
+        measure.charge_balance_pct(cathodic, anodic, coded)
