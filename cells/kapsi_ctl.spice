@@ -31,6 +31,17 @@ XMNB  n1 b  n2   vss  sg13_hv_nmos  w=1.5u  l=0.45u
 XMNC  n2 c  vss  vss  sg13_hv_nmos  w=1.5u  l=0.45u
 .ends kapsi_ctl_nand3
 
+* phase-end delay: y follows a's fall about 0.3 us late and its rise one gate later
+.subckt kapsi_ctl_delay a y vb vdd vss
+XMB   b   vb  vdd  vdd  sg13_hv_pmos  w=2u    l=4u     $ one bias unit: the 1 uA copy
+XMP   d   a   b    vdd  sg13_hv_pmos  w=1.0u  l=0.45u  $ switch only: the bias unit sets the current
+XMN   d   a   vss  vss  sg13_hv_nmos  w=1.0u  l=0.45u  $ empties the capacitor in a few ns
+XCD   d   vss cap_cmim  w=12u  l=12u                   $ 0.2 pF: 1 uA takes it to the next gate's threshold in about 0.3 us
+XMPS  e   d   vdd  vdd  sg13_hv_pmos  w=0.5u  l=2u     $ long gates: little crowbar current while d passes slowly
+XMNS  e   d   vss  vss  sg13_hv_nmos  w=0.5u  l=2u
+XIV1  e   y   vdd  vss  kapsi_ctl_inv                   $ restores a full-speed edge for the NAND
+.ends kapsi_ctl_delay
+
 .subckt kapsi_ctl vdd vss vcore vb en cath anod dis son son_b aon aon_b tg tg_b
 
 * vcore presence detector
@@ -38,8 +49,7 @@ XMNC  n2 c  vss  vss  sg13_hv_nmos  w=1.5u  l=0.45u
 * level shifters' pull-downs, so the trip follows their floor over the corners. ok falls at
 * vcore 0.81 V (ff_hot) to 0.93 V (ss_cold), 147 to 236 mV above the shifters' floor and
 * 148 mV or more below the corner's vcore (1.08 V at ss_cold) (trip bench, five corners); the
-* trip rises with VDD, to 0.95 V at ss, 3.6 V, 85 C (crossings). vb is not used: the load needs
-* no bias.
+* trip rises with VDD, to 0.95 V at ss, 3.6 V, 85 C (crossings). The load needs no bias.
 XMPU  vlow   vss    vdd  vdd  sg13_hv_pmos  w=0.5u  l=80u    $ 0.36 uA (ss_hot) to 0.80 uA (ff_cold), the detector's whole draw (trip bench)
 XMSA  vlow   vcore  vs1  vss  sg13_hv_nmos  w=0.5u  l=0.45u  $ hv NMOS at the shifters' pull-down length; nine in series make the detector the weaker contest
 XMSB  vs1    vcore  vs2  vss  sg13_hv_nmos  w=0.5u  l=0.45u
@@ -65,7 +75,12 @@ XND1  ok    cath   anodb   sreqb  vdd  vss  kapsi_ctl_nand3
 XND2  ok    anod   cathb   areqb  vdd  vss  kapsi_ctl_nand3
 XND3  sreqb areqb  sa_off         vdd  vss  kapsi_ctl_nand2
 * sa_off is high when either phase is requested
-XIV5  sa_off  idle  vdd  vss  kapsi_ctl_inv
+* idle rises about 0.3 us after a phase ends, so that the pad's capacitance on el gives its
+* charge back through the electrode (two time constants of 10 kOhm and 15 pF) before the
+* discharge gate can send it to ret. The delay ends well before the next half period of the
+* sequencer's 1 MHz clock: a 1.5 us delay, whose edge fell near a clock edge, stopped ngspice
+* in the benches that run the sequencer under d_cosim (failure notes).
+XDL1  sa_off  idle  vb   vdd  vss  kapsi_ctl_delay
 XND4  dis    idle  disreqb        vdd  vss  kapsi_ctl_nand2
 * tg request = (dis & no phase) | !ok
 XND5  disreqb  ok  treq           vdd  vss  kapsi_ctl_nand2
