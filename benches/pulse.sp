@@ -1,9 +1,19 @@
 * KAPSI pulse bench: whole channel and sequencer, code 63, cathodic first
 * ----------------------------------------------------------------------------
-* pulse.sp   whole channel and sequencer through one pulse
+* pulse.sp   whole channel and sequencer through three pulses
 * ----------------------------------------------------------------------------
 .include ../cells/kapsi_stage.spice
 .include ../cells/kapsi_channel.spice
+
+* One reset and three pulses at code 63: a short full-range pulse (50 us phases, 20 us gap,
+* 10 us discharge), the pulse of 200 us phases, 50 us gap and 1 ms discharge, and a short
+* low-range pulse. The short pulse takes the 300 us settle from code 0, so the long one needs
+* none. The range change before the low-range pulse moves no reference level, only the range
+* switches' charge, so its settle is 50 us: a hand-run deck read the same low-range peaks
+* (within 0.02 %) and phase charges after 50 and 300 us at ff_hot. Its discharge is not run.
+* The 1 ms discharge after reset is the sequencer's own, and the long pulse's 1 ms discharge
+* is the residual row's case. The short gaps and discharge leave the 10 us after each phase
+* that its charge is integrated over.
 
 * supplies and return
 VDD    vdd_s   0      {vdd}
@@ -15,9 +25,15 @@ RRET   ret_s   ret    100
 IBIAS  0       ibias  5u
 RBIAS  0       ibias  1g
 
-* electrode
+* electrode, pad and lead
+* The analog pad's padres pin holds 12 to 15 pF (sg13g2_IOPadAnalog in the kit's IO library,
+* sg13g2_io_typ_1p2V_3p3V_25C.lib). The low end is taken and no lead is added, an assumption:
+* more capacitance on el slows the phase edges and lowers their peak, but kapsi_ctl holds the
+* discharge gate off for 0.3 us after a phase, two time constants of 10 kOhm and 15 pF, so a
+* lead's charge would partly go to ret instead of through the electrode.
 REL    el      dl     10k
 CDL    dl      ret    1u
+CPAD   el      0      12p
 * the double layer starts discharged; without this the operating point leaves it at whatever the floating el settles to
 .ic v(dl)={vdd/2}
 
@@ -25,32 +41,63 @@ CDL    dl      ret    1u
 * that the sequencer sees one edge per half period and the solver takes no breakpoint there.
 * A pulse source's corners cost about 30 time points per clock period, and a purely digital
 * clock (d_osc or a gated d_nand) stopped the solver at the first sequencer edge (see the
-* failure notes). The 0.2 us step limit keeps every edge (half period 0.5 us) and puts it
-* within 0.2 us of the ideal, 0.1 % of a 200 us phase.
+* failure notes). The 0.2 us step limit keeps every edge (half period 0.5 us), each seen at
+* the first time point past it; at 0.4 us the solver stopped at discharge gate edges.
 VCLK   clk_s   0      sin({vcore/2} {vcore/2} 1meg 0.25u)
 RCLK   clk_s   clk_a  1k
 ACLK   [clk_a] [clk] ain_bridge
 
-* reset and trigger (vcore domain) through real source impedance. The sequencer leaves reset
-* through its 1 ms discharge, so trig comes after it.
+* phase edge marks
+* Breakpoints 10 ns either side of each clock edge that starts or ends a phase, so that the
+* sequencer sees those edges within a few ns and each phase lasts its count. Without them an
+* edge is seen up to one step late, and the short phases came out 49.85 to 50.15 us long.
+VMARK  mark    0      pwl(0 0
++                         1331.24u 0 1331.26u 1m 1381.24u 1m 1381.26u 0
++                         1401.24u 0 1401.26u 1m 1451.24u 1m 1451.26u 0
++                         1466.24u 0 1466.26u 1m 1666.24u 1m 1666.26u 0
++                         1716.24u 0 1716.26u 1m 1916.24u 1m 1916.26u 0
++                         2971.24u 0 2971.26u 1m 3021.24u 1m 3021.26u 0
++                         3041.24u 0 3041.26u 1m 3091.24u 1m 3091.26u 0)
+RMARK  mark    0      1meg
+
+* reset, triggers and settings (vcore domain) through real source impedance. The sequencer
+* leaves reset through its 1 ms discharge, so the first trig comes after it, and each later
+* trig comes after the pulse before it has ended its discharge. long selects the long pulse's
+* counts and short the short pulses', both latched at each trig; low selects the low range
+* and its short settle, full the first settle.
 VRST   rst_s   0      pwl(0 0 20u 0 20.005u {vcore})
 RRST   rst_s   rst_a  1k
-VTRIG  trig_s  0      pwl(0 0 1030u 0 1030.005u {vcore} 1040u {vcore} 1040.005u 0)
+VTRIG  trig_s  0      pwl(0 0 1030u 0 1030.005u {vcore} 1040u {vcore} 1040.005u 0
++                         1465u 0 1465.005u {vcore} 1475u {vcore} 1475.005u 0
++                         2920u 0 2920.005u {vcore} 2930u {vcore} 2930.005u 0)
 RTRIG  trig_s  trig_a 1k
-AIN    [rst_a trig_a] [rst_n trig] ain_bridge
+VLONG  long_s  0      pwl(0 0 1450u 0 1450.005u {vcore} 2910u {vcore} 2910.005u 0)
+RLONG  long_s  long_a 1k
+VSHORT shrt_s  0      pwl(0 {vcore} 1450u {vcore} 1450.005u 0 2910u 0 2910.005u {vcore})
+RSHORT shrt_s  shrt_a 1k
+VLOW   low_s   0      pwl(0 0 2910u 0 2910.005u {vcore})
+RLOW   low_s   low_a  1k
+VFULL  full_s  0      pwl(0 {vcore} 2910u {vcore} 2910.005u 0)
+RFULL  full_s  full_a 1k
+AIN    [rst_a trig_a long_a shrt_a low_a full_a] [rst_n trig long short low full] ain_bridge
 .model ain_bridge adc_bridge in_low={vcore/2} in_high={vcore/2}
 
-* sequencer settings: code 63, full range, cathodic first, TG open in idle, default counts
+* sequencer settings: code 63, cathodic first, TG open in idle
+* counts, msb first     long          short
+* t_phase               200           50
+* t_gap                 50            20
+* t_dis                 1000          10
+* t_settle              300 (full)    50 (low)
 ALO    lo  tie0
 AHI    hi  tie1
 .model tie0 d_pulldown
 .model tie1 d_pullup
 ASEQ   [clk rst_n trig lo lo lo
-+       hi hi hi hi hi hi lo
-+       lo lo hi lo lo hi lo hi hi lo lo
-+       lo lo lo hi hi lo lo hi lo lo lo
-+       lo lo lo lo lo hi hi lo lo hi lo
-+       lo hi hi hi hi hi lo hi lo lo lo]
++       hi hi hi hi hi hi low
++       lo lo full lo lo hi low full full low lo
++       lo lo lo long long short short long lo short lo
++       lo lo lo lo lo long hi lo short long lo
++       lo long long long long long lo hi lo short lo]
 +      [q5 q4 q3 q2 q1 q0 qrng qcath qanod qdis qbusy] kapsi_seq
 .model kapsi_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/kapsi_seq.vvp"]
 
@@ -80,7 +127,7 @@ XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_ch
 * rshunt 1 TOhm at each node (1.65 pA at mid-rail): at code 0 the DAC, the mirrors and their loops carry no current and the operating point went to NaN without it.
 .control
 save v(el) v(dl) v(ret) i(vdd) v(cath) v(anod) v(dis)
-tran 0.2u 2800u 0 0.2u
+tran 0.2u 3104u 0 0.2u
 * current into the channel: positive while it sinks (cathodic)
 let i_el = (v(dl) - v(el)) / 10k
 let i_dd = -i(vdd)
