@@ -299,3 +299,55 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
 - Fix: reltol 1e-4, as the kit's MOS models have needed elsewhere. The hand-run copy then ran
   to its end in 9.5 minutes, and read 0.17 nA after the ramp, 100.235 uA in the phase,
   0.0022 nA 1 ms after the fall, with the TG on.
+
+## 40. Short phases of the pulse bench lasted 49.85 to 50.15 us
+
+- What: in the first run of the pulse bench with a 50 us pulse at each range (ff_hot,
+  `signoff sim`, pulse), the short phases lasted 50.034, 50.088, 49.847 and 50.152 us, timed
+  on the channel's cath and anod inputs. That is up to 0.3 % of a short phase's charge and
+  0.11 % of its balance, none of it from the channel.
+- Cause: the sequencer sees each clock edge at the first time point after it, up to one step
+  (0.2 us) late, and how late differs from edge to edge.
+- Fix: breakpoints 10 ns either side of each clock edge that starts or ends a phase, from a
+  PWL source on a node of its own. Every phase then lasts its count within 1 ns (same bench).
+
+## 41. Slow phase drives delayed the cathodic current
+
+- What: to soften the phase start (design review R17), son's rising edge was limited to the
+  1 uA bias unit charging a 55 to 300 fF capacitor, and aon_b's falling edge likewise after a
+  fast aon (hand-run deck of the channel with 12 pF on el, code 63, 60 us phases, extracted
+  stage). With 55 fF, the cathodic charge above the settled current fell from 19 to 3 pC at
+  ff_hot, but the peak rose from 5.2 to 6.0 %; at ss_cold the cathodic phase lost 32 pC, and
+  the balance that the phase starts give a 50 us pulse went to -0.63 % (from -0.24 %).
+- Cause: the cascode conducts only once cg passes its threshold, so a ramp of son first adds
+  dead time, on the sink side only (the source's cascode gate follows aon through XTN at once),
+  and in that time the sense switch already shows the op-amp the unit drain at 0 V, which
+  winds it up. With the pad's capacitance on el the hard start no longer pulls the pin down:
+  the peak is 5.2 % at ff_hot with 12 pF and 6.1 % with 3 pF, against 56 % with nothing on el
+  beyond the stage's own capacitance. What remains is the reference kick and the step between
+  the parked and the active op-amp level, which a ramp does not change.
+- Fix: the phase drives keep their edges, and the pulse bench has the pad's 12 pF on el.
+
+## 42. The second phase's pad charge went to ret
+
+- What: with 12 pF on el the 50 us pulse's balance read 0.495 % at ff_hot (pulse bench,
+  `signoff sim`), where the phase starts of a hand-run deck gave about 0.26 %.
+- Cause: the discharge gate closed as the second phase ended and emptied the pad (12 pF at
+  about 1 V from ret) into ret. After the first phase the same charge returns through the
+  electrode, so the second phase lost some 12 pC against the first at every corner.
+- Fix: kapsi_ctl holds the discharge gate off for 0.28 to 0.30 us after a phase (1 uA into
+  0.2 pF, five corners), by which time 8.3 to 9.1 uA still flowed (about 1 pC). The balance
+  then read 0.289 % at ff_hot and -0.213 to 0.142 % at the four other corners (pulse bench).
+
+## 43. A 1.5 us discharge-gate delay stopped ngspice
+
+- What: the first delay of note 42 (0.25 uA into 0.3 pF, 1.43 to 1.51 us) stopped the pulse
+  bench with "timestep too small" at tt (1452.66 us) and ff_hot (3022.65 us), and with a
+  0.4 us step limit also at ff_hot (1917.53 us) and ss_cold (1461.28 us).
+- Cause: each stop came as the delay's inverters switched in a step that also held a clock
+  edge of the sequencer, which runs under d_cosim. A hand-run deck of the channel with the
+  sequencer under d_cosim stopped the same way. With a d_dff on the same clock bridge it ran;
+  with d_cosim's irreversible = 0 it also ran, but the sequencer then never advanced.
+  Breakpoints around the clock edges of the delay let the tt run pass that point.
+- Fix: a 0.3 us delay, whose edge comes well before the clock's next half period, and the
+  0.2 us step limit. The pulse bench then ran at all five corners and the sequence bench at tt.
