@@ -15,9 +15,11 @@ RRET   ret_s   ret    100
 IBIAS  0       ibias  5u
 RBIAS  0       ibias  1g
 
-* electrode, double layer discharged at the start
+* electrode, double layer discharged at the start, and the analog pad's 12 pF as in the pulse
+* bench
 REL    el      dl     10k
 CDL    dl      ret    1u
+CPAD   el      0      12p
 .ic v(dl)={vdd/2}
 
 * clock as in the pulse bench: a 1 MHz sine about the bridge threshold, rising at 0.25 us + k us

@@ -1,10 +1,10 @@
 KAPSI design review
 ===================
 
-The channel was reviewed four times by reading: the plan before any circuit existed (findings
-R1 to R8), the plan again while the first build went in (three cases, C1 to C3), the as-built
-netlists after the first build (R9 to R14), and a sweep of a copy of the comp bench after that
-(R15). The table below holds every finding with its failing case, its severity, the fix or the
+The channel was reviewed five times: the plan before any circuit existed (findings R1 to R8),
+the plan again while the first build went in (three cases, C1 to C3), the as-built netlists
+after the first build (R9 to R14), a sweep of a copy of the comp bench after that (R15), and
+the as-built design after the stage was drawn, with short single-block decks (R16 to R20). The table below holds every finding with its failing case, its severity, the fix or the
 reason for none, the test or run that covers it and the result of that run today.
 
 Unless the row says otherwise, a result comes from the whole-channel run of ``.ci/run`` named in
@@ -18,7 +18,7 @@ crossings document.
 1. Findings
 -----------
 
-Every finding of the four rounds is listed once, in the order raised.
+Every finding of the five rounds is listed once, in the order raised.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,60 @@ Every finding of the four rounds is listed once, in the order raised.
        from the active rail, settling to 0.1 %, worse phase, at most 50 us, every corner).
      - 20.8 us at worst (ss_hot), 8.43 to 20.8 us over the corners; at most 21.0 us at
        the crossings (schematic).
+   * - R16
+     - The dnl and monotonic rows gave no value for every mismatch draw on the extracted
+       stage: a DC sweep through fractional bit levels sent some draws to ngspice's transient
+       fallback (tt, 20 draws: one draw ran into the 20-minute limit, one read 62 LSB).
+     - High: two binding rows without a figure.
+     - The dnl bench is a transient staircase through the channel's own code pins (2 ns
+       edges through 2 kOhm), each code held 400 us + 1.6 ms / n and read at the end of its
+       hold; code 0 is each transient's own operating point. The post script fails the run
+       on any fallback or failure note of ngspice and on any reading whose settling residue
+       exceeds 0.05 LSB (failure notes 30 and 31).
+     - dnl bench, 20 fixed-seed draws at tt, rows ``dnl``, ``monotonic`` and ``dnl_settled``.
+     - RESULT_R16
+   * - R17
+     - Each phase start pulled the electrode pin down to the parked output drain: the cathodic
+       current peaked 56 % over its settled value at ff_hot (code 63, extracted), about four
+       times that share in the low range, and the loop's tail (15 to 19 pC) lands on the
+       cathodic phase alone, about 1 % of a 20 us phase.
+     - High: a current spike into tissue and a charge error on short pulses.
+     - No change to the phase start. With the analog pad's 12 pF (the kit's IO library) on el
+       the pin no longer falls to the parked drain: the spike was the bare pin's. A ramped
+       cascode-gate drive was tried and made the short pulse's balance worse (failure note
+       35). The pad's charge then showed a real imbalance at the discharge, so kapsi_ctl holds
+       the discharge gate off for 0.3 us after each phase (failure notes 36 and 37). The tail
+       of the phase start (the reference kick and the step between the parked and the active
+       op-amp level) remains.
+     - pulse bench with the pad and lead's capacitance on el, rows ``peak_cath``,
+       ``peak_anod``; short-pulse bench, rows ``peak_low_cath``, ``peak_low_anod``,
+       ``short_phase_balance`` and ``short_phase_charge``; every corner.
+     - RESULT_R17
+   * - R18
+     - The arrays are not common-centroid for the ratios that set the balance: in the middle
+       row (K H K H R P L D H K) the reference sits half a pitch from the array's centre, the
+       low-range group 0.8 pitch off, and P_11 three pitches from P_ref.
+     - Medium: a linear gradient moves the balance (about 0.01 to 0.015 % per mV/mm, computed),
+       which no simulation shows.
+     - Not yet: the pairs that set the balance are to share their centroid within a tenth of a
+       pitch, and ``make layout`` is to print and bound each offset.
+     - Layout note with the printed offsets; ``signoff run signoff/kapsi_stage.toml``.
+     - Not yet built: the placement stays as drawn, and the layout note no longer calls it
+       common-centroid.
+   * - R19
+     - An abort in the gap (or at the end of the first phase) leaves almost the whole first
+       phase on the double layer: 20.1 nC on 1 uF with tau about 10.6 ms leaves 18.3 mV after
+       the 1 ms discharge (computed), 19.1 mV at +5 % full scale.
+     - Medium: the residual margin is thin for one abort point.
+     - Not yet: abort cases at the end of the first phase and in the gap, with rows, and a
+       discharge after an abort long enough for every abort point.
+     - Sequence bench (to come); today ``abort_residual`` covers an abort 100 us into the phase.
+     - Not yet built; the abort 100 us into the phase reads RESULT_ABORT.
+   * - R20
+     - The vcore detector's trip rises with VDD and has no hysteresis: at ss, 0 C, 3.6 V its
+       mean plus 3 sigma over 30 draws is 1.000 V, 80 mV below vcore (1.08 V).
+     - Medium: a small vcore dip ends a phase at that crossing.
+     - Not yet: hysteresis from the detector's output and a load that makes the trip follow
+       the level shifters.
+     - Trip bench at the corners and at ss, 0 C, 3.6 V, with mismatch (to come).
+     - Not yet built; the trip bench's five corners read RESULT_TRIP.

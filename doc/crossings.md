@@ -9,6 +9,12 @@ outside CI, on the schematic, with no mismatch, by `make crossings`
 (`crossings/kapsi_crossings.toml`, which adds these corners to the channel's configuration).
 vcore is at the low end of its range (1.08 V) at every crossing.
 
+The figures below come from the benches as they stood at that run, with the output stage on
+its schematic. Since then the dnl bench reads a settled transient staircase through the whole
+channel in place of a DC sweep, the safety, powerup and stab benches read shorter windows, the
+pulse and sequence benches carry the pad's 12 pF on el, and kapsi_ctl holds the discharge gate
+off for 0.3 us after a phase. The crossings have not been run again with these changes.
+
 The crossings are listed in the table below.
 
 | crossing | process | VDD | temperature | passives | vcore |
@@ -28,7 +34,7 @@ The benches and the blocks that they cover are listed in the table below.
 | step | the output loops after a 0.5 V step of the electrode |
 | tg | kapsi_dischg in the channel |
 | stab | the three op-amps in their loops, both ranges, active and parked |
-| dnl | kapsi_dac, kapsi_bias and the stage over 64 codes (no mismatch) |
+| dnl | kapsi_dac, kapsi_bias and the stage over 64 codes (no mismatch; a DC sweep at that run) |
 | bal | the balance path at code 32 (no mismatch: the systematic part) |
 | trip, safety, powerup | kapsi_ls and kapsi_ctl: detector trip, shifter floor, vcore lost or sagging, VDD and vcore ramps |
 | pulse, sequence | the whole channel with the sequencer |

@@ -44,8 +44,12 @@ Routing works the same way in every row:
 
 Each array is 3 rows of 10 units, with one dummy unit at each row's end. The rows stand apart,
 with their channels between them, so every unit sees the same space above and below it, and
-the outer rows need no row of dummies. The units are placed point-symmetric about the array's centre, as shown
-below:
+the outer rows need no row of dummies. The units are placed in pairs about the middle of the
+centre row, as shown below. The placement is not common-centroid for the ratios that set the
+balance (design review R18): the reference sits half a pitch from the array's centre, the
+low-range group's centroid 0.8 pitch from it, and P_11 three pitches from P_ref, so no ratio
+pair shares a centroid. A placement in which they do is still to be drawn.
+
 - R (reference) and P (parking replica) sit at the centre.
 - H (the 15 full-range units) and L (the 5 low-range units) sit in pairs about the centre. The
   one unpaired H faces the one unpaired L.
