@@ -39,10 +39,10 @@ REN    en_s    en     1k
 
 XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_channel
 
-.option reltol=1e-5 rshunt=1e12 noopiter
+.option reltol=1e-5 rshunt=1e12
 * rshunt 1 TOhm at each node: the code-0 operating point went to NaN without it (see the pulse bench)
-* noopiter: every operating point here needs gmin stepping; the direct Newton attempt before it
-* always failed, so it is skipped. No point falls back to a transient operating point.
+* The direct Newton attempt stays before gmin stepping: without it one draw of 200 found no
+* operating point (see the failure notes).
 .control
 * Figures are kept in variables: each op starts a new plot. Full range, then the low range.
 op

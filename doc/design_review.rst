@@ -10,8 +10,8 @@ reason for none, the test or run that covers it and the result of that run today
 Unless the row says otherwise, a result comes from the whole-channel run of ``.ci/run`` named in
 the README's table of results (``signoff run signoff/kapsi.toml``, five corners, mismatch at tt
 with fixed seeds), with the output stage extracted from its layout (C only) and the other
-blocks on their schematics. That run is the clean-clone ``.ci/run`` of commit 7124077 on
-2026-12-23. Figures marked 08d7bcb come from the earlier clean-clone run with every block on its
+blocks on their schematics. That run is the clean-clone ``.ci/run`` of commit 3fe97a6 on
+2026-12-24. Figures marked 08d7bcb come from the earlier clean-clone run with every block on its
 schematic, and the crossings are the schematic run of ``make crossings`` recorded in the
 crossings document.
 
@@ -46,10 +46,12 @@ Every finding of the five rounds is listed once, in the order raised.
      - High: imbalance and a missed rise.
      - The sequencer latches the code at trig, keeps it after the pulse and counts a settle
        (300 us by default) before the first phase after a code or range change.
-     - pulse bench (code 63 after a change from 0); sequence bench, row ``low_code_charge``
-       (code 1 right after a change from 63, each phase's charge, tt).
-     - Code 63 after a change from 0: worse phase 0.32 % at tt, at most 0.43 % (ff_hot).
-       Code 1 right after 63: 1.08 % (tt); 0.88 to 1.29 % at the crossings (schematic).
+     - pulse bench (a 50 us pulse at code 63 right after a change from 0, row
+       ``short_phase_charge``); sequence bench, row ``low_code_charge`` (code 1 right after a
+       change from 63, each phase's charge, tt).
+     - Code 63 after a change from 0 (50 us phases): worse phase 0.31 % at tt, at most 0.71 %
+       (ff_hot). Code 1 right after 63: 1.00 % (tt); 0.88 to 1.29 % at the crossings
+       (schematic, before the pad's capacitance was on el).
    * - R3
      - The balance budget was worked at code 32 without systematic terms; P_11's cascode sat
        far from P_ref's, 1 to 3 % cathodic-high.
@@ -58,18 +60,16 @@ Every finding of the five rounds is listed once, in the order raised.
        100 um² (P) sized at code 32.
      - bal bench: 30 fixed-seed samples (rows ``balance``, ``balance_low``), with no mismatch
        (systematic part), and ``make balance-long`` (200 samples, outside CI).
-     - 30 samples: 3-sigma bounds -1.05 % and +1.33 % (mean +0.14 %, sigma 0.40 %). 200
-       samples (make balance-long, commit 08d7bcb, schematic): sigma 0.390 %, -1.13 % and
-       +1.21 %. No mismatch: 0.027 to 0.037 % at the crossings (schematic).
+     - 30 samples: 3-sigma bounds -1.52 % and +1.52 % (mean +0.002 %, sigma 0.51 %). BL_R3
+       No mismatch: 0.027 to 0.037 % at the crossings (schematic).
    * - R4
      - DAC units at 79 nA in weak inversion: sigma(DNL) about 0.45 LSB at a major carry.
      - High: the DNL row.
      - Units W 0.5 um, L 40 um, each its own instance.
      - dnl bench, 20 fixed-seed samples, both polarities. No bench prints a unit's gm/I.
-     - 18 of 20 samples (tt): largest DNL 0.144 LSB, least step 0.856 LSB. Sample 10 read
-       62 LSB at a point from ngspice's transient fallback and sample 7 did not finish in
-       20 minutes: the rows are unmet and pending (failure notes 24 and 28). 08d7bcb
-       (schematic): 0.173 LSB and 0.856 LSB on all 20.
+     - 20 of 20 samples (tt, extracted stage): largest DNL 0.153 LSB, least step 0.896 LSB,
+       every reading settled within 1.8e-6 LSB and none from a fallback (design review R16).
+       08d7bcb (schematic, DC sweep): 0.173 LSB and 0.856 LSB.
    * - R5
      - Neither op-amp off-state worked: parked on a shared bias it dragged vdref, unparked it
        slammed the cascode on.
@@ -107,7 +107,8 @@ Every finding of the five rounds is listed once, in the order raised.
      - dnl, bal and stab are DC and AC benches; fs and comp are short transients; the planted
        circuit fault aims at fs.
      - CI log: the time of each configuration's run.
-     - ``.ci/run`` 19.5 min; the signoff run 1168 s on 8 cores.
+     - ``.ci/run`` 14.6 min and 6,200 CPU s (user + sys) on 8 cores; the channel's signoff run
+       855 s and 6,144 CPU s.
    * - C1
      - Only the code was latched at trig: a setting written for the next pulse during the gap
        changed the running pulse (the electrode left about 37 mV or 10 nC off).
@@ -162,7 +163,7 @@ Every finding of the five rounds is listed once, in the order raised.
        sheet and via resistance), and writes no GDS above 0.1 mV (tested in
        ``tests/test_layout.py``); bal on the extracted stage, 30 samples.
      - Worst drops 0.083 mV (N units) and 0.072 mV (P units); the references' 0.046 and
-       0.035 mV. Balance on the extracted stage: -1.05 % to +1.33 % (3 sigma of 30 samples).
+       0.035 mV. Balance on the extracted stage: -1.52 % to +1.52 % (3 sigma of 30 samples).
    * - R11
      - The stability bench wired the leaf cells itself, so the drawn stage would never reach
        the stability rows.
@@ -189,9 +190,8 @@ Every finding of the five rounds is listed once, in the order raised.
      - The 30-sample figure is given with its uncertainty, and a 200-sample run outside CI
        gives the figure.
      - ``make balance-long`` (200 fixed-seed samples at tt, schematic).
-     - 30 samples: sigma 0.40 %, bounds -1.05 % and +1.33 %. 200 samples (08d7bcb,
-       schematic): sigma 0.390 % (0.352 to 0.428 %), bounds -1.13 % and +1.21 %. The 1 %
-       stretch is missed; the 2 % row holds.
+     - 30 samples: sigma 0.51 %, bounds -1.52 % and +1.52 %. BL_R13 The 1 % stretch is
+       missed; the 2 % row holds.
    * - R14
      - Each phase started with a current overshoot: 19 % at tt and 27 % at ff_hot (code 63),
        82 % at code 1 after a code change, over 1 % for 28 us there. Cause: the units' drain
@@ -200,13 +200,12 @@ Every finding of the five rounds is listed once, in the order raised.
      - Charge return in kapsi_sink and kapsi_source: seven unit gates on each gate line whose
        source and drain step from the parked replica's drain to the rail at the phase edge
        take the charge back at every code (failure note 20).
-     - pulse bench (overshoot, its charge and settling to 1 %, each phase, every corner);
-       sequence bench (code 1, tt).
-     - Settling to 1 % at tt 0.09 us cathodic and 1.18 us anodic, 3.3 and 4.8 pC. At
-       ss_cold and ff_hot the cathodic settling is still 4.2 and 5.4 us, with 0.5 and
-       18.8 pC. Peaks 21 to 56 % (08d7bcb, schematic: 16 to 36 %, 16.4 pC at ff_hot), a
-       30 ns charging of the drains. Code 1 after 63: peaks 140 % and 77 %, 24 and 15 us,
-       charge error 1.08 %.
+     - pulse bench (peak, its charge and settling to 1 %, each phase, every corner, 12 pF on
+       el; rows ``peak_cath`` and ``peak_anod``); sequence bench (code 1, tt).
+     - Settling to 1 % at tt 0.46 us cathodic and 1.20 us anodic, 1.6 and 4.0 pC. At
+       ss_cold and ff_hot the cathodic settling is still 4.5 and 5.4 us, with 0.2 and
+       15.4 pC. Peaks at most 5.0 % (ff_hot) with the pad's 12 pF on el (R17). Code 1 after
+       63: peaks 2.8 % and 5.1 %, 24 and 15 us, charge error 1.00 %.
    * - R15
      - Near the knee the output loops settle slowly after a step of the electrode voltage: a
        staircase with 15 us holds read -0.34 % at 0.45 V at ss_hot (source).
@@ -228,7 +227,12 @@ Every finding of the five rounds is listed once, in the order raised.
        on any fallback or failure note of ngspice and on any reading whose settling residue
        exceeds 0.05 LSB (failure notes 30 and 31).
      - dnl bench, 20 fixed-seed draws at tt, rows ``dnl``, ``monotonic`` and ``dnl_settled``.
-     - RESULT_R16
+     - 20 of 20 draws read (tt, extracted stage): largest DNL 0.153 LSB (sample 4), least
+       step 0.896 LSB (sample 11), worst settling residue 1.8e-6 LSB, no fallback note in any
+       run; about 1,100 CPU s for the 20 draws (signoff sim, 8 cores shared), against 4,584
+       for the DC sweeps in the clean-clone run of b8888f3. The bench's time is a solver's
+       path to each code's DC solution (backward Euler, truncation-error control relaxed), not
+       the circuit's own settling.
    * - R17
      - Each phase start pulled the electrode pin down to the parked output drain: the cathodic
        current peaked 56 % over its settled value at ff_hot (code 63, extracted), about four
@@ -245,7 +249,10 @@ Every finding of the five rounds is listed once, in the order raised.
      - pulse bench with the pad and lead's capacitance on el, rows ``peak_cath``,
        ``peak_anod``; short-pulse bench, rows ``peak_low_cath``, ``peak_low_anod``,
        ``short_phase_balance`` and ``short_phase_charge``; every corner.
-     - RESULT_R17
+     - Peaks at most 4.99 % cathodic and 1.49 % anodic (ff_hot), 4.76 % and 2.22 % in the low
+       range; the 50 us pulse's balance -0.213 to +0.289 % and its worse phase at most 0.71 %
+       (ff_hot), every corner. The stretch rise now reads 0.25 to 0.30 us, on the edge that
+       the pad slows. The cathodic tail is still 15.4 pC at ff_hot (0.3 % of a 50 us phase).
    * - R18
      - The arrays are not common-centroid for the ratios that set the balance: in the middle
        row (K H K H R P L D H K) the reference sits half a pitch from the array's centre, the
@@ -265,7 +272,7 @@ Every finding of the five rounds is listed once, in the order raised.
      - Not yet: abort cases at the end of the first phase and in the gap, with rows, and a
        discharge after an abort long enough for every abort point.
      - Sequence bench (to come); today ``abort_residual`` covers an abort 100 us into the phase.
-     - Not yet built; the abort 100 us into the phase reads RESULT_ABORT.
+     - Not yet built; the abort 100 us into the phase reads 9.10 mV (tt).
    * - R20
      - The vcore detector's trip rises with VDD and has no hysteresis: at ss, 0 C, 3.6 V its
        mean plus 3 sigma over 30 draws is 1.000 V, 80 mV below vcore (1.08 V).
@@ -273,4 +280,4 @@ Every finding of the five rounds is listed once, in the order raised.
      - Not yet: hysteresis from the detector's output and a load that makes the trip follow
        the level shifters.
      - Trip bench at the corners and at ss, 0 C, 3.6 V, with mismatch (to come).
-     - Not yet built; the trip bench's five corners read RESULT_TRIP.
+     - Not yet built; the trip bench's five corners read 0.81 to 0.93 V, at least 147 mV above the shifters' floor.

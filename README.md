@@ -43,8 +43,10 @@ moves a figure of the model are not built yet (see "What is not built yet").
 
 kapsi_stage holds both mirrors, the 1:1 copy, their three op-amps and the discharge gate, with
 the reference, copy, replica and output units on separate source straps that meet at one point;
-kapsi_channel is the whole channel that every transient bench includes. One block a file under
-`cells/`, each device with the reason for its size beside it.
+kapsi_channel is the whole channel that every transient bench includes. kapsi_ctl keeps the
+discharge gate off for 0.3 us after each phase, so that the charge of the pad's capacitance on
+el returns through the electrode and not to the return. One block a file under `cells/`, each
+device with the reason for its size beside it.
 
 ![kapsi_stage layout](doc/kapsi_stage_layout.png)
 
@@ -53,32 +55,32 @@ Miller capacitors beside the P rows and the spines on the right (`doc/layout.md`
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 7124077
-(2026-12-23, empty HOME): `signoff run signoff/kapsi.toml` at the five corners tt (3.3 V,
-27 C), ss_cold and ss_hot (3.0 V, 0 and 85 C), ff_cold and ff_hot (3.6 V, 0 and 85 C), with
-mismatch runs at tt with fixed seeds. In every figure of the tables the output stage is its
-**extracted** layout (C only) and the bias, DAC, level shifters and interlock are schematics;
-signoff's table calls such a run "schematic" because not every block is drawn. The signoff
-run's spec phase took 1983 s and the planted faults 76 s; both faults were caught. It ended
-SIGNOFF FAIL on dnl and monotonic only, which now stand in `signoff/pending`. A second
-clean-clone run on effeba1 (pending list, comments and documents changed since) gave the same
-figure for every row and ended SIGNOFF OPEN (signoff run 1826 s, faults caught), with
-kapsi_stage.toml at SIGNOFF PASS (18 s); `.ci/run` took 30.9 minutes.
+All figures below come from one run of `.ci/run` on a clean clone of commit 3fe97a6
+(2026-12-24, empty HOME, 8 cores): `signoff run signoff/kapsi.toml` at the five corners tt
+(3.3 V, 27 C), ss_cold and ss_hot (3.0 V, 0 and 85 C), ff_cold and ff_hot (3.6 V, 0 and 85 C),
+with mismatch runs at tt with fixed seeds. In every figure of the tables the output stage is
+its **extracted** layout (C only) and the bias, DAC, level shifters and interlock are
+schematics; signoff's table calls such a run "schematic" because not every block is drawn. The
+run ended SIGNOFF OPEN: every row is met but `model`, which stands in `signoff/pending` with the
+rest of what is not built yet. Both planted faults were caught. kapsi_stage.toml ended SIGNOFF
+PASS. `.ci/run` took 877 s (14.6 minutes) and 6,200 CPU seconds (6,166 s user + 34 s sys);
+`signoff run signoff/kapsi.toml` took 855 s and 6,144 CPU seconds of it, kapsi_stage.toml 11 s
+and 44 CPU seconds.
 
 The specification's rows are listed in the table below.
 
 | row (limit) | bench | result, worst over the corners run | status |
 |---|---|---|---|
-| function_tt: worse phase charge vs 20 nC, code 63 (≤ 5 %) | pulse, tt | 0.32 % | met |
-| function: the same at every corner (≤ 5 %) | pulse, 5 corners | 0.43 % at ff_hot (0.10 to 0.43 %) | met |
-| residual: electrode from return 10 us after the TG opens (≤ 20 mV) | pulse, 5 corners | 0.029 mV at ss_cold | met |
+| function_tt: worse phase charge vs 20 nC, code 63 (≤ 5 %) | pulse, tt | 0.26 % | met |
+| function: the same at every corner (≤ 5 %) | pulse, 5 corners | 0.42 % at ff_hot (0.11 to 0.42 %) | met |
+| residual: electrode from return 10 us after the TG opens (≤ 20 mV) | pulse, 5 corners | 0.023 mV at ss_cold | met |
 | supply: supply current beyond the load, code 63 (≤ 80 uA) | pulse, tt | 42.6 uA | met |
-| rise (stretch): 10 to 90 % (≤ 5 us) | pulse, 5 corners | 0.0368 us at ff_hot | met |
+| rise (stretch): 10 to 90 % (≤ 5 us) | pulse, 5 corners | 0.30 us at ss_cold | met |
 | fullscale_sink / fullscale_source (95 to 105 uA) | fs, 5 corners | 100.10 to 100.37 uA / 100.12 to 100.38 uA | met |
 | compliance_sink / compliance_source: change at 0.45 V across the output (≤ 1 %) | comp, ss_cold and ss_hot | 0.0002 % / 0.0015 % | met |
-| dnl: largest \|DNL\| (≤ 0.5 LSB) | dnl, tt, 20 mismatch samples | 18 samples at most 0.144 LSB; sample 10 reads 62 LSB at a point from ngspice's transient fallback, sample 7 did not finish in 20 minutes | unmet, pending |
-| monotonic: least step (≥ 0) | dnl, tt, 20 mismatch samples | 18 samples at least 0.856 LSB; sample 10 −61 LSB (the same point), sample 7 no value | unmet, pending |
-| balance: anodic minus cathodic at code 32, 3 sigma (±2 %; stretch ±1 %) | bal, tt, 30 mismatch samples | −1.05 % to +1.33 % (mean +0.14 %, sigma 0.40 %) | met; stretch missed |
+| dnl: largest \|DNL\| (≤ 0.5 LSB) | dnl, tt, 20 mismatch samples | 0.153 LSB (sample 4); 0.040 to 0.153 LSB | met |
+| monotonic: least step (≥ 0) | dnl, tt, 20 mismatch samples | 0.896 LSB (sample 11) | met |
+| balance: anodic minus cathodic at code 32, 3 sigma (±2 %; stretch ±1 %) | bal, tt, 30 mismatch samples | −1.52 % to +1.52 % (mean +0.002 %, sigma 0.51 %) | met; stretch missed |
 | stability_sink / _source / _copy: least phase margin, both ranges, codes 1, 32, 63, active and parked (≥ 45 deg) | stab, 5 corners | 60.2 / 66.3 / 73.0 deg, all at ff_cold | met |
 | model: Verilog-A model vs transistors at code 63 (≤ 2 %) | none | not built | pending |
 | sequencer_bench / sequencer_reset (0) | seq (Icarus) | 0 failures, 0 unknown outputs | met |
@@ -90,13 +92,18 @@ below; each holds at every corner unless it names one.
 | row (limit) | bench | result, worst over the corners run | status |
 |---|---|---|---|
 | fullscale_low_sink / _source: low range, code 63 (23.75 to 26.25 uA) | fs, 5 corners | 25.03 to 25.09 uA / 25.03 to 25.10 uA | met |
-| balance_low: low range at code 32, 3 sigma (±2 %) | bal, tt, 30 mismatch samples | −1.09 % to +1.36 % (sigma 0.41 %) | met |
+| balance_low: low range at code 32, 3 sigma (±2 %) | bal, tt, 30 mismatch samples | −1.60 % to +1.54 % | met |
+| dnl_settled: settling residue of each dnl reading (≤ 0.01 LSB) | dnl, tt, 20 mismatch samples | 1.8e-6 LSB | met |
+| peak_cath / peak_anod: code 63, full range, peak over the settled current, 12 pF on el (≤ 10 %) | pulse, 5 corners | 4.99 % / 1.49 %, both at ff_hot | met |
+| peak_low_cath / peak_low_anod: the same in the low range (≤ 10 %) | pulse, 5 corners | 4.76 % at ff_hot / 2.22 % at ff_cold | met |
+| short_phase_balance: 50 us phases, code 63, cathodic minus anodic charge vs the coded 5 nC (±0.5 %) | pulse, 5 corners | +0.289 % at ff_hot (−0.213 to +0.289 %) | met |
+| short_phase_charge: the same pulse, worse phase vs 5 nC (≤ 1 %) | pulse, 5 corners | 0.71 % at ff_hot | met |
 | discharge_ron: TG in the channel, el ±20 and ±200 mV about ret (≤ 1 kOhm) | tg, 5 corners | 618 Ohm at ss_hot | met |
 | step_settling: to 0.1 % after a 0.5 V electrode step to 0.45 V from the rail (≤ 50 us) | step, 5 corners | 20.8 us at ss_hot | met |
 | abort_residual: abort 100 us into a code-63 phase, electrode after the discharge (≤ 20 mV) | sequence, tt | 9.10 mV | met |
-| low_code_charge: code 1 right after code 63, worse phase charge error (≤ 5 %) | sequence, tt | 1.08 % | met |
-| safety_powerup / _vcore_lost / _sag / _below_trip: output with vcore absent (latches set), lost, at 0.70 V, 20 mV below the trip (≤ 10 nA), TG on | safety, 5 corners | 0.225 nA at ff_hot; TG on in every case | met |
-| powerup_vdd_ramp / _vcore_fall: VDD ramp from 0 V, vcore falling in 10 us mid-phase (≤ 10 nA), TG on | powerup, 5 corners | 0.23 nA at ff_cold; TG on in every case | met |
+| low_code_charge: code 1 right after code 63, worse phase charge error (≤ 5 %) | sequence, tt | 1.00 % | met |
+| safety_powerup / _vcore_lost / _sag / _below_trip: output with vcore absent (latches set), 80 to 100 us after vcore is lost, after it sags to 0.70 V and to 20 mV below the trip (≤ 10 nA), TG on | safety, 5 corners | 0.225 nA at ff_hot; TG on in every case | met |
+| powerup_vdd_ramp / _vcore_fall: VDD ramp from 0 V, 80 to 100 us after vcore falls in 10 us mid-phase (≤ 10 nA), TG on | powerup, 5 corners | 0.23 nA at ff_cold; TG on in every case | met |
 | trip_margin: detector trip above the level shifters' floor (≥ 100 mV) | trip, 5 corners | 147 mV at ss_cold (trip 0.93 V) | met |
 | trip_level (≤ 1.0 V) / trip_detector_current (≤ 1 uA) | trip, 5 corners | 0.93 V at ss_cold / 0.80 uA at ff_cold | met |
 | shifter_powerup (≤ 100 mV) / shifter_delay (≤ 100 ns) | trip, 5 corners | 0.007 mV / 5.2 ns at ss_hot | met |
@@ -107,22 +114,27 @@ impedance) ends SIGNOFF PASS; its figures and the strap drops are in `doc/layout
 
 Figures that bind no row, from the same run unless named:
 
-- Phase-start overshoot (pulse bench, code 63, extracted stage): the cathodic peak is 21 %
-  (ss_cold) to 56 % (ff_hot). Settling to 1 % takes 0.09 us cathodic and 1.18 us anodic at tt,
-  but 4.2 us (ss_cold) and 5.4 us (ff_hot) cathodic, with 0.5 and 18.8 pC over the settled
-  current (0.09 % of the phase charge at ff_hot). The schematic run of 08d7bcb gave peaks of
-  16 to 36 % and 16.4 pC at ff_hot.
+- Phase start (pulse bench, code 63, 12 pF on el): the pulse bench carries the analog pad's
+  capacitance on el (12 pF, the low end of the kit's analog pad), and with it the phase start
+  peaks at 0.3 % (cathodic) and 1.1 % (anodic) at tt and at most 5.0 % (ff_hot). Settling to
+  1 % takes 0.46 us cathodic and 1.20 us anodic at tt, but 4.5 us (ss_cold) and 5.4 us (ff_hot)
+  cathodic, with 0.18 and 15.4 pC over the settled current: the tail of the reference's kick
+  and of the step between the parked and the active op-amp level, on the cathodic side.
+- Code 1 right after code 63 (sequence bench, tt, 12 pF on el): peaks of 2.8 % and 5.1 %,
+  settling to 1 % in 24 and 15 us.
 - Supply current without a phase (pulse bench): 22.6 uA at code 0 and 42.5 uA with code 63
   held at tt: the DAC, the 1:1 copy and both parking replicas carry I_DAC all the time.
 - Parked against active op-amp output (fs bench): within −34 to +25 mV in both ranges at every
   corner.
-- Balance over 200 fixed-seed samples (`make balance-long`, tt, commit 08d7bcb, **schematic**
-  stage with estimated straps): mean +0.039 %, sigma 0.390 % (95 % interval 0.352 to 0.428 %),
-  3-sigma bounds −1.13 % and +1.21 %. It was not run on the extracted stage.
-- Crossings (`make crossings`, five more corners, outside CI, **schematic** stage): every row
-  met; see `doc/crossings.md`. They were not run on the extracted stage.
-- `.ci/run` took 30.9 minutes on 8 cores (effeba1), over the 30-minute aim (in
-  `signoff/pending`).
+- The dnl bench reads every code of both polarities at the end of a hold on a transient
+  staircase; no point of the 20 draws came from a fallback of ngspice.
+- The 30 balance draws of this run are other draws than those of earlier runs: kapsi_ctl
+  gained devices (the discharge gate's wait), and every device after them in the netlist draws
+  another value from the same seed. Their sigma is 0.51 %, against 0.40 % for the 30 draws of
+  the clean-clone run of 7124077. BALANCE_LONG_SENTENCE
+- Crossings (`make crossings`, five more corners, outside CI, **schematic** stage, benches as
+  they stood before the changes above): every row met; see `doc/crossings.md`. They were not
+  run on the extracted stage.
 
 ## Commands
 
@@ -131,14 +143,19 @@ Verilog, KLayout, Magic and netgen, the kit under `$PDK_ROOT`, OpenROAD's flow f
 sequencer, and `signoff`):
 
     make demo     # the pulse at typical through the whole channel, and doc/pulse_tt.png
-    make test     # what CI runs: pytest, then signoff run on each configuration (with its time), then the pending list
+    make test     # what CI runs: pytest, then signoff run on each configuration (wall and CPU time), then the pending list
 
 `.ci/run` installs what it uses (make, numpy, pytest, matplotlib), builds from source (the
-sequencer and the stage's layout) and runs `make test`. `make layout` draws the stage and prints
-its strap drops; `make layout-png` redraws `doc/kapsi_stage_layout.png`. Outside CI: `make crossings` (the crossings, every figure into `doc/crossings.md`) and
-`make balance-long` (200 balance samples).
+sequencer and the stage's layout), runs `make test` and prints its own wall and CPU time.
+`make layout` draws the stage and prints its strap drops; `make layout-png` redraws
+`doc/kapsi_stage_layout.png`. Outside CI: `make crossings` (the crossings, every figure into
+`doc/crossings.md`) and `make balance-long` (200 balance samples).
 
 ![pulse at typical](doc/pulse_tt.png)
+
+The plot above shows the pulse bench's three pulses at tt (a 50 us full-range pulse, the 200 us
+pulse and a 50 us low-range pulse, code 63, 12 pF on el) and the first 12 us of each phase,
+drawn by `tools/plot_pulse.py` from that bench's output in the clean-clone run of 3fe97a6.
 
 ## Sign-off
 
@@ -163,7 +180,7 @@ and CI prints that list.
 | `benches/` | ngspice decks pulse, sequence, fs, comp, step, dnl, bal, stab, tg, safety, powerup, trip, and stage_fs (the stage alone); their post scripts; `seq/` the sequencer's self-checking bench |
 | `crossings/` | the crossings' configuration for `make crossings` |
 | `flow/` | the stock OpenROAD flow for the sequencer and its STA script |
-| `kapsi/measure.py` | measurements (phase charge, DNL, balance, phase margin, overshoot, settling, logic edges, worst-of), tested in `tests/` |
+| `kapsi/measure.py` | measurements (phase charge and balance, DNL, the dnl staircase and its settling residue, ngspice's log notes, balance, phase margin, peak, settling, logic edges and pulses, worst-of), tested in `tests/` |
 | `tools/` | the pulse plot, the layout picture, the crossings section of `doc/crossings.md`, the balance statistics |
 | `tests/faults/` | planted faults, each a patch applied to a copy |
 | `doc/` | `design_review.rst` (every review finding), `failures.md` (design failures), `layout.md` (the drawn stage and its strap drops), `crossings.md`, plots |
@@ -172,4 +189,7 @@ and CI prints that list.
 
 See `signoff/pending`; in short: the Verilog-A model and its row, kapsi_guard (the VDD-domain
 phase watchdog) with the clock-stopped case, and the planted circuit fault that moves a figure
-of the model.
+of the model. Three findings of the review of the drawn stage are open as well
+(`doc/design_review.rst`, R18 to R20): a placement that is common-centroid for the ratios that
+set the balance, the residual after an abort at the end of the first phase or in the gap, and
+hysteresis for the vcore detector. The datasheet comes with the model.

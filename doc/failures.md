@@ -409,3 +409,16 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
   Breakpoints around the clock edges of the delay let the tt run pass that point.
 - Fix: a 0.3 us delay, whose edge comes well before the clock's next half period, and the
   0.2 us step limit. The pulse bench then ran at all five corners and the sequence bench at tt.
+
+## 38. One balance draw of 200 found no operating point
+
+- What: in `make balance-long` (200 draws at tt, extracted stage, commit 3fe97a6 with its
+  documents), draw 175 found no operating point for the anodic phase in the low range: dynamic
+  and true gmin stepping, source stepping and the transient fallback all failed, so the run
+  gave no balance figure. The 30 draws of CI had all solved.
+- Cause: the bal bench had been given `noopiter`, which skips ngspice's direct Newton attempt
+  before gmin stepping, to save time (it saved about 3 % of the bench's CPU time, bal at tt).
+  Gmin stepping then started from another point and did not converge for that draw.
+- Fix: the direct Newton attempt is back. A hand-run copy of draw 175's deck then solved all
+  four points by dynamic gmin stepping. The stab bench keeps `noopiter`, which cut its
+  operating points by about a fifth, and ran at all five corners in CI.
