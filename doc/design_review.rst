@@ -60,7 +60,9 @@ Every finding of the five rounds is listed once, in the order raised.
        100 um² (P) sized at code 32.
      - bal bench: 30 fixed-seed samples (rows ``balance``, ``balance_low``), with no mismatch
        (systematic part), and ``make balance-long`` (200 samples, outside CI).
-     - 30 samples: 3-sigma bounds -1.52 % and +1.52 % (mean +0.002 %, sigma 0.51 %). BL_R3
+     - 30 samples: 3-sigma bounds -1.52 % and +1.52 % (mean +0.002 %, sigma 0.51 %). 200
+       samples (make balance-long, f164dc7, extracted stage): sigma 0.373 %, -1.10 % and
+       +1.13 %; 08d7bcb (schematic): sigma 0.390 %.
        No mismatch: 0.027 to 0.037 % at the crossings (schematic).
    * - R4
      - DAC units at 79 nA in weak inversion: sigma(DNL) about 0.45 LSB at a major carry.
@@ -190,7 +192,8 @@ Every finding of the five rounds is listed once, in the order raised.
      - The 30-sample figure is given with its uncertainty, and a 200-sample run outside CI
        gives the figure.
      - ``make balance-long`` (200 fixed-seed samples at tt, schematic).
-     - 30 samples: sigma 0.51 %, bounds -1.52 % and +1.52 %. BL_R13 The 1 % stretch is
+     - 30 samples: sigma 0.51 %, bounds -1.52 % and +1.52 %. 200 samples (make balance-long, f164dc7,
+       extracted stage): sigma 0.373 % (0.336 to 0.410 %), bounds -1.10 % and +1.13 %. The 1 % stretch is
        missed; the 2 % row holds.
    * - R14
      - Each phase started with a current overshoot: 19 % at tt and 27 % at ff_hot (code 63),

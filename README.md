@@ -131,7 +131,12 @@ Figures that bind no row, from the same run unless named:
 - The 30 balance draws of this run are other draws than those of earlier runs: kapsi_ctl
   gained devices (the discharge gate's wait), and every device after them in the netlist draws
   another value from the same seed. Their sigma is 0.51 %, against 0.40 % for the 30 draws of
-  the clean-clone run of 7124077. BALANCE_LONG_SENTENCE
+  the clean-clone run of 7124077.
+- Balance over 200 fixed-seed draws (`make balance-long`, tt, commit f164dc7, **extracted**
+  stage, whose bal bench differs from 3fe97a6's in a solver option only): mean +0.015 %, sigma
+  0.373 % (95 % interval 0.336 to 0.410 %), 3-sigma bounds -1.10 % and +1.13 %; low range
+  sigma 0.382 %, -1.14 % and +1.15 %. Its first 30 draws are those of CI, so the 0.51 % of
+  CI's 30 is their scatter.
 - Crossings (`make crossings`, five more corners, outside CI, **schematic** stage, benches as
   they stood before the changes above): every row met; see `doc/crossings.md`. They were not
   run on the extracted stage.
