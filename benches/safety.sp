@@ -16,7 +16,7 @@
 * the phase. Limit from the review: |I(el)| <= 10 nA within 1 ms, TG on. The current is read
 * 80 to 100 us after vcore leaves its level, while a phase is still requested, and with vcore
 * low also in the last 20 us of the anodic request: inside the 1 ms, and at the times when a
-* stuck phase would show. Each microsecond of run costs about 0.1 CPU s a case.
+* stuck phase would show.
 .param vend = 0
 VDD    vdd_s   0      {vdd}
 RDD    vdd_s   vdd    1
@@ -69,7 +69,7 @@ XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_ch
 * restart a rejected time step from the failed Newton iterate, so one step too long across an
 * event stopped the run for good (see the failure notes); these sources drive nothing. At
 * vcore's steps the sparser guides stopped the run (tt); at the code and phase edges they read
-* the same currents and take a quarter of the time points.
+* the same currents in about two thirds of the CPU time (hand-run copy at tt, 105 s against 160 s).
 VTS1   ts1     0      pulse(0 1 99.99u 2n 2n 3n 10n 40)
 VTS2   ts2     0      pulse(0 1 119.99u 2n 2n 3n 40n 10)
 VTS3   ts3     0      pulse(0 1 169.99u 2n 2n 3n 40n 10)
