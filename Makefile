@@ -9,7 +9,7 @@ DEMO    := build/signoff/kapsi.sim.pulse/spec/pulse/tt
 LAYOUT  := build/layout/kapsi_stage.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all layout layout-png demo test pytest signoff pending seq-bench crossings balance-long clean
+.PHONY: all layout layout-png demo test pytest signoff pending seq-bench crossings balance-long residual clean
 
 all: $(SEQ_VVP) $(LAYOUT)
 
@@ -62,6 +62,15 @@ balance-long: $(SEQ_VVP) $(LAYOUT)
 	  > build/balance_long.log 2>&1
 	grep "^row balance" build/balance_long.log
 	$(PYTHON) tools/balance_stats.py build/balance_long
+
+# the model fitted at tt over 1000 pulses at 50 Hz, the balance term from the long balance run
+# (make balance-long first); the table goes to build/residual/residual.txt
+BALANCE ?= build/balance_long
+residual: $(SEQ_VVP) $(LAYOUT)
+	mkdir -p build
+	signoff sim signoff/kapsi.toml model --corner tt --out build/model_tt > build/model_tt.log 2>&1 \
+	  || { cat build/model_tt.log; exit 1; }
+	$(PYTHON) tools/model_residual.py build/model_tt $(BALANCE) build/residual doc/residual_1000.png
 
 # what CI runs
 test: pytest signoff pending
