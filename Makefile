@@ -9,7 +9,8 @@ DEMO    := build/signoff/kapsi.sim.pulse/spec/pulse/tt
 LAYOUT  := build/layout/kapsi_stage.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all layout layout-png demo test pytest signoff pending seq-bench crossings balance-long clean
+.PHONY: all layout layout-png demo test pytest signoff pending seq-bench crossings balance-long curves \
+        datasheet clean
 
 all: $(SEQ_VVP) $(LAYOUT)
 
@@ -62,6 +63,13 @@ balance-long: $(SEQ_VVP) $(LAYOUT)
 	  > build/balance_long.log 2>&1
 	grep "^row balance" build/balance_long.log
 	$(PYTHON) tools/balance_stats.py build/balance_long
+
+# code 63 current against the drop across the output, once outside CI, and its plot
+curves: $(SEQ_VVP) $(LAYOUT)
+	mkdir -p build
+	signoff sim curves/kapsi_curves.toml drop --corner ss_cold,tt,ff_hot -j 3 --out build/curves \
+	  > build/curves.log 2>&1; st=$$?; cat build/curves.log; exit $$st
+	$(PYTHON) tools/plot_drop.py build/curves doc/drop_curves.png
 
 # what CI runs
 test: pytest signoff pending

@@ -235,18 +235,24 @@ def settling_time(time, value, start, stop, settled, band=0.01):
 # linearity and balance
 # ----------------------------------------------------------------------------
 
-def dnl(currents):
-    """End-point DNL of a 64-code transfer (currents of codes 0..63, one polarity).
-
-    Returns (largest |DNL| in LSB, smallest code-to-code step in LSB)."""
+def dnl_codes(currents):
+    """End-point DNL of each step of a 64-code transfer (currents of codes 0..63, one
+    polarity): 63 values in LSB, the step into code n at index n - 1."""
     currents = np.asarray(currents, dtype=float)
     if currents.shape != (64,) or not np.all(np.isfinite(currents)):
         raise MeasureError("DNL needs 64 finite currents, codes 0 to 63")
     lsb = (currents[-1] - currents[0]) / 63.0
     if not lsb > 0:
         raise MeasureError("full scale must exceed zero scale")
-    steps = np.diff(currents) / lsb
-    return float(np.max(np.abs(steps - 1.0))), float(np.min(steps))
+    return np.diff(currents) / lsb - 1.0
+
+
+def dnl(currents):
+    """End-point DNL of a 64-code transfer (currents of codes 0..63, one polarity).
+
+    Returns (largest |DNL| in LSB, smallest code-to-code step in LSB)."""
+    codes = dnl_codes(currents)
+    return float(np.max(np.abs(codes))), float(np.min(codes + 1.0))
 
 
 def balance_pct(anodic, cathodic):
@@ -414,3 +420,78 @@ def phase_margin(freq, gain_db, phase_deg):
     logf = np.log10(freq[k - 1]) + share * (np.log10(freq[k]) - np.log10(freq[k - 1]))
     phase_u = phase[k - 1] + share * (phase[k] - phase[k - 1])
     return float(10 ** logf), float(180.0 + phase_u)
+
+
+# ----------------------------------------------------------------------------
+# compliance
+# ----------------------------------------------------------------------------
+# A drop sweep holds the electrode at levels from the active rail outward; each row is a solved
+# operating point, and the sweep's scale may rise or fall.
+
+def read_sweep(path, names):
+    """Read an ngspice `wrdata` file of a .dc sweep holding len(names) vectors.
+
+    As read_wrdata, but the scale may rise or fall; it must move the same way at every row.
+    Returns a dict with 'sweep' and one array per name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: fewer than three rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: value not finite")
+    sweep = table[:, 0]
+    if not np.allclose(table[:, 0::2], sweep[:, None], rtol=0, atol=1e-12):
+        raise MeasureError(f"{path}: sweep columns disagree")
+    steps = np.diff(sweep)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasureError(f"{path}: sweep is not monotonic")
+    data = {"sweep": sweep}
+    for index, name in enumerate(names):
+        data[name] = table[:, 2 * index + 1]
+    return data
+
+
+def compliance_knee(drop, current, share=0.01):
+    """Least drop down to which the current stays within share of its value at the largest drop.
+
+    drop is the voltage across the output and current the phase's own current (positive), at
+    the points of one sweep in any order. From the largest drop toward the rail, the first
+    point that leaves reference * (1 +- share) ends the plateau; the knee is interpolated
+    between it and the point before. Returns (knee drop, reference current). A sweep that never
+    leaves the band did not reach the collapse and raises."""
+    drop = np.asarray(drop, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if drop.ndim != 1 or drop.shape != current.shape or drop.size < 3:
+        raise MeasureError("drop and current must be equal 1-D arrays of three points or more")
+    if not (np.all(np.isfinite(drop)) and np.all(np.isfinite(current))):
+        raise MeasureError("sweep not finite")
+    if not 0 < share < 1:
+        raise MeasureError("share must lie between 0 and 1")
+    order = np.argsort(drop)[::-1]
+    drop, current = drop[order], current[order]
+    if np.any(np.diff(drop) == 0):
+        raise MeasureError("two points at the same drop")
+    reference = float(current[0])
+    if not reference > 0:
+        raise MeasureError("current at the largest drop not positive: pass a phase's own current")
+    deviation = np.abs(current / reference - 1.0)
+    outside = np.nonzero(deviation > share)[0]
+    if outside.size == 0:
+        raise MeasureError(f"the current stays within {share:.1%} down to {drop[-1]:.3g} V: "
+                           "the sweep does not reach the collapse")
+    k = int(outside[0])
+    fraction = (share - deviation[k - 1]) / (deviation[k] - deviation[k - 1])
+    return float(drop[k - 1] + fraction * (drop[k] - drop[k - 1])), reference
