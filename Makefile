@@ -67,9 +67,28 @@ balance-long: $(SEQ_VVP) $(LAYOUT)
 # code 63 current against the drop across the output, once outside CI, and its plot
 curves: $(SEQ_VVP) $(LAYOUT)
 	mkdir -p build
-	signoff sim curves/kapsi_curves.toml drop --corner ss_cold,tt,ff_hot -j 3 --out build/curves \
+	signoff sim curves/kapsi_curves.toml drop --corner ss_cold,ss_hot,tt,ff_hot -j 3 --out build/curves \
 	  > build/curves.log 2>&1; st=$$?; cat build/curves.log; exit $$st
 	$(PYTHON) tools/plot_drop.py build/curves doc/drop_curves.png
+
+# datasheet tables (doc/datasheet.md and README.md) and plots from a sign-off run, the stage's
+# run beside it and a long balance run; RUN_NAME names the run and its commit
+RUN       ?= build/signoff/kapsi
+STAGE_RUN ?= $(dir $(RUN))kapsi_stage
+BALANCE   ?= build/balance_long
+RUN_NAME  ?=
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo 'datasheet: give RUN_NAME, e.g. RUN_NAME="clean-clone .ci/run of 3fe97a6"'; exit 1; }
+	@for input in $(RUN)/spec/values.csv $(RUN)/spec/table.md $(STAGE_RUN)/spec/values.csv \
+	  $(STAGE_RUN)/spec/table.md $(RUN)/spec/pulse/tt/pulse.txt; do \
+	  test -f $$input || { echo "datasheet: $$input is missing"; exit 1; }; done
+	@for input in $(RUN)/spec/dnl $(BALANCE)/spec/bal; do \
+	  test -d $$input || { echo "datasheet: $$input is missing"; exit 1; }; done
+	$(PYTHON) tools/datasheet_tables.py $(RUN) --stage $(STAGE_RUN) --run-name "$(RUN_NAME)" \
+	  doc/datasheet.md README.md
+	$(PYTHON) tools/plot_dnl.py $(RUN) doc/dnl.png
+	$(PYTHON) tools/plot_balance.py $(BALANCE) doc/balance_hist.png
+	$(PYTHON) tools/plot_pulse.py $(RUN)/spec/pulse/tt/pulse.txt doc/pulse_tt.png
 
 # what CI runs
 test: pytest signoff pending

@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import drop_post  # noqa: E402
 from kapsi import measure  # noqa: E402
 
-CORNERS = {"ss_cold": "tab:blue", "tt": "tab:green", "ff_hot": "tab:red"}
+CORNERS = {"ss_cold": "tab:blue", "ss_hot": "tab:orange", "tt": "tab:green", "ff_hot": "tab:red"}
 PANELS = [("sink", "full range, sink"), ("source", "full range, source"),
           ("low_sink", "low range, sink"), ("low_source", "low range, source")]
 COMPLIANCE = 0.45     # the specification's drop
