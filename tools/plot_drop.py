@@ -6,6 +6,7 @@
 each sweep, the drop at which the current leaves 1 % of its value with 1.0 V across the output.
 Every corner must hold all four sweeps."""
 
+import io
 import sys
 from pathlib import Path
 
@@ -13,6 +14,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -50,11 +52,16 @@ def main(run, target):
         axis.grid(alpha=0.3)
     for axis in axes[1]:
         axis.set_xlabel("drop across the output (V)")
-        axis.set_xlim(0, 1.0)
-    figure.suptitle("KAPSI code 63 current against drop, extracted stage (drop bench, DC); "
-                    "dashed: 0.45 V", fontsize=10)
+        axis.set_xlim(0, 0.6)
+    figure.suptitle("KAPSI code 63 current against drop, extracted stage (drop bench, DC), "
+                    "flat on to 1.0 V; dashed: 0.45 V", fontsize=10)
     figure.tight_layout()
-    figure.savefig(target)
+
+    # A palette of 128 colours keeps the file small: the antialiased curves of four corners
+    # made an RGBA file of about 100 KB.
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    Image.open(buffer).convert("RGB").quantize(128).save(target, optimize=True)
 
 
 if __name__ == "__main__":
