@@ -67,8 +67,8 @@ balance-long: $(SEQ_VVP) $(LAYOUT)
 # code 63 current against the drop across the output, once outside CI, and its plot
 curves: $(SEQ_VVP) $(LAYOUT)
 	mkdir -p build
-	signoff sim curves/kapsi_curves.toml drop --corner ss_cold,ss_hot,tt,ff_hot -j 3 --out build/curves \
-	  > build/curves.log 2>&1; st=$$?; cat build/curves.log; exit $$st
+	signoff sim curves/kapsi_curves.toml drop --corner ss_cold,ss_hot,tt,ff_hot -j 3 \
+	  --out build/curves > build/curves.log 2>&1; st=$$?; cat build/curves.log; exit $$st
 	$(PYTHON) tools/plot_drop.py build/curves doc/drop_curves.png
 
 # datasheet tables (doc/datasheet.md and README.md) and plots from a sign-off run, the stage's
@@ -78,7 +78,8 @@ STAGE_RUN ?= $(dir $(RUN))kapsi_stage
 BALANCE   ?= build/balance_long
 RUN_NAME  ?=
 datasheet:
-	@test -n "$(RUN_NAME)" || { echo 'datasheet: give RUN_NAME, e.g. RUN_NAME="clean-clone .ci/run of 3fe97a6"'; exit 1; }
+	@test -n "$(RUN_NAME)" || \
+	  { echo 'datasheet: give RUN_NAME, e.g. RUN_NAME="clean-clone .ci/run of 3fe97a6"'; exit 1; }
 	@for input in $(RUN)/spec/values.csv $(RUN)/spec/table.md $(STAGE_RUN)/spec/values.csv \
 	  $(STAGE_RUN)/spec/table.md $(RUN)/spec/pulse/tt/pulse.txt; do \
 	  test -f $$input || { echo "datasheet: $$input is missing"; exit 1; }; done

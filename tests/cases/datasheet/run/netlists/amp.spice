@@ -1,0 +1,1 @@
+* stands for an extracted netlist: the test reads only its name

@@ -1,0 +1,1 @@
+* stands for a schematic netlist: the test reads only its name

@@ -1,0 +1,366 @@
+# KAPSI biphasic current-stimulator channel
+
+## 1. Description
+
+KAPSI is one biphasic current-stimulator channel for an implantable neurostimulator on IHP
+SG13G2, built on the kit's 3.3 V `sg13_hv` devices. A 6-bit current DAC (LSB 79.4 nA, 5 uA at
+code 63) feeds regulated output mirrors of ratio 20, or 5 in the low range. The channel sinks
+(cathodic phase) or sources (anodic phase) 0 to 100 uA, or 0 to 25 uA, in 64 steps into an
+electrode returned at VDD/2. It runs from one 3.0 to 3.6 V supply over 0 to 85 C, with no trim.
+
+Both mirror devices of each output run at about 0.2 V of drain voltage, and an op-amp holds the
+output drain equal to the reference's (active-feedback mirror). The output therefore keeps its
+current to within 1 % down to about 0.27 V from its rail at 3.0 V, where a wide-swing cascode
+would need two overdrives and two saturation margins. A SystemVerilog sequencer sets the
+settle time, the phase order, the phase and gap lengths and the discharge. An interlock in the
+VDD domain keeps the phases exclusive and turns the discharge gate on whenever the channel is
+disabled or the logic supply is lost.
+
+The main figures are listed in the table below. Section 4 gives every figure with its limit.
+
+| figure | value |
+|---|---|
+| full scale, full range | 100 uA (ratio 20), LSB 1.59 uA |
+| full scale, low range | 25 uA (ratio 5), LSB 0.40 uA |
+| resolution | 6 bits, monotonic in both polarities over the mismatch run |
+| compliance (1 % point, 3.0 V, worst corner; section 5.2) | 0.27 V from the rail |
+| supply | VDD 3.0 to 3.6 V, vcore 1.08 to 1.32 V |
+| supply current beyond the load, code 63, tt | 43 uA |
+| temperature | 0 to 85 C |
+| bias | 5.00 uA into ibias |
+
+## 2. Block diagram
+
+The channel's blocks and signal flow are shown below. kapsi_stage is drawn with the kit's
+PCells and simulated as its C-only extraction; the other blocks are transistor schematics.
+
+```
+ ibias 5.00 uA ──► kapsi_bias ──► vn_dac, vb_amp_n, vb_amp_p
+                                                                      VDD
+ code[5:0], rng (vcore) ─► 7× kapsi_ls ─► kapsi_dac ── sinks I_DAC ─┐   │
+                                          (0..5 uA)                 ▼   │
+ ┌ kapsi_stage ──────────────────────────────────────────────────────────────────┐
+ │ kapsi_source: P_ref + self-cascode (VSD ~0.2 V) ─── vgp, vdref_p              │
+ │               P_out 5 + 15 units (15 off at their gates in the low range)     │
+ │               ─ vdout_p ─ P_casc ─────────────────────────────────────────────► el
+ │               kapsi_opamp_p #1: inp = vdref_p, inn = vdout_p (or its replica)  │
+ │ kapsi_mirror11: P_11 (1 unit on vgp) ─ vd11 ─ P_11c                           │
+ │               kapsi_opamp_p #2 holds vd11 = vdref_p; P_11c sources I_DAC ─┐   │
+ │ kapsi_sink:   N_ref + self-cascode (VDS ~0.2 V) ◄─────────────────────────┘   │
+ │               N_out 5 + 15 units ─ vdout_n ─ N_casc ──────────────────────────► el
+ │               kapsi_opamp_n: inp = vdref_n, inn = vdout_n (or its replica)     │
+ │ charge return: 7 unit gates on each gate line, stepped at each phase edge    │
+ │ kapsi_dischg: transmission gate el ↔ ret                                      │
+ │ each loop's op-amp output and the gate line it drives: two pins, joined above │
+ └───────────────────────────────────────────────────────────────────────────────┘
+ cath, anod, dis (vcore) ─► 3× kapsi_ls ─► kapsi_ctl ─► cascode-gate switches, TG, charge return
+ en (VDD) ──────────────────────────────────┘ (phases off and TG on with en low or vcore below its trip)
+ kapsi_seq (SystemVerilog, vcore): trig → latch settings → settle → phase → gap → phase → discharge
+```
+
+The DAC always sinks I_DAC from the PMOS reference, and the 1:1 copy always feeds the NMOS
+reference, so both reference gates stay settled while the code holds. A phase is switched at
+its output cascode gate. Each op-amp parks with its loop closed on a one-unit replica while its
+phase is off, so that its output already sits at the operating gate level when the phase
+starts.
+
+## 3. Pins
+
+The ports of kapsi_channel are listed in the table below. Inputs of the vcore domain pass
+through level shifters; the VDD domain is the output stage's own.
+
+| pin | domain | direction | function |
+|---|---|---|---|
+| vdd | supply | | 3.0 to 3.6 V supply of the bias, DAC, interlock and output stage |
+| vss | supply | | ground |
+| vcore | supply | | 1.08 to 1.32 V logic supply of the level shifters' inputs; the interlock detects its loss |
+| ibias | analog | in | 5.00 uA reference current into the pin; sets the DAC's LSB at ibias/63 |
+| ret | analog | | return electrode, held at VDD/2 outside the channel; the discharge gate's other end |
+| el | analog | out | electrode; sinks the coded current in the cathodic phase and sources it in the anodic phase |
+| en | VDD | in | enable; low turns both phases off and the discharge gate on |
+| c0 to c5 | vcore | in | code, c0 the LSB; code n gives n/63 of full scale |
+| rng | vcore | in | range; low gives 100 uA full scale, high 25 uA |
+| cath | vcore | in | cathodic phase request |
+| anod | vcore | in | anodic phase request |
+| dis | vcore | in | discharge request; el is joined to ret while no phase is on |
+
+A phase starts only while its request is high, the other request is low, en is high and vcore
+is present, so with both requests high neither phase runs. vcore counts as lost below the
+detector's trip (0.81 to 0.93 V over the corners). The discharge gate turns on no sooner than
+0.3 us after a phase ends, so that the charge of the pad's capacitance on el returns through the
+electrode.
+
+## 4. Electrical characteristics
+
+### 4.1 Operating conditions
+
+The rows of section 4.2 are judged at the corners listed in the table below, unless a row names
+fewer, and the mismatch runs are made at tt with fixed seeds. The passives (MIM capacitors and
+resistors) are slow (wcs) with the slow process and fast (bcs) with the fast one.
+
+| corner | process | VDD | temperature | vcore | passives |
+|---|---|---|---|---|---|
+| tt | tt | 3.3 V | 27 C | 1.20 V | typical |
+| ss_cold | ss | 3.0 V | 0 C | 1.08 V | wcs |
+| ss_hot | ss | 3.0 V | 85 C | 1.08 V | wcs |
+| ff_cold | ff | 3.6 V | 0 C | 1.32 V | bcs |
+| ff_hot | ff | 3.6 V | 85 C | 1.32 V | bcs |
+
+Each bench feeds the channel through real source impedance: the supplies through 1 Ohm (VDD)
+and 10 Ohm (vcore), the return through 100 Ohm, the vcore inputs through 2 kOhm and en through
+1 kOhm. Where a bench delivers pulses, the load is 10 kOhm in series with 1 uF to ret, and the
+pulse and sequence benches add 12 pF on el for the analog pad.
+
+### 4.2 Results
+
+<!-- generated by tools/datasheet_tables.py: begin -->
+
+This section is generated by `tools/datasheet_tables.py` from spec/values.csv and spec/table.md
+of the clean-clone .ci/run of 3fe97a6, and is not edited by hand.
+
+The channel's rows are listed in the table below. Least and greatest are taken over the corners,
+or over the mismatch samples, with the corner or sample in parentheses. Typical is the tt value,
+or the mean of the samples. A netlist that names a block (kapsi_stage extracted) means that this
+block was simulated as its extraction and the others as schematics; logic marks the sequencer's
+own bench and flow.
+
+| row | what it is | limit | least | typical | greatest | unit | netlist | status |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | Whole channel and sequencer: worse phase charge against the coded 20 nC, code 63 | at most 5 | 0.2621 (tt) | 0.2621 | 0.2621 (tt) | % | kapsi_stage extracted | met |
+| function | Whole channel and sequencer: worse phase charge against the coded 20 nC, code 63, every corner | at most 5 | 0.106 (ss_hot) | 0.2621 | 0.4208 (ff_hot) | % | kapsi_stage extracted | met |
+| residual | Electrode voltage from the return after the 1 ms discharge | at most 20 | 0.0018 (tt) | 0.0018 | 0.0225 (ss_cold) | mV | kapsi_stage extracted | met |
+| supply | Supply current beyond the load, code 63, worse phase | at most 80 | 42.577 (tt) | 42.577 | 42.577 (tt) | uA | kapsi_stage extracted | met |
+| rise | Output current rising from 10% to 90% of its final value, worse phase | at most 5 | 0.2484 (tt) | 0.2484 | 0.3007 (ss_cold) | us | kapsi_stage extracted | stretch, met |
+| fullscale_sink | Code 63 cathodic current into the electrode | 95 to 105 | 100.1 (ss_hot) | 100.23 | 100.36 (ff_cold) | uA | kapsi_stage extracted | met |
+| fullscale_source | Code 63 anodic current into the electrode | 95 to 105 | 100.12 (ss_hot) | 100.25 | 100.38 (ff_cold) | uA | kapsi_stage extracted | met |
+| compliance_sink | Code 63 sink current with 0.45 V across the output device, change from its low-drop value | at most 1 | 0 (ss_cold) | - | 0.00019978 (ss_hot) | % | kapsi_stage extracted | met |
+| compliance_source | Code 63 source current with 0.45 V across the output device, change from its low-drop value | at most 1 | 9.986e-05 (ss_cold) | - | 0.001498 (ss_hot) | % | kapsi_stage extracted | met |
+| dnl | Largest \|DNL\| over 64 codes, both polarities, every mismatch sample | at most 0.5 | 0.03996 (sample 8) | 0.078628 (mean of 20) | 0.15316 (sample 4) | LSB | kapsi_stage extracted | met |
+| monotonic | Smallest code-to-code step over 64 codes, both polarities, every mismatch sample | at least 0 | 0.89558 (sample 11) | 0.94453 (mean of 20) | 0.98901 (sample 9) | LSB | kapsi_stage extracted | met |
+| balance | Anodic minus cathodic current at code 32, share of their mean, 3 sigma, no trim | -2 to 2 at 3 sigma | -1.5154 (mean - 3 sigma) | 0.0016482 (mean) | 1.5187 (mean + 3 sigma) | % | kapsi_stage extracted | met |
+| balance_1pct | Phase balance at code 32 within 1% at 3 sigma | -1 to 1 at 3 sigma | -1.5154 (mean - 3 sigma) | 0.0016482 (mean) | 1.5187 (mean + 3 sigma) | % | kapsi_stage extracted | stretch, missed |
+| stability_sink | Phase margin of the sink mirror's regulation loop, least over codes 1, 32, 63 and output levels | at least 45 | 60.22 (ff_cold) | 63.43 | 67.12 (ss_hot) | deg | kapsi_stage extracted | met |
+| stability_source | Phase margin of the source mirror's regulation loop, least over codes 1, 32, 63 and output levels | at least 45 | 66.28 (ff_cold) | 69.25 | 72.18 (ss_hot) | deg | kapsi_stage extracted | met |
+| stability_copy | Phase margin of the 1:1 copy's drain regulation loop, least over codes 1, 32, 63 | at least 45 | 72.99 (ff_cold) | 75.38 | 77.76 (ss_hot) | deg | kapsi_stage extracted | met |
+| model | Verilog-A model's code-63 current against the transistors, worse polarity | at most 2 | - | - | - | % | - | pending: the Verilog-A model and its command bench are not built yet; no model.err63_pct figure |
+| sequencer_bench | Failures of the sequencer's self-checking bench | at most 0 | 0 (tt) | 0 | 0 (tt) |  | logic | met |
+| sequencer_reset | Unknown outputs after reset in Icarus | at most 0 | 0 (tt) | 0 | 0 (tt) |  | logic | met |
+| flow_drc | Routed sequencer: DRC violations | at most 0 | 0 (tt) | 0 | 0 (tt) |  | logic | met |
+| slack_setup_slow | Worst setup slack, slow corner, 5% derate | at least 0 | 797.02 (tt) | 797.02 | 797.02 (tt) | ns | logic | met |
+| slack_hold_slow | Worst hold slack, slow corner, 5% derate | at least 0 | 0.4638 (tt) | 0.4638 | 0.4638 (tt) | ns | logic | met |
+| slack_setup_fast | Worst setup slack, fast corner, 5% derate | at least 0 | 798.18 (tt) | 798.18 | 798.18 (tt) | ns | logic | met |
+| slack_hold_fast | Worst hold slack, fast corner, 5% derate | at least 0 | 0.1935 (tt) | 0.1935 | 0.1935 (tt) | ns | logic | met |
+| discharge_ron | Discharge gate resistance in the whole channel, dis asserted, electrode 20 mV and 200 mV either side of the return | at most 1000 | 227.91 (ff_cold) | 344.65 | 617.51 (ss_hot) | Ohm | kapsi_stage extracted | met |
+| peak_cath | Code 63, full range: peak of the cathodic current over its settled value, 12 pF on el (the analog pad) | at most 10 | 0.019 (ss_hot) | 0.309 | 4.989 (ff_hot) | % | kapsi_stage extracted | met |
+| peak_anod | Code 63, full range: peak of the anodic current over its settled value, 12 pF on el | at most 10 | 0.001 (ss_hot) | 1.132 | 1.485 (ff_hot) | % | kapsi_stage extracted | met |
+| peak_low_cath | Code 63, low range: peak of the cathodic current over its settled value, 12 pF on el | at most 10 | 0.009 (ss_cold) | 2.282 | 4.758 (ff_hot) | % | kapsi_stage extracted | met |
+| peak_low_anod | Code 63, low range: peak of the anodic current over its settled value, 12 pF on el | at most 10 | 1.698 (ss_hot) | 1.973 | 2.222 (ff_cold) | % | kapsi_stage extracted | met |
+| short_phase_balance | Code 63, full range, 50 us phases: cathodic minus anodic charge, share of the coded 5 nC | -0.5 to 0.5 | -0.2125 (ss_cold) | 0.0133 | 0.2886 (ff_hot) | % | kapsi_stage extracted | met |
+| short_phase_charge | Code 63, full range, 50 us phases: worse phase charge against the coded 5 nC | at most 1 | 0.1085 (ss_cold) | 0.3064 | 0.7083 (ff_hot) | % | kapsi_stage extracted | met |
+| fullscale_low_sink | Low range (ratio 5): code 63 cathodic current into the electrode | 23.75 to 26.25 | 25.027 (ss_hot) | 25.059 | 25.091 (ff_cold) | uA | kapsi_stage extracted | met |
+| fullscale_low_source | Low range (ratio 5): code 63 anodic current into the electrode | 23.75 to 26.25 | 25.033 (ss_hot) | 25.063 | 25.095 (ff_cold) | uA | kapsi_stage extracted | met |
+| step_settling | Code 63, full range: output within 0.1 % of its final current after a 0.5 V step of the electrode to 0.45 V from the active rail, worse phase | at most 50 | 8.43 (ff_cold) | 12.03 | 20.81 (ss_hot) | us | kapsi_stage extracted | met |
+| abort_residual | Electrode voltage from the return when the TG opens after the 1 ms discharge that follows an abort 100 us into a code-63 cathodic phase | at most 20 | 9.1001 (tt) | 9.1001 | 9.1001 (tt) | mV | kapsi_stage extracted | met |
+| low_code_charge | Code 1 right after a change from code 63, full range: worse phase charge against the coded 0.317 nC | at most 5 | 1.0032 (tt) | 1.0032 | 1.0032 (tt) | % | kapsi_stage extracted | met |
+| dnl_settled | dnl bench: largest settling residue over the 128 readings of both staircases (change over each hold's last quarter, single-pole bound), every mismatch sample | at most 0.01 | 1.1e-06 (sample 19) | 1.376e-06 (mean of 20) | 1.77e-06 (sample 15) | LSB | kapsi_stage extracted | met |
+| balance_low | Low range: anodic minus cathodic current at code 32, share of their mean, 3 sigma, no trim | -2 to 2 at 3 sigma | -1.6026 (mean - 3 sigma) | -0.031797 (mean) | 1.539 (mean + 3 sigma) | % | kapsi_stage extracted | met |
+| safety_phase_runs | Safety bench: the cathodic phase at code 63 runs before vcore is lost, so the cases below act on a live phase | at least 95 | 100.1 (ss_hot) | 100.23 | 100.36 (ff_cold) | uA | kapsi_stage extracted | met |
+| safety_powerup | Output current with VDD on and vcore at 0, from 50 to 100 us, every level shifter's latch set by .ic (VDD on from the operating point; the ramp from 0 V is the powerup bench's) | at most 10 | 0.002285 (tt) | 0.002285 | 0.22498 (ff_hot) | nA | kapsi_stage extracted | met |
+| safety_vcore_lost | Output current from 80 to 100 us after vcore is lost 100 us into a code-63 cathodic phase, the phase still requested | at most 10 | 0.0021575 (tt) | 0.0021575 | 0.22485 (ff_hot) | nA | kapsi_stage extracted | met |
+| safety_tg_on | Discharge gate on with vcore absent at power-up and 100 us after vcore is lost (1 when its gate is above 90 % of VDD in both) | at least 1 | 1 (tt) | 1 | 1 (tt) |  | kapsi_stage extracted | met |
+| powerup_vdd_ramp | Output current from 50 to 100 us after VDD ramps from 0 V in 10 us with vcore at 0, the level shifters' latches left as the ramp sets them | at most 10 | 0.07308 (ss_cold) | 0.17073 | 0.23214 (ff_cold) | nA | kapsi_stage extracted | met |
+| powerup_phase_runs | Power-up bench: the code-63 cathodic phase runs after vcore's 10 us rise (mean from 50 to 90 us into the phase) | at least 95 | 100.12 (ss_cold) | 100.23 | 100.36 (ff_cold) | uA | kapsi_stage extracted | met |
+| powerup_vcore_fall | Output current 80 to 100 us after vcore has fallen to 0 in 10 us, 100 us into a code-63 cathodic phase | at most 10 | 0.0021577 (tt) | 0.0021577 | 0.22485 (ff_hot) | nA | kapsi_stage extracted | met |
+| powerup_tg_on | Discharge gate on with vcore absent after the ramp and 100 us after its fall (1 when its gate is above 90 % of VDD in both) | at least 1 | 1 (tt) | 1 | 1 (tt) |  | kapsi_stage extracted | met |
+| safety_sag | Output current after vcore falls to 0.70 V 100 us into a code-63 cathodic phase, the sequencer still running: the larger of 80 to 100 us after the fall (cathodic phase still requested) and the last 20 us of the anodic phase requested after it | at most 10 | 0.0022333 (tt) | 0.0022333 | 0.22491 (ff_hot) | nA | kapsi_stage extracted | met |
+| safety_sag_tg | Discharge gate on 100 us after vcore falls to 0.70 V and at the end of the anodic request (1 when its gate is above 90 % of VDD at both) | at least 1 | 1 (tt) | 1 | 1 (tt) |  | kapsi_stage extracted | met |
+| safety_below_trip | Output current after vcore falls to 20 mV below the detector's trip (from the same run) 100 us into a code-63 cathodic phase: the larger of 80 to 100 us after the fall and the last 20 us of the anodic request after it | at most 10 | 0.0022332 (tt) | 0.0022332 | 0.22491 (ff_hot) | nA | kapsi_stage extracted | met |
+| safety_below_trip_tg | Discharge gate on 100 us after vcore falls to 20 mV below the trip and at the end of the anodic request (1 when its gate is above 90 % of VDD at both) | at least 1 | 1 (tt) | 1 | 1 (tt) |  | kapsi_stage extracted | met |
+| trip_margin | vcore detector trip (vcore falling) above the level shifters' floor (the lowest vcore at which a shifter still follows each 2 us input change) | at least 100 | 147.4 (ss_cold) | 182.4 | 236.4 (ff_hot) | mV | kapsi_stage extracted | met |
+| trip_level | vcore at which the detector forces the phases off, vcore falling | at most 1 | 0.8085 (ff_hot) | 0.8785 | 0.9315 (ss_cold) | V | kapsi_stage extracted | met |
+| trip_detector_current | Interlock static supply current at nominal vcore, the detector's draw | at most 1 | 0.36305 (ss_hot) | 0.57306 | 0.80122 (ff_cold) | uA | kapsi_stage extracted | met |
+| shifter_powerup | Level shifter output with VDD up and vcore at 0, after a VDD ramp from 0 V | at most 100 | 0.0050995 (ss_cold) | 0.0056956 | 0.0069404 (ff_hot) | mV | kapsi_stage extracted | met |
+| shifter_delay | Level shifter delay, worse edge, 1 MHz input with 1 ns edges through 2 kOhm at nominal vcore | at most 100 | 2.657 (ff_cold) | 3.4647 | 5.182 (ss_hot) | ns | kapsi_stage extracted | met |
+
+The drawn output stage alone is judged by its own configuration in the same run, whose rows are
+listed in the table below.
+
+| row | what it is | limit | least | typical | greatest | unit | netlist | status |
+|---|---|---|---|---|---|---|---|---|
+| stage_fullscale_sink | kapsi_stage alone, 5 uA reference: code-63 sink current, full range | 98 to 102 | 100.31 (ss_hot) | 100.41 | 100.49 (ff_cold) | uA | extracted | met |
+| stage_fullscale_source | kapsi_stage alone, 5 uA reference: code-63 source current, full range | 98 to 102 | 100.33 (ss_hot) | 100.42 | 100.51 (ff_cold) | uA | extracted | met |
+| stage_fullscale_low_sink | kapsi_stage alone, 5 uA reference: code-63 sink current, low range | 24.5 to 25.5 | 25.079 (ss_hot) | 25.102 | 25.123 (ff_cold) | uA | extracted | met |
+| stage_fullscale_low_source | kapsi_stage alone, 5 uA reference: code-63 source current, low range | 24.5 to 25.5 | 25.085 (ss_hot) | 25.106 | 25.126 (ff_cold) | uA | extracted | met |
+
+<!-- generated by tools/datasheet_tables.py: end -->
+
+### 4.3 Model accuracy
+
+The Verilog-A model's agreement with the transistors is added with the model.
+
+## 5. Typical curves
+
+### 5.1 Pulse
+
+![pulse at typical](pulse_tt.png)
+
+The plot above shows the pulse bench's three pulses at tt (a 50 us full-range pulse, the
+200 us pulse and a 50 us low-range pulse, code 63, 12 pF on el) and the first 12 us of each
+phase. It was drawn by `tools/plot_pulse.py` from the clean-clone run of 3fe97a6.
+
+### 5.2 Current against drop
+
+![code 63 current against drop](drop_curves.png)
+
+The plot above shows the code-63 current against the voltage across the output, from the rail
+outward, in both ranges. Each point is a DC operating point of the whole channel with the
+electrode held by a voltage source (drop bench, `make curves` on 49cf088, extracted stage).
+The 1 % point is the least drop down to which the current stays within 1 % of its value with
+1.0 V across the output; the 1 % points are listed in the table below, in mV.
+
+| corner | sink | source | low range sink | low range source |
+|---|---|---|---|---|
+| ss_cold | 212.5 | 233.9 | 206.2 | 218.8 |
+| ss_hot | 248.9 | 272.3 | 240.2 | 254.2 |
+| tt | 216.7 | 237.8 | 210.6 | 225.6 |
+| ff_hot | 234.3 | 256.7 | 227.8 | 245.9 |
+
+From 20 mV above the 1 % point to 1.0 V the current stays within 0.001 % of its value at
+1.0 V at every corner, so the specification's 0.45 V leaves at least 178 mV of margin (source,
+ss_hot). Below the 1 % point the output cascode and then the output device enter triode, and
+the current falls almost linearly to zero at the rail.
+
+### 5.3 DNL
+
+![DNL over 20 mismatch samples](dnl.png)
+
+The plot above shows the DNL of every code step of both polarities for each of the 20 mismatch
+samples at tt, read from the dnl bench's settled transient staircases through the whole
+channel (DAC schematic, stage extracted). It was drawn by `tools/plot_dnl.py` from the
+clean-clone run of 3fe97a6. The largest steps are the major carries at codes 16, 32 and 48,
+where a thermometer unit replaces the binary units.
+
+### 5.4 Phase balance
+
+![balance over 200 mismatch samples](balance_hist.png)
+
+The plot above shows the histogram of the anodic minus the cathodic current at code 32 over 200
+fixed-seed mismatch samples at tt in both ranges, with the mean, the 3-sigma bounds and the
+limit (bal bench, extracted stage). It was drawn by `tools/plot_balance.py` from
+`make balance-long` on f164dc7, whose first 30 samples are those of the sign-off run.
+
+### 5.5 Residual over 1000 pulses
+
+The model's prediction of the residual electrode voltage over 1000 pulses is added with the
+model.
+
+### 5.6 Layout
+
+![kapsi_stage layout](kapsi_stage_layout.png)
+
+The picture above shows the drawn output stage, 354 um x 474 um: the N array at the bottom, the
+P array at the top, the Miller capacitors beside the P rows and the spines on the right. It was
+drawn by `make layout-png` on a77907b; the stage's drawing has not changed since.
+
+## 6. Sequencer timing and settings
+
+### 6.1 Ports
+
+kapsi_seq runs in the vcore domain from a 1 MHz clock, so each count is 1 us. Its ports are
+listed in the table below.
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | in | 1 | 1 MHz clock |
+| rst_n | in | 1 | asynchronous reset, active low |
+| trig | in | 1 | starts a pulse on its rising edge while idle; ignored while busy |
+| abort | in | 1 | ends a running pulse and starts the discharge |
+| anodic_first | in | 1 | high: anodic phase first |
+| dis_hold | in | 1 | high: the discharge gate stays on while idle |
+| code_in | in | 6 | code of the next pulse |
+| rng_in | in | 1 | range of the next pulse (high: low range) |
+| t_settle | in | 11 | settle time in counts, taken on a code or range change |
+| t_phase | in | 11 | length of each phase in counts |
+| t_gap | in | 11 | gap between the phases in counts |
+| t_dis | in | 11 | discharge time in counts |
+| code | out | 6 | code to the channel's c0 to c5 |
+| rng | out | 1 | range to the channel's rng |
+| cath | out | 1 | cathodic phase request |
+| anod | out | 1 | anodic phase request |
+| dis | out | 1 | discharge request |
+| busy | out | 1 | high from an accepted trig to the end of the discharge |
+
+Every setting is latched with the code at an accepted trig, so a value written for the next
+pulse cannot change the running one. code and rng change at the accepted trig; cath, anod, dis
+and busy are registered and follow the state one clock later. A count of n lasts n clock
+periods, and a count of 0 lasts one. The phase count will be capped at 1000 us.
+
+### 6.2 Pulse sequence
+
+A pulse runs through the states listed in the table below. The settle state is entered only
+when the code or the range differs from the last pulse's, or on the first pulse after reset,
+because the reference gates are charged by I_DAC alone.
+
+| state | length | outputs high |
+|---|---|---|
+| settle | t_settle | none |
+| first phase | t_phase | cath (anod with anodic_first) |
+| gap | t_gap | none |
+| second phase | t_phase | anod (cath with anodic_first) |
+| discharge | t_dis | dis |
+| idle | until the next trig | dis if dis_hold was set |
+
+Reset and abort both go to the discharge, which after reset lasts 1000 counts and is followed
+by idle with the discharge gate on. An abort never delivers the rest of the pulse.
+
+### 6.3 Settings
+
+The settings held from reset until the first trig are set by parameters, which are listed in
+the table below.
+
+| parameter | value | setting |
+|---|---|---|
+| DEFAULT_SETTLE | 300 us | settle on a code or range change |
+| DEFAULT_PHASE | 200 us | each phase |
+| DEFAULT_GAP | 50 us | gap |
+| DEFAULT_DIS | 1000 us | discharge |
+| COUNT_BITS | 11 | counts of 1 to 2047 us |
+
+### 6.4 Phase watchdog
+
+The VDD-domain phase watchdog is added with its block.
+
+## 7. Application information
+
+### 7.1 Electrode compliance at 3.0 V
+
+The output keeps its current to within 1 % as long as the voltage across it stays above the
+1 % point of section 5.2. At the end of a phase of length T at current I, the electrode has
+moved away from ret by the drop on the access resistance R, the charge on the double-layer
+capacitance C and the drop on the return's source impedance (100 Ohm here). The phase stays
+inside the compliance while
+
+    VDD/2 - V1% - I * 100 Ohm  >=  I * R + I * T / C
+
+The second phase starts from the charge that the first one left, so it needs only I * R; the
+first phase needs the whole sum. Either phase can come first (anodic_first), so the worse 1 %
+point of both polarities at 3.0 V is taken, which is the source's at ss_hot (section 5.2).
+
+For the full range at 3.0 V, code 63 and a 200 us phase, the worked case is:
+
+    headroom       1.500 V - 0.272 V - 100 uA * 100 Ohm          = 1.218 V
+    phase charge   100 uA * 200 us                               = 20 nC
+    C = 1 uF       R <= (1.218 V - 20 nC / 1 uF) / 100 uA        = 11.98 kOhm
+    R = 10 kOhm    C >= 20 nC / (1.218 V - 100 uA * 10 kOhm)     = 92 nF
+
+The electrodes that fit are listed in the table below for both ranges, from the same
+arithmetic with the low range's 1 % point of 254 mV (source, ss_hot).
+
+| range | I at code 63 | charge of a 200 us phase | headroom | largest R with 1 uF | smallest C with 10 kOhm |
+|---|---|---|---|---|---|
+| full | 100 uA | 20 nC | 1.218 V | 11.98 kOhm | 92 nF |
+| low | 25 uA | 5 nC | 1.243 V | 49.5 kOhm | 5.0 nF |
+
+At ss_cold the full range's worse 1 % point is 38 mV lower, which allows 0.38 kOhm more. At
+3.6 V, VDD/2 is 0.30 V higher. The drops on R and C scale with the current, so a lower code fits
+a larger electrode; the 1 % point was swept at code 63 only.
