@@ -71,7 +71,8 @@ residual: $(SEQ_VVP) $(LAYOUT)
 	mkdir -p build
 	signoff sim signoff/kapsi.toml model --corner tt --out build/model_tt > build/model_tt.log 2>&1 \
 	  || { cat build/model_tt.log; exit 1; }
-	$(PYTHON) tools/model_residual.py build/model_tt $(BALANCE) build/residual doc/residual_1000.png
+	$(PYTHON) tools/model_residual.py build/model_tt $(BALANCE) build/residual doc/residual_1000.png \
+	  "make residual on $$(git rev-parse --short HEAD), balance from $(BALANCE)" doc/datasheet.md
 
 # code 63 current against the drop across the output, once outside CI, and its plot
 curves: $(SEQ_VVP) $(LAYOUT)
