@@ -75,7 +75,7 @@ def tables(run, run_name):
     for name, what, unit, digits in PARAMETERS:
         cells = [f"{corners[c][name] * SCALE.get(name, 1):.{digits}f}" for c in CORNERS]
         out.append(f"| {name} | {what} | {unit} | " + " | ".join(cells) + " |")
-    out += ["", "The model's code-63 current against the transistors' in the same transient deck is "
+    out += ["", "The model's code-63 current against the transistors' in the same transient deck is",
             "listed in the table below, in uA (transistors / model, and the model's error in %).", "",
             "| phase | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for phase, what in PHASES:

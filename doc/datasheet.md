@@ -247,7 +247,8 @@ The parameters that the model bench fitted at each corner are listed in the tabl
 | fit_source_err_pct | worst fit error from the knee to half current, source | % | 5.14 | 5.09 | 5.37 | 5.02 | 5.15 |
 | r_on | discharge gate resistance | Ohm | 321 | 425 | 563 | 218 | 291 |
 
-The model's code-63 current against the transistors' in the same transient deck is listed in the table below, in uA (transistors / model, and the model's error in %).
+The model's code-63 current against the transistors' in the same transient deck is
+listed in the table below, in uA (transistors / model, and the model's error in %).
 
 | phase | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
