@@ -5,13 +5,14 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ_VVP := build/kapsi_seq.vvp
+MODEL   := build/model/kapsi_channel.osdi
 DEMO    := build/signoff/kapsi.sim.pulse/spec/pulse/tt
 LAYOUT  := build/layout/kapsi_stage.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all layout layout-png demo test pytest signoff pending seq-bench crossings balance-long clean
 
-all: $(SEQ_VVP) $(LAYOUT)
+all: $(SEQ_VVP) $(MODEL) $(LAYOUT)
 
 # output stage layout (GDS in build/, never committed) and its strap drops
 layout: $(LAYOUT)
@@ -29,6 +30,11 @@ $(SEQ_VVP): rtl/kapsi_seq.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+# channel model for the d_cosim bench around it
+$(MODEL): model/kapsi_channel.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # sequencer's self-checking bench and reset test in Icarus
 # Compiled on every call, so that a patched copy never runs a stale build.
 seq-bench:
@@ -37,7 +43,7 @@ seq-bench:
 	vvp -n build/kapsi_seq_tb.vvp
 
 # pulse at typical with its plot
-demo: $(SEQ_VVP) $(LAYOUT)
+demo: $(SEQ_VVP) $(MODEL) $(LAYOUT)
 	signoff sim signoff/kapsi.toml pulse --corner tt
 	$(PYTHON) tools/plot_pulse.py $(DEMO)/pulse.txt doc/pulse_tt.png
 
@@ -46,7 +52,7 @@ JOBS    ?= $(shell nproc)
 CROSSINGS := x_ss_cold_bcs,x_ff_hot_3v0,x_ff_cold_3v0,x_ss_hot_3v6,x_ff_hot_wcs
 CROSS_AC_DC   := stab dnl
 CROSS_CHANNEL := fs comp tg bal step safety trip powerup pulse sequence
-crossings: $(SEQ_VVP) $(LAYOUT)
+crossings: $(SEQ_VVP) $(MODEL) $(LAYOUT)
 	mkdir -p build
 	-signoff sim crossings/kapsi_crossings.toml $(CROSS_AC_DC) --corner $(CROSSINGS) \
 	  --samples 0 -j $(JOBS) --out build/crossings_ac_dc > build/crossings_ac_dc.log 2>&1
@@ -56,7 +62,7 @@ crossings: $(SEQ_VVP) $(LAYOUT)
 	  build/crossings_channel.log
 
 # balance over 200 fixed-seed mismatch samples at typical, once outside CI
-balance-long: $(SEQ_VVP) $(LAYOUT)
+balance-long: $(SEQ_VVP) $(MODEL) $(LAYOUT)
 	mkdir -p build
 	-signoff sim signoff/kapsi.toml bal --corner tt --samples 200 -j $(JOBS) --out build/balance_long \
 	  > build/balance_long.log 2>&1
@@ -70,7 +76,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # each configuration's wall and CPU time (user + sys of signoff and every simulation it ran)
-signoff: $(SEQ_VVP) $(LAYOUT)
+signoff: $(SEQ_VVP) $(MODEL) $(LAYOUT)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  TIMEFORMAT="== $$config took %0R s wall, %0U s user + %0S s sys"; \

@@ -18,21 +18,24 @@ class MeasureError(ValueError):
 # waveform files
 # ----------------------------------------------------------------------------
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, single_scale=False):
     """Read an ngspice `wrdata` file holding len(names) vectors against time.
 
-    wrdata writes the scale before each vector, so a row has 2 * len(names) fields. The time
-    columns must agree and rise. Returns a dict with 'time' and one array per name."""
+    wrdata writes the scale before each vector, so a row has 2 * len(names) fields, and the
+    time columns must agree; with `set wr_singlescale` (single_scale) it writes the scale once,
+    and a row has 1 + len(names). Time must rise. Returns a dict with 'time' and one array per
+    name."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
+    width = 1 + len(names) if single_scale else 2 * len(names)
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 2 * len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * len(names)}")
+        if len(fields) != width:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {width}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError as error:
@@ -43,13 +46,14 @@ def read_wrdata(path, names):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: value not finite")
     time = table[:, 0]
-    if not np.allclose(table[:, 0::2], time[:, None], rtol=0, atol=1e-15):
+    values = table[:, 1:] if single_scale else table[:, 1::2]
+    if not single_scale and not np.allclose(table[:, 0::2], time[:, None], rtol=0, atol=1e-15):
         raise MeasureError(f"{path}: time columns disagree")
     if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
         raise MeasureError(f"{path}: time does not rise")
     data = {"time": time}
     for index, name in enumerate(names):
-        data[name] = table[:, 2 * index + 1]
+        data[name] = values[:, index]
     return data
 
 
@@ -91,6 +95,62 @@ def pulses(time, level, threshold, count):
     if not all(fall > rise for rise, fall in pairs):
         raise MeasureError("a pulse falls before it rises")
     return pairs
+
+
+def spans(time, level, threshold):
+    """(rise, fall) of every high span of a logic waveform, in order, any count.
+
+    Times are those of edges(). A span high at the start of the record rises at its first
+    sample, and one still high at the end falls at its last."""
+    time, level = _check_wave(time, level)
+    rises, falls = edges(time, level, threshold)
+    if level[0] > threshold:
+        rises.insert(0, float(time[0]))
+    if level[-1] > threshold:
+        falls.append(float(time[-1]))
+    return list(zip(rises, falls))
+
+
+def levels_at(time, level, at, low, high):
+    """Logic value (True when high) of a waveform at each time of at.
+
+    A sample between low and high is neither, and raises: a line caught in an edge, stuck
+    midway or not driven."""
+    time, level = _check_wave(time, level)
+    at = np.asarray(at, dtype=float)
+    if not 0 <= low < high:
+        raise MeasureError("logic levels must satisfy 0 <= low < high")
+    if at.size and (at.min() < time[0] or at.max() > time[-1]):
+        raise MeasureError("logic sample outside the waveform")
+    value = np.interp(at, time, level)
+    middle = (value > low) & (value < high)
+    if middle.any():
+        first = int(np.nonzero(middle)[0][0])
+        raise MeasureError(f"logic level {value[first]:.3g} V at {at[first]:g} s, neither "
+                           f"low nor high")
+    return value >= high
+
+
+def match_spans(expected, observed, tolerance):
+    """Expected and observed (rise, fall) spans paired when both edges agree within tolerance.
+
+    Returns (missing, extra): the expected spans that no observed one matches, and the
+    observed spans left over. Each observed span matches one expected span at most."""
+    if not (math.isfinite(tolerance) and tolerance > 0):
+        raise MeasureError("tolerance must be finite and positive")
+    for rise, fall in list(expected) + list(observed):
+        if not (math.isfinite(rise) and math.isfinite(fall) and fall >= rise):
+            raise MeasureError(f"span {rise:g}..{fall:g} s is not a span")
+    left = list(observed)
+    missing = []
+    for rise, fall in expected:
+        for index, (seen_rise, seen_fall) in enumerate(left):
+            if abs(seen_rise - rise) <= tolerance and abs(seen_fall - fall) <= tolerance:
+                del left[index]
+                break
+        else:
+            missing.append((rise, fall))
+    return missing, left
 
 
 def value_at(time, value, at):

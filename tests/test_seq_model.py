@@ -1,0 +1,366 @@
+# ----------------------------------------------------------------------------
+# test_seq_model.py   sequencer pulses on the channel model: plan and checks
+# ----------------------------------------------------------------------------
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kapsi import measure, sequencer
+from kapsi.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+VCORE = 1.2
+STEP = 0.05                   # us, grid of the written records
+FULL = 100e-6                 # code 63, full range
+LOW21 = 21 * 5e-6 / 63 * 5    # code 21, low range
+
+
+def post():
+    spec = importlib.util.spec_from_file_location("seq_model_post",
+                                                  ROOT / "benches" / "seq_model_post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# ----------------------------------------------------------------------------
+# logic spans
+# ----------------------------------------------------------------------------
+
+def test_spans_known_answer():
+    time = np.arange(0.0, 10.0, 1.0)
+    level = np.where((time < 2) | ((time >= 4) & (time < 6)) | (time >= 8), 1.2, 0.0)
+    assert measure.spans(time, level, 0.6) == [(0.0, 2.0), (4.0, 6.0), (8.0, 9.0)]
+    assert measure.spans(time, np.zeros(10), 0.6) == []
+
+
+def test_levels_at_reads_and_refuses_a_middle_level():
+    time = np.arange(0.0, 10.0, 1.0)
+    level = np.where(time >= 5, 1.2, 0.0)
+    assert list(measure.levels_at(time, level, [1.0, 7.5], 0.24, 0.96)) == [False, True]
+    with pytest.raises(MeasureError):
+        measure.levels_at(time, level, [4.5], 0.24, 0.96)
+    with pytest.raises(MeasureError):
+        measure.levels_at(time, level, [12.0], 0.24, 0.96)
+
+
+@pytest.mark.parametrize("expected", [[(1.0, 3.0), (5.0, 8.0)], [(5.0, 8.0), (1.0, 3.0)]])
+def test_match_spans_in_both_orders(expected):
+    observed = [(1.1, 2.9), (5.0, 9.0)]
+    missing, extra = measure.match_spans(expected, observed, 0.2)
+    assert missing == [(5.0, 8.0)]
+    assert extra == [(5.0, 9.0)]
+
+
+def test_match_spans_refuses_a_reversed_span():
+    with pytest.raises(MeasureError):
+        measure.match_spans([(3.0, 1.0)], [], 0.2)
+
+
+# ----------------------------------------------------------------------------
+# plan from host lines sampled at clock edges
+# ----------------------------------------------------------------------------
+
+SHORT = dict(settle=20, phase=50, gap=10, dis=300)
+LONG = dict(settle=300, phase=200, gap=50, dis=1000)
+
+
+def edge_plan(count, trigs, aborts=(), resets=((-1.0, 5.0),), changes=()):
+    """plan_pulses on edges at k + 0.25 us, each trig or abort high for one edge at whole
+    microseconds given in us; changes are (from us, dict of settings)."""
+    times = (np.arange(count) + 0.25) * 1e-6
+    trig = np.zeros(count, dtype=bool)
+    abort = np.zeros(count, dtype=bool)
+    for at in trigs:
+        trig[at] = True
+    for at in aborts:
+        abort[at] = True
+    base = dict(code=63, low=False, anodic_first=False, hold=False, **SHORT)
+    settings = []
+    for k in range(count):
+        value = dict(base)
+        for since, change in changes:
+            if k >= since:
+                value.update(change)
+        settings.append(sequencer.Settings(**value))
+    return sequencer.plan_pulses(times, trig, abort, settings,
+                                 [(fall * 1e-6, rise * 1e-6) for fall, rise in resets])
+
+
+def edges_of(pulse):
+    return [(phase.polarity, round(phase.start * 1e6 - 0.25), round(phase.stop * 1e6 - 0.25),
+             phase.complete) for phase in pulse.phases]
+
+
+def test_plan_of_a_whole_pulse():
+    # reset released before edge 5: discharge to edge 1005; trig seen at edge 1010
+    plan = edge_plan(1500, [1010])
+    (pulse,) = plan.pulses
+    assert plan.resets == [pytest.approx((0.25e-6, 1005.25e-6))]
+    assert pulse.settled and not pulse.cut
+    assert edges_of(pulse) == [("cath", 1031, 1081, True), ("anod", 1091, 1141, True)]
+    assert round(pulse.end * 1e6 - 0.25) == 1441
+    assert pulse.settings.coded_charge(5e-6, 1e-6) == pytest.approx(5e-9)
+
+
+def test_plan_skips_the_settle_for_the_same_code_and_ignores_a_trig_while_busy():
+    plan = edge_plan(2000, [1010, 1200, 1450], changes=[(1445, dict(anodic_first=True))])
+    first, second = plan.pulses
+    assert plan.ignored_trigs == 1
+    assert not second.settled
+    assert edges_of(second) == [("anod", 1451, 1501, True), ("cath", 1511, 1561, True)]
+
+
+@pytest.mark.parametrize("at, cut, phases", [
+    (1020, "abort in SETTLE", []),
+    (1050, "abort in FIRST", [("cath", 1031, 1051, False)]),
+    (1085, "abort in GAP", [("cath", 1031, 1081, True)]),
+    (1100, "abort in SECOND", [("cath", 1031, 1081, True), ("anod", 1091, 1101, False)]),
+])
+def test_plan_of_an_abort_in_each_state(at, cut, phases):
+    plan = edge_plan(1500, [1010], aborts=[at])
+    (pulse,) = plan.pulses
+    assert pulse.cut == cut
+    assert edges_of(pulse) == phases
+    assert round(pulse.dis_start * 1e6 - 0.25) == at + 1
+    assert round(pulse.end * 1e6 - 0.25) == at + 301
+
+
+def test_plan_of_an_abort_in_the_discharge_changes_nothing():
+    (pulse,) = edge_plan(1500, [1010], aborts=[1200]).pulses
+    assert pulse.cut == "" and pulse.aborts == ["DISCH"]
+    assert round(pulse.end * 1e6 - 0.25) == 1441
+
+
+def test_plan_of_a_reset_in_a_phase():
+    # reset from 1050 to 1055 us: phase cut at 1050 us, discharge to edge 1055 + 1000; the
+    # trig at 1500 is ignored and the one at 2100 settles again
+    plan = edge_plan(2600, [1010, 1500, 2100], resets=[(-1.0, 5.0), (1050.0, 1055.0)])
+    first, second = plan.pulses
+    assert first.cut == "reset in FIRST"
+    assert [(p.polarity, p.stop) for p in first.phases] == [("cath", pytest.approx(1050e-6))]
+    assert round(first.end * 1e6 - 0.25) == 2055
+    assert plan.ignored_trigs == 1
+    assert second.settled
+
+
+def test_plan_keeps_settings_written_while_busy_for_the_next_pulse():
+    changes = [(1050, dict(code=42, anodic_first=True, **LONG))]
+    first, second = edge_plan(3500, [1010, 1450], changes=changes).pulses
+    assert first.settings.code == 63 and not first.settings.anodic_first
+    assert edges_of(first) == [("cath", 1031, 1081, True), ("anod", 1091, 1141, True)]
+    assert {"code", "anodic_first", "settle", "phase", "gap", "dis"} <= set(first.written)
+    assert second.settings.code == 42 and second.settled
+    assert edges_of(second) == [("anod", 1751, 1951, True), ("cath", 2001, 2201, True)]
+    assert not second.written
+
+
+def test_plan_needs_the_whole_pulse_in_the_record():
+    with pytest.raises(MeasureError):
+        edge_plan(1300, [1010])
+
+
+# ----------------------------------------------------------------------------
+# records as the deck writes them
+# ----------------------------------------------------------------------------
+# Two pulses after a reset released at 5 us: trig at 1010 us, code 63, full range, cathodic
+# first; trig at 1450 us, code 21, low range, anodic first. Short counts in both.
+
+HOST = {"rst": [(0, 0), (5, 1)], "trig": [(0, 0), (1010, 1), (1020, 0), (1450, 1), (1460, 0)],
+        "abort": [(0, 0)], "codea": [(0, 1), (1445, 0)], "codeb": [(0, 1)],
+        "low": [(0, 0), (1445, 1)], "anod1": [(0, 0), (1445, 1)], "hold": [(0, 0)],
+        "long": [(0, 0)], "short": [(0, 1)]}
+PHASES = [("cath", 1031.25, 1081.25, FULL), ("anod", 1091.25, 1141.25, FULL),
+          ("anod", 1471.25, 1521.25, LOW21), ("cath", 1531.25, 1581.25, LOW21)]
+GATE = [(0.25, 1011.25), (1141.25, 1441.25), (1581.25, 1881.25)]
+BUSY = [(0.25, 1005.25), (1011.25, 1441.25), (1451.25, 1881.25)]
+
+
+def write_record(folder, stop=1890.0, host=None, phases=None, gate=None, busy=None,
+                 residuals=(0.5e-3, -0.7e-3), scale=(1.0, 1.0, 1.0, 1.0)):
+    """seq_model.txt as the deck writes it (one scale column), on a 0.05 us grid."""
+    host = {**HOST, **(host or {})}
+    index = np.arange(int(round(stop / STEP)) + 1)
+    time = index * STEP
+
+    def level(changes):
+        out = np.zeros(index.size)
+        for at, value in changes:
+            out[index >= round(at / STEP)] = value * VCORE
+        return out
+
+    def spans(pairs):
+        out = np.zeros(index.size)
+        for rise, fall in pairs:
+            out[(index >= round(rise / STEP)) & (index < round(fall / STEP))] = VCORE
+        return out
+
+    i_el = np.zeros(index.size)
+    columns = {"cath": [], "anod": []}
+    for (polarity, rise, fall, current), factor in zip(phases or PHASES, scale):
+        inside = (index >= round(rise / STEP)) & (index < round(fall / STEP))
+        i_el[inside] = factor * current * (1 if polarity == "cath" else -1)
+        columns[polarity].append((rise, fall))
+    v_dl = np.zeros(index.size)
+    v_dl[index >= round(1400 / STEP)] = residuals[0]
+    v_dl[index >= round(1850 / STEP)] = residuals[1]
+    clock = np.where((index % 20 >= 5) & (index % 20 < 15), VCORE, 0.0)
+    values = {"i_el": i_el, "i_phase": np.abs(i_el), "v_dl": v_dl,
+              "cath": spans(columns["cath"]), "anod": spans(columns["anod"]),
+              "dis": spans(gate or GATE), "busy": spans(busy or BUSY), "clk": clock}
+    values.update({name: level(changes) for name, changes in host.items()})
+    table = np.column_stack([time * 1e-6] + [values[name] for name in post().NAMES])
+    np.savetxt(folder / "seq_model.txt", table, fmt="%.10e")
+
+
+def checked(folder):
+    module = post()
+    plan, run = module.read_run(folder)
+    report = sequencer.check_run(plan, run)
+    return report, module.figures(plan, report)
+
+
+def test_record_known_answer(tmp_path):
+    write_record(tmp_path)
+    report, figures = checked(tmp_path)
+    assert report.failures == []
+    assert figures["pulses"] == 2 and figures["whole_pulses"] == 2
+    # each phase loses half a grid step at its fall, 0.05 % of 50 us
+    assert figures["q_err_max_pct"] == pytest.approx(0.05, abs=1e-4)
+    assert figures["vres_max_mv"] == pytest.approx(0.7)
+    assert figures["failures"] == 0
+
+
+def test_record_with_a_swapped_phase_order_fails(tmp_path):
+    swapped = PHASES[:2] + [("cath", 1471.25, 1521.25, LOW21), ("anod", 1531.25, 1581.25, LOW21)]
+    write_record(tmp_path, phases=swapped)
+    report, figures = checked(tmp_path)
+    assert any("pulse 2" in line and "phases cath, anod; expected anod, cath" in line
+               for line in report.failures)
+    assert figures["q_err_max_pct"] == pytest.approx(200.0, abs=0.1)
+    assert figures["failures"] >= 3
+
+
+def test_record_with_a_doubled_lsb_fails(tmp_path):
+    write_record(tmp_path, scale=(2.0, 2.0, 1.0, 1.0))
+    report, figures = checked(tmp_path)
+    assert sum("charge" in line for line in report.failures) == 2
+    assert figures["q_err_max_pct"] == pytest.approx(99.9, abs=1e-3)
+
+
+def test_record_with_a_phase_one_period_long_fails(tmp_path):
+    longer = [("cath", 1031.25, 1082.25, FULL)] + PHASES[1:]
+    write_record(tmp_path, phases=longer)
+    report, _ = checked(tmp_path)
+    assert any("cath on 1031.25..1082.25 us (51.00 us)" in line for line in report.failures)
+
+
+ABORT_GAP = {"abort": [(0, 0), (1085, 1), (1086, 0)]}
+
+
+def test_record_of_an_abort_in_the_gap(tmp_path):
+    # the anodic phase never comes, the gate is on from the edge after the abort for 300 us
+    write_record(tmp_path, host=ABORT_GAP, phases=PHASES[:1] + PHASES[2:],
+                 gate=[(0.25, 1011.25), (1086.25, 1386.25), (1581.25, 1881.25)],
+                 busy=[(0.25, 1005.25), (1011.25, 1386.25), (1451.25, 1881.25)])
+    report, figures = checked(tmp_path)
+    assert report.failures == []
+    assert figures["cut_pulses"] == 1
+
+
+def test_record_that_delivers_the_rest_of_an_aborted_pulse_fails(tmp_path):
+    write_record(tmp_path, host=ABORT_GAP)
+    report, _ = checked(tmp_path)
+    text = "\n".join(report.failures)
+    assert "abort in GAP): phases cath, anod; expected cath" in text
+    assert "phase current outside its phases" in text
+    assert "discharge gate expected on 1086.25..1386.25 us" in text
+
+
+@pytest.mark.parametrize("residuals", [(3e-3, -12e-3), (-12e-3, 3e-3)])
+def test_worst_residual_in_both_orders(tmp_path, residuals):
+    write_record(tmp_path, residuals=residuals)
+    _, figures = checked(tmp_path)
+    assert figures["vres_max_mv"] == pytest.approx(12.0)
+    assert figures["failures"] == 0
+
+
+@pytest.mark.parametrize("scale", [(1.005, 1.0, 0.992, 1.0), (0.992, 1.0, 1.005, 1.0)])
+def test_worst_charge_error_in_both_orders(tmp_path, scale):
+    # +0.45 % and -0.85 % with the grid's 0.05 %
+    write_record(tmp_path, scale=scale)
+    _, figures = checked(tmp_path)
+    assert figures["q_err_max_pct"] == pytest.approx(0.85, abs=1e-3)
+    assert figures["failures"] == 0
+
+
+def test_residual_over_20_mv_fails(tmp_path):
+    write_record(tmp_path, residuals=(0.5e-3, 25e-3))
+    report, _ = checked(tmp_path)
+    assert len(report.failures) == 1 and "25.00 mV" in report.failures[0]
+
+
+# ----------------------------------------------------------------------------
+# missing or garbled records
+# ----------------------------------------------------------------------------
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post().read_run(tmp_path)
+    status = subprocess.run([sys.executable, str(ROOT / "benches" / "seq_model_post.py"),
+                             str(tmp_path)], capture_output=True, text=True)
+    assert status.returncode != 0
+    assert "failures" not in status.stdout
+
+
+def test_truncated_or_nan_record_fails(tmp_path):
+    write_record(tmp_path)
+    lines = (tmp_path / "seq_model.txt").read_text().splitlines()
+    (tmp_path / "seq_model.txt").write_text("\n".join(lines[:20000] + [lines[20000][:60]]))
+    with pytest.raises(MeasureError):
+        post().read_run(tmp_path)
+    fields = lines[20000].split()
+    fields[3] = "nan"
+    (tmp_path / "seq_model.txt").write_text("\n".join(lines[:20000] + [" ".join(fields)]
+                                                      + lines[20001:]))
+    with pytest.raises(MeasureError):
+        post().read_run(tmp_path)
+
+
+def test_record_that_ends_early_fails(tmp_path):
+    write_record(tmp_path, stop=1700.0)
+    with pytest.raises(MeasureError, match="record ends"):
+        post().read_run(tmp_path)
+
+
+def test_host_line_stuck_midway_fails(tmp_path):
+    write_record(tmp_path, host={"codea": [(0, 0.5)]})
+    with pytest.raises(MeasureError, match="neither low nor high"):
+        post().read_run(tmp_path)
+
+
+def test_record_without_a_clock_fails(tmp_path):
+    write_record(tmp_path)
+    path = tmp_path / "seq_model.txt"
+    table = np.loadtxt(path)
+    table[:, 1 + post().NAMES.index("clk")] = 0.5 * VCORE
+    np.savetxt(path, table, fmt="%.10e")
+    with pytest.raises(MeasureError):
+        post().read_run(tmp_path)
+
+
+def test_run_without_the_bench_cases_fails(tmp_path):
+    write_record(tmp_path)
+    with pytest.raises(MeasureError, match="the run lacks"):
+        post().main(tmp_path)
+
+
+def test_code_zero_pulse_cannot_be_checked(tmp_path):
+    write_record(tmp_path, host={"codea": [(0, 0)], "codeb": [(0, 0), (1445, 1)]})
+    plan, run = post().read_run(tmp_path)
+    with pytest.raises(MeasureError, match="code 0"):
+        sequencer.check_run(plan, run)

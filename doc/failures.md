@@ -422,3 +422,26 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
 - Fix: the direct Newton attempt is back. A hand-run copy of draw 175's deck then solved all
   four points by dynamic gmin stepping. The stab bench keeps `noopiter`, which cut its
   operating points by about a fifth, and ran at all five corners in CI.
+
+## 55. Sequencer bench on the model: phases 49.83 to 50.03 us long
+
+- What: in the first run of the seq_model bench (tt, `signoff sim`, sine clock as in the
+  transistor benches) the short phases lasted 49.826 to 50.026 us, and the worst phase charge
+  was 0.62 % from its coded value, most of the 1 % that the bench allows.
+- Cause: as in note 34, the sequencer sees each clock edge at the first time point after it,
+  up to one 0.2 us step late. The breakpoints of that note mark edges known in advance, and
+  this bench has too many phases for a list.
+- Fix: a pulse clock with 5 ns edges through the same 1 kOhm, whose corners are breakpoints,
+  so every phase lasts its count. The worst phase charge is then 0.31 % (the gate taking the
+  tail of a phase that ends in discharge). The run takes 238 000 time points instead of
+  47 000 and 13 CPU seconds instead of 5, and writes its record with one time column
+  (`wr_singlescale`), 81 MB instead of 154 MB.
+
+## 56. Sequencer bench on the model: the first clock edge read late
+
+- What: in the same first run the post script reported the reset's discharge gate and busy on
+  from 0.26 us where it expected them from 1.27 us, four failures in a run without any.
+- Cause: the sine clock with a delay sits at the bridge threshold until its first rise, so the
+  record's first sample was taken as high and the rise at 0.25 us was not an edge.
+- Fix: the pulse clock of note 55, which starts low. The same checks then read no failure at
+  any of the five corners.
