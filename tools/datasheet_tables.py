@@ -187,14 +187,17 @@ def figures(row, entries):
 
 def netlist_text(row, entries, extracted):
     """What the row's figures were simulated on."""
-    if row["figure"].split(".")[0] == "model":
+    bench = row["figure"].split(".")[0]
+    if bench == "seq_model":
         return "model"
     kinds = sorted({NETLISTS[netlist] for *_, netlist in entries})
     if len(kinds) != 1:
         raise TableError(f"row {row['name']}: values from netlists {', '.join(kinds)}")
-    if kinds[0] == "schematic" and extracted:
-        return f"{', '.join(extracted)} extracted"
-    return kinds[0]
+    kind = kinds[0]
+    if kind == "schematic" and extracted:
+        kind = f"{', '.join(extracted)} extracted"
+    # the model bench's figure is the model against the transistors of that run
+    return f"model against {kind}" if bench == "model" else kind
 
 
 def status_text(row, signoff_status, pending):
