@@ -39,6 +39,13 @@ REN    en_s    en     1k
 
 XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_channel
 
+* phase watchdog held
+* A phase held at DC trips the phase watchdog at once, since its timer has no other DC level.
+* These readings stand for a phase inside the watchdog's limit, so its timer is held at VDD
+* through 1 MOhm (5 mV below VDD at its 5 nA).
+VGHOLD ghold_s 0      {vdd}
+RGHOLD ghold_s xdut.xgrd.timer 1meg
+
 .option reltol=1e-5 rshunt=1e12
 * rshunt 1 TOhm at each node: the code-0 operating point went to NaN without it (see the pulse bench)
 * The direct Newton attempt stays before gmin stepping: without it one draw of 200 found no

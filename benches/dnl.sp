@@ -53,6 +53,13 @@ REN    en_s    en     1k
 
 XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_channel
 
+* phase watchdog held
+* A phase held through a staircase trips the phase watchdog after about 1.5 ms. These readings
+* stand for a phase inside the watchdog's limit, so its timer is held at VDD through 1 MOhm
+* (5 mV below VDD at its 5 nA).
+VGHOLD ghold_s 0      {vdd}
+RGHOLD ghold_s xdut.xgrd.timer 1meg
+
 * Each code is read from a settled transient, never from a DC point: a DC sweep through the
 * code switched the decode and the level-shifter latches at every step, and for some mismatch
 * draws its points came from ngspice's transient fallback (see the failure notes). Code 0 of

@@ -126,8 +126,14 @@ XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_ch
 * abstol 100 pA: gear with the default 1 pA stalled at the discharge edge with the 1 uF load.
 * rshunt 1 TOhm at each node (1.65 pA at mid-rail): at code 0 the DAC, the mirrors and their loops carry no current and the operating point went to NaN without it.
 .control
-save v(el) v(dl) v(ret) i(vdd) v(cath) v(anod) v(dis)
+let vdd_nom = @vdd[dc]
+set vdd_nom = "$&vdd_nom"
+save v(el) v(dl) v(ret) i(vdd) v(cath) v(anod) v(dis) v(xdut.en_g)
 tran 0.2u 3104u 0 0.2u
+* the watchdog never trips on a pulse: 1 if its output ever fell below half of VDD
+meas tran en_g_min min v(xdut.en_g)
+let guard_trips = en_g_min lt ($vdd_nom / 2)
+echo "guard_trips = $&guard_trips"
 * current into the channel: positive while it sinks (cathodic)
 let i_el = (v(dl) - v(el)) / 10k
 let i_dd = -i(vdd)

@@ -8,7 +8,8 @@ module kapsi_seq #(
   parameter int unsigned DEFAULT_SETTLE  = 300,
   parameter int unsigned DEFAULT_PHASE   = 200,
   parameter int unsigned DEFAULT_GAP     = 50,
-  parameter int unsigned DEFAULT_DIS     = 1000
+  parameter int unsigned DEFAULT_DIS     = 1000,
+  parameter int unsigned MAX_PHASE       = 1000
 ) (
   input  logic                  clk,
   input  logic                  rst_n,
@@ -55,6 +56,10 @@ module kapsi_seq #(
   wire trig_rise = trig & ~trig_seen;
   wire last      = (count <= 1);
 
+  // A longer phase is taken as MAX_PHASE, which stays below the watchdog's limit in kapsi_guard.
+  wire [COUNT_BITS-1:0] t_phase_cap = (t_phase > COUNT_BITS'(MAX_PHASE)) ? COUNT_BITS'(MAX_PHASE)
+                                                                         : t_phase;
+
   // Every setting is latched with the code at an accepted trig, so that a value written for the
   // next pulse while this one runs cannot change its order, lengths, range or idle discharge.
   // A new code or range moves the references, so either one gets the counted settle.
@@ -88,7 +93,7 @@ module kapsi_seq #(
               anodic_first_q <= anodic_first;
               dis_hold_q     <= dis_hold;
               t_settle_q     <= t_settle;
-              t_phase_q      <= t_phase;
+              t_phase_q      <= t_phase_cap;
               t_gap_q        <= t_gap;
               t_dis_q        <= t_dis;
               if (!code_valid || code_in != code || rng_in != rng) begin
@@ -96,7 +101,7 @@ module kapsi_seq #(
                 count <= t_settle;
               end else begin
                 state <= FIRST;
-                count <= t_phase;
+                count <= t_phase_cap;
               end
             end
           end

@@ -237,6 +237,23 @@ module kapsi_seq_tb;
     if (rng !== 1'b0) fail("full range not latched");
     wait_idle();
 
+    // phase count capped at MAX_PHASE, latched after a settle and loaded straight from idle
+    code_in = 6'd20; t_settle = 11'd20; t_phase = 11'd2047; t_gap = 11'd10; t_dis = 11'd40;
+    fork pulse_trig(); record(2200); join
+    expect_pulse("phase 2047 after a settle", 1, 0, 20, 1000, 10, 40, 0, 0);
+    wait_idle();
+    fork pulse_trig(); record(2200); join
+    expect_pulse("phase 2047 from idle", 0, 0, 20, 1000, 10, 40, 0, 0);
+    wait_idle();
+    t_phase = 11'd1001;
+    fork pulse_trig(); record(2200); join
+    expect_pulse("phase 1001", 0, 0, 20, 1000, 10, 40, 0, 0);
+    wait_idle();
+    t_phase = 11'd999;
+    fork pulse_trig(); record(2200); join
+    expect_pulse("phase 999", 0, 0, 20, 999, 10, 40, 0, 0);
+    wait_idle();
+
     // abort and reset in every state: discharge at once, never the rest of the pulse
     for (int stop = 0; stop < 2; stop++) begin
       for (int k = 0; k < 4; k++) begin

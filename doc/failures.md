@@ -422,3 +422,79 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
 - Fix: the direct Newton attempt is back. A hand-run copy of draw 175's deck then solved all
   four points by dynamic gmin stepping. The stab bench keeps `noopiter`, which cut its
   operating points by about a fifth, and ran at all five corners in CI.
+
+## 39. The watchdog's refill stopped the solver
+
+- What: in a hand-run deck of kapsi_guard alone with kapsi_bias (a 1000 us request, a 1 us gap,
+  then a request held to the trip), the run stopped at the end of the first request or at the
+  start of the second ("timestep too small", nodes ibias and timer) at ss_cold and ff_cold.
+  With the timer's capacitor replaced by an ideal one it ran.
+- Cause: the reset switch (PMOS 2 um / 1 um) refilled the 4 pF timer with up to 180 uA through
+  the kit capacitor's 55 mOhm series resistor, within one step.
+- Fix: a reset switch of 0.5 um / 1 um (50 to 140 uA peak); en_g is back within 0.25 us of
+  the request's fall at every corner, and the deck ran at all five.
+
+## 40. The watchdog's trip stopped the guard bench
+
+- What: the guard bench stopped at the trip ("timestep too small", nodes vdd, ibias or gibias)
+  at one to three of the five corners in each try (signoff sim, and hand-run copies of the
+  deck): with breakpoints every 2 us across the corners' trips, with a slower or weaker
+  hold-down, with an isolated unit stack, and with itl4 40. A copy with the timer held ran to
+  its end, and so did one whose trip came with en low.
+- Cause: the trip regenerated through the timer (hold-down driven by the sense output), so the
+  step that the solver had grown over the slow timer ramp met a fast edge that ended the phase;
+  the kit's MOS models restart a rejected step from the failed Newton iterate. Steps of 2 to
+  3 us also failed where the sense output was passing through its high-gain range.
+- Fix: the hold-down is driven after ok, so nothing regenerates before ok switches; the bench
+  shortens its steps by a ripple on a bench-only RC, switched on by each watchdog's sense
+  output (0.25 MHz past 0.25 V, 2 MHz past 0.6 V, 25 MHz past 0.9 V) until 0.5 us after its
+  output falls, and decouples vdd and vcore with 100 nF. The bench then ran at all five corners
+  in 37 to 57 CPU seconds.
+
+## 41. The bench's step ripple went unseen
+
+- What: with the ripple of note 40, the guard bench still stopped at ff_hot with 10 us steps
+  while the sense output crossed 0.45 V.
+- Cause: the 0.25 MHz sine grew over a few steps of 10 us, and then each step of 10 us (2.5 of
+  its periods) sampled it near its zeros, so the step control saw almost nothing.
+- Fix: each ripple starts within a fraction of a microsecond (1 mV wide on the sense output) and
+  comes as a sine and a cosine on two RCs, so one of them is large at any step.
+
+## 42. Without decoupling the trip stopped at node vdd
+
+- What: with the ripple of note 40 and vdd fed through 1 Ohm alone, the guard bench stopped
+  at tt as the trip's edge ran ("timestep too small", node vdd), with steps of 1 to 2 ns.
+- Cause: as in the dnl bench, the switching currents moved vdd through the source's 1 Ohm.
+- Fix: 100 nF on vdd and on vcore in the guard bench; the tt run then passed.
+
+## 43. A switched unit stack moved the pulse figures
+
+- What: with the timer's 16 DAC units opened by a switch between phases (no current in idle),
+  the pulse bench at tt read a cathodic peak of 0.367 % (0.309 % before the watchdog), anodic
+  1.342 % (1.132 %), overshoot charges 2.36 and 6.23 pC (1.57 and 3.98 pC), anodic settling
+  1.84 us (1.20 us) and a short-pulse balance of 0.039 % (0.013 %).
+- Cause: at each phase start the switch took the stack's top from 0 to VDD, and the units'
+  channel charge kicked vn_dac, the DAC's reference, so the DAC current stepped with each phase.
+- Fix: the stack is never switched; it holds its 4.96 nA copy through the reset switch in idle
+  (5.3 to 5.6 nA idle supply with leakage, guard bench). The pulse figures then read as before
+  within 0.02 percentage points (pulse bench, tt).
+
+## 44. A phase held at DC tripped the watchdog
+
+- What: with the watchdog in the channel, the bal bench gave no figure at tt ("argument out of
+  range for divide", both draws): no phase current flowed.
+- Cause: bal reads each phase from an operating point, and the dnl bench holds a phase through
+  a staircase of about 35 ms. At DC the timer has no other level than 0 V with a request on, and
+  after 1.5 ms the watchdog trips, so the phase is forced off.
+- Fix: bal and dnl hold the watchdog's timer at VDD through 1 MOhm, as the readings stand for a
+  phase inside the limit. bal at tt then read the two draws' balance within 0.0005 % of the
+  run before the watchdog.
+
+## 45. A 32-unit timer stack found no operating point
+
+- What: with 32 DAC units in series (2.48 nA) on a 2 pF timer, always on, the guard bench at
+  tt found no operating point (dynamic and true gmin stepping and source stepping failed), and
+  the transient that followed stopped at 1.3 us.
+- Cause: 31 nodes between the units carry 2.5 nA each, and in the whole channel gmin stepping
+  did not converge on them.
+- Fix: 16 units on 4.06 pF; the operating point then solved by dynamic gmin stepping.
