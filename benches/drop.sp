@@ -40,6 +40,12 @@ REN    en_s    en     1k
 
 XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_channel
 
+* phase watchdog held
+* A phase held at DC trips the phase watchdog at once, since its timer has no other DC level.
+* These points stand for a phase inside the watchdog's limit, as in the bal bench.
+VGHOLD ghold_s 0      {vdd}
+RGHOLD ghold_s xdut.xgrd.timer 1meg
+
 * rshunt 1 TOhm at each node, as in the other channel benches
 .option reltol=1e-4 rshunt=1e12
 .control

@@ -89,6 +89,12 @@ RRNG   rng_s   rng    2k
 
 XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_channel
 
+* phase watchdog held
+* A phase held at DC trips the phase watchdog at once, since its timer has no other DC level.
+* These points stand for a phase inside the watchdog's limit, as in the bal bench.
+VGHOLD ghold_s 0      {{vdd}}
+RGHOLD ghold_s xdut.xgrd.timer 1meg
+
 .option reltol=1e-5 rshunt=1e12
 * rshunt 1 TOhm at each node: the code-0 operating point went to NaN without it (pulse bench)
 .control
