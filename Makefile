@@ -8,7 +8,11 @@ SEQ_VVP := build/kapsi_seq.vvp
 MODEL   := build/model/kapsi_channel.osdi
 DEMO    := build/signoff/kapsi.sim.pulse/spec/pulse/tt
 LAYOUT  := build/layout/kapsi_stage.gds
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its preprocessed modules under TMPDIR by fixed names, so two
+# layouts built at once (the planted faults' copies) removed each other's files: each build
+# gets its own.
+KLAYOUT := TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+           klayout -zz
 
 .PHONY: all layout layout-png demo test pytest signoff pending seq-bench crossings balance-long curves \
         datasheet residual clean
@@ -18,12 +22,13 @@ all: $(SEQ_VVP) $(MODEL) $(LAYOUT)
 # output stage layout (GDS in build/, never committed) and its strap drops
 layout: $(LAYOUT)
 $(LAYOUT): layout/kapsi_stage.py $(wildcard cells/*.spice)
-	mkdir -p build/layout
+	mkdir -p build/layout/tmp
 	$(KLAYOUT) -r layout/kapsi_stage.py > build/layout/kapsi_stage.log; st=$$?; \
 	  cat build/layout/kapsi_stage.log; exit $$st
 
 # the layout's picture in doc/
 layout-png: $(LAYOUT)
+	mkdir -p build/layout/tmp
 	GDS=$(LAYOUT) PNG=doc/kapsi_stage_layout.png $(KLAYOUT) -r tools/plot_layout.py
 
 # sequencer for the d_cosim runs

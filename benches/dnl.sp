@@ -72,9 +72,9 @@ RGHOLD ghold_s xdut.xgrd.timer 1meg
 * 2 left a residue of 1.1e-4 LSB against 2e-6; with the default trtol a staircase took 4.7
 * (gear of order 2) to 18 (backward Euler) times the CPU time; with tmax 1 us, reltol 1e-5 and
 * the default trtol the 64 sink currents read the same within 1e-5 LSB.
-* abstol 100 pA and rshunt 1 TOhm as in the pulse bench (at code 0 the operating point went to
+* abstol, vntol and rshunt as in the pulse bench (at code 0 the operating point went to
 * NaN without rshunt).
-.option method=gear maxord=1 trtol=1e4 reltol=1e-4 abstol=1e-10 rshunt=1e12
+.option method=gear maxord=1 trtol=1e4 reltol=1e-4 abstol=1e-9 vntol=1e-5 rshunt=1e12
 .control
 * code schedule: code n is held hold[n] from tcode[n], with 2 ns edges; tmax the longest hold
 * Low codes settle slowest (the reference gates are charged by I_DAC alone), so a hold is

@@ -203,7 +203,7 @@ XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_ch
 NMOD   vdd_m 0 vcore ibias_m ret_m el_m en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_fit
 .model kapsi_fit kapsi_channel {params}
 
-.option method=gear reltol=1e-4 abstol=1e-10 rshunt=1e12
+.option method=gear reltol=1e-4 abstol=1e-9 vntol=1e-5 rshunt=1e12
 * abstol and rshunt as in the fs bench
 .control
 pre_osdi {osdi}

@@ -83,7 +83,7 @@ REN    en_s   en     1k
 XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_channel
 
 * solver settings of the pulse bench (abstol and rshunt: failure notes 10 and 11)
-.option method=gear reltol=1e-4 abstol=1e-10 rshunt=1e12
+.option method=gear reltol=1e-4 abstol=1e-9 vntol=1e-5 rshunt=1e12
 .control
 save v(el) v(dl) v(ret) v(cath) v(anod) v(dis)
 tran 0.2u 3172u 0 0.2u

@@ -42,8 +42,10 @@ REN    en_s    en     1k
 
 XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_channel
 
-.option method=gear reltol=1e-4 abstol=1e-10 rshunt=1e12
-* abstol 100 pA: gear with the default 1 pA stalled at the discharge edge with the 1 uF load.
+.option method=gear reltol=1e-4 abstol=1e-9 vntol=1e-5 rshunt=1e12
+* abstol 1 nA and vntol 10 uV: gear with the default 1 pA stalled at the discharge edge with the
+* 1 uF load, and with 100 pA the channel with its phase watchdog stopped at single edges (failure
+* notes). Currents read here are microamperes.
 * rshunt 1 TOhm at each node: the code-0 operating point went to NaN without it.
 .control
 save v(el) v(el_s)

@@ -88,12 +88,14 @@ Every finding of the five rounds is listed once, in the order raised.
        vcore.
      - High: one-sided charge until the electrode hits the rail.
      - kapsi_ls powers up with its output low; kapsi_ctl forces both phases off and the TG on
-       with vcore below its detector's trip or en low. The phase watchdog (kapsi_guard) is
-       not built yet.
-     - safety bench (rows ``safety_*``) and powerup bench (rows ``powerup_*``). The
-       clock-stopped case waits for kapsi_guard (pending list).
+       with vcore below its detector's trip or en low. kapsi_guard (VDD domain) pulls the
+       interlock's enable low when a phase request stays on past about 1.5 ms, and the
+       sequencer caps a phase at 1000 us.
+     - safety bench (rows ``safety_*``), powerup bench (rows ``powerup_*``), guard bench
+       (clock stopped 100 us into a code-63 phase, rows ``guard_*``), pulse bench (row
+       ``guard_quiet``), sequencer bench (the cap).
      - Output at most 0.23 nA with vcore absent, lost, sagging or ramped, TG on, at every
-       corner (safety and powerup benches). The clock-stopped case is pending.
+       corner (safety and powerup benches). Clock stopped: GUARD_RESULT
    * - R7
      - An abort left an unbalanced half pulse, and the 1 ms discharge removes about 9 % of it.
      - High: residue on the electrode.

@@ -38,6 +38,7 @@ moves a figure of the model are not built yet (see "What is not built yet").
  └───────────────────────────────────────────────────────────────────────────────┘
  cath, anod, dis (vcore) ─► 3× kapsi_ls ─► kapsi_ctl ─► cascode-gate switches, TG, charge return
  en (VDD) ──────────────────────────────────┘ (phases off and TG on with en low or vcore below its trip)
+ kapsi_guard (VDD): a phase request on for about 1.5 ms ─► en to kapsi_ctl low (phases off, TG on)
  kapsi_seq (SystemVerilog, vcore): trig → latch settings → settle → phase → gap → phase → discharge
 ```
 

@@ -55,6 +55,7 @@ PCells and simulated as its C-only extraction; the other blocks are transistor s
  └───────────────────────────────────────────────────────────────────────────────┘
  cath, anod, dis (vcore) ─► 3× kapsi_ls ─► kapsi_ctl ─► cascode-gate switches, TG, charge return
  en (VDD) ──────────────────────────────────┘ (phases off and TG on with en low or vcore below its trip)
+ kapsi_guard (VDD): a phase request on for about 1.5 ms ─► en to kapsi_ctl low (phases off, TG on)
  kapsi_seq (SystemVerilog, vcore): trig → latch settings → settle → phase → gap → phase → discharge
 ```
 
@@ -381,7 +382,8 @@ listed in the table below.
 Every setting is latched with the code at an accepted trig, so a value written for the next
 pulse cannot change the running one. code and rng change at the accepted trig; cath, anod, dis
 and busy are registered and follow the state one clock later. A count of n lasts n clock
-periods, and a count of 0 lasts one. The phase count will be capped at 1000 us.
+periods, and a count of 0 lasts one. A t_phase above 1000 is taken as 1000, so no phase the
+sequencer sets lasts longer than 1 ms (section 6.4).
 
 ### 6.2 Pulse sequence
 
@@ -413,10 +415,37 @@ the table below.
 | DEFAULT_GAP | 50 us | gap |
 | DEFAULT_DIS | 1000 us | discharge |
 | COUNT_BITS | 11 | counts of 1 to 2047 us |
+| MAX_PHASE | 1000 us | the longest phase; a larger t_phase is taken as this |
 
 ### 6.4 Phase watchdog
 
-The VDD-domain phase watchdog is added with its block.
+kapsi_guard, in the VDD domain, ends a phase that stays on past its limit, as a stopped clock
+or stuck logic would leave it. While either phase request is high (the level shifters' outputs),
+a copy of the DAC unit through 16 units in series (4.96 nA) discharges a 4.06 pF MIM capacitor
+from VDD. A long-gate inverter senses it at about 0.41 of VDD, so the limit is about
+C x 0.59 VDD / 4.96 nA, and the slow corner's lower VDD meets its larger capacitance. Once
+tripped, the guard pulls its enable output low, which makes the interlock turn both phases off
+and the discharge gate on, and holds its timer low for as long as a request stays high. When
+both requests fall, a PMOS refills the capacitor within 0.25 us, so the next phase starts with
+a whole limit. The guard has no other supply current than its timing copy, which is never
+switched because switching it kicked the DAC reference.
+
+The sequencer caps each phase at 1000 us (section 6.1), and the guard's limit must stay above
+that at every corner. Its rows, from the guard bench (the clock stopped 100 us into a code-63
+cathodic phase, so that the request never falls), are in section 4.2 and summarised in the
+table below.
+
+| figure | limit | result |
+|---|---|---|
+| trip after the phase start | 1100 to 2000 us | 1502 to 1580 us at the five corners |
+| output current 80 to 100 us after the trip | at most 10 nA | at most 0.23 nA |
+| discharge gate on after the trip | on | on at every corner |
+| supply current of the guard in idle | at most 10 nA | 5.3 to 5.6 nA |
+| trips during the pulse bench's pulses | none | none |
+
+The guard's limit was not run with mismatch. Its timing copy is 16 DAC units in series and
+its threshold an inverter of 10 um² devices, so mismatch moves the limit by well under 1 %
+(estimate), against margins of 27 % (to 1100 us) and 21 % (to 2000 us).
 
 ## 7. Application information
 

@@ -521,3 +521,38 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
   record's first sample was taken as high and the rise at 0.25 us was not an edge.
 - Fix: the pulse clock of note 46, which starts low. The same checks then read no failure at
   any of the five corners.
+
+## 48. The model beside the transistors stopped at the end of a phase
+
+- What: the first model bench's transient deck, with the transistor channel and the model side
+  by side, stopped at tt 0.3 us after the cathodic phase's end (timestep too small, node vdd).
+- Cause: the model switched its whole 100 uA within the 20 mV of its input threshold, which its
+  2 ns input edge crosses in about 0.03 ns, so the step control chased an edge far faster than
+  anything in the transistor channel.
+- Fix: each of the model's phase and discharge switches reaches the output through a first-order
+  lag of 0.15 us (10 to 90 % in 0.33 us, about the channel's own rise). The deck then ran at the
+  five corners.
+
+## 49. A planted fault's layout build lost a file of the kit's PCell library
+
+- What: in the clean-clone run of 552b888 the planted fault sink_cascode_width gave no result:
+  its copy's `make layout` stopped with FileNotFoundError on `/tmp/via_stack_code_pre.py`,
+  while the other circuit fault's copy rebuilt its layout at the same time.
+- Cause: the kit's PCell library writes each preprocessed module under the temporary folder by
+  a fixed name and removes it after loading, so two KLayout runs at once remove each other's
+  files.
+- Fix: every KLayout run of the Makefile gets its own temporary folder under build/layout.
+
+## 50. The channel with its phase watchdog stopped at single edges
+
+- What: in the same run three transients stopped with "timestep too small": pulse at ff_hot
+  40 ns after the code load (node vret#branch), dnl draw 13 at the major carry of the source
+  staircase (node vdd), and fs at ff_cold in the copy of the low-range fault, 0.26 us after the
+  last phase (node vdd). All had run before kapsi_guard was added.
+- Cause: the solver trap of note 16. Hand-run copies showed how little moves it: the pulse
+  deck ran through with the watchdog's output replaced by a resistor, or its vn_dac input by a
+  buffer, but not with itl4 100, gmin 1e-10 or 100 nF on vdd.
+- Fix: abstol 1 nA and vntol 10 uV, the settings of the supply benches, in the channel's
+  transients (pulse, sequence, fs, comp, step, dnl and the model bench's deck). All three
+  copies then ran through; draw 1 of dnl read the same DNL and steps to the last digit, and the
+  fault's fs copy the same 25.095 uA.
