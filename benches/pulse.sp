@@ -60,6 +60,23 @@ VMARK  mark    0      pwl(0 0
 +                         3041.24u 0 3041.26u 1m 3091.24u 1m 3091.26u 0)
 RMARK  mark    0      1meg
 
+* discharge-gate guides
+* Breakpoints about every 2.5 ns from 0.15 to 0.45 us after each phase's end, where kapsi_ctl's
+* delay turns the discharge gate on (0.26 to 0.36 us over the corners): with the step control
+* alone the run stopped there at ff_cold (failure notes). These sources drive nothing.
+VTG1   tg1     0      pulse(0 1 1381.40u 2n 2n 3n 10n 30)
+RTG1   tg1     0      1meg
+VTG2   tg2     0      pulse(0 1 1451.40u 2n 2n 3n 10n 30)
+RTG2   tg2     0      1meg
+VTG3   tg3     0      pulse(0 1 1666.40u 2n 2n 3n 10n 30)
+RTG3   tg3     0      1meg
+VTG4   tg4     0      pulse(0 1 1916.40u 2n 2n 3n 10n 30)
+RTG4   tg4     0      1meg
+VTG5   tg5     0      pulse(0 1 3021.40u 2n 2n 3n 10n 30)
+RTG5   tg5     0      1meg
+VTG6   tg6     0      pulse(0 1 3091.40u 2n 2n 3n 10n 30)
+RTG6   tg6     0      1meg
+
 * reset, triggers and settings (vcore domain) through real source impedance. The sequencer
 * leaves reset through its 1 ms discharge, so the first trig comes after it, and each later
 * trig comes after the pulse before it has ended its discharge. long selects the long pulse's

@@ -11,9 +11,11 @@ SystemVerilog sequencer sets settle, cathodic-first phases, gap and discharge.
 
 The output stage (kapsi_stage: both mirrors, the 1:1 copy, their three op-amps and the
 discharge gate) is drawn with the kit's PCells (`layout/kapsi_stage.py`, `doc/layout.md`), and
-every bench simulates its extraction; the bias, the DAC, the level shifters and the interlock
-are transistor schematics. The Verilog-A model, the phase watchdog and the circuit fault that
-moves a figure of the model are not built yet (see "What is not built yet").
+every bench simulates its extraction; the bias, the DAC, the level shifters, the interlock and
+the phase watchdog (kapsi_guard) are transistor schematics. A Verilog-A model of the channel
+(`model/kapsi_channel.va`, compiled by OpenVAF) takes its gains, compliance and discharge
+resistance from block runs at each corner, and the sequencer drives it under d_cosim in a
+self-checking bench. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -189,15 +191,16 @@ Figures that bind no row, from the same run unless named:
 
 ## Commands
 
-On a fresh machine with the tools of this one (ngspice 45 with the kit's OSDI models, Icarus
-Verilog, KLayout, Magic and netgen, the kit under `$PDK_ROOT`, OpenROAD's flow for the
+On a fresh machine with the tools of this one (ngspice 45 with the kit's OSDI models, OpenVAF,
+Icarus Verilog, KLayout, Magic and netgen, the kit under `$PDK_ROOT`, OpenROAD's flow for the
 sequencer, and `signoff`):
 
     make demo     # the pulse at typical through the whole channel, and doc/pulse_tt.png
     make test     # what CI runs: pytest, then signoff run on each configuration (wall and CPU time), then the pending list
 
 `.ci/run` installs what it uses (make, numpy, pytest, matplotlib), builds from source (the
-sequencer and the stage's layout), runs `make test` and prints its own wall and CPU time.
+sequencer, the model and the stage's layout), runs `make test` and prints its own wall and CPU
+time.
 `make layout` draws the stage and prints its strap drops; `make layout-png` redraws
 `doc/kapsi_stage_layout.png`. Outside CI: `make crossings` (the crossings, every figure into
 `doc/crossings.md`), `make balance-long` (200 balance samples) and `make curves` (code 63
@@ -205,6 +208,10 @@ current against the drop across the output at four corners, `doc/drop_curves.png
 `make datasheet RUN=build/signoff/kapsi RUN_NAME="..."` writes the results tables into this
 file and `doc/datasheet.md` and redraws the datasheet's pulse, DNL and balance plots from a
 sign-off run (RUN_NAME names it and its commit); it fails on any missing input.
+`make residual` fits the model at tt and runs it over 1000 pulses with the balance term of the
+200-sample run (`doc/residual_1000.png` and its table in the datasheet), and
+`python3 tools/model_table.py RUN RUN_NAME doc/datasheet.md` writes the fitted parameters of a
+sign-off run into the datasheet.
 
 ![pulse at typical](doc/pulse_tt.png)
 
@@ -229,25 +236,25 @@ and CI prints that list.
 
 | path | what |
 |---|---|
-| `cells/` | one block a file: kapsi_dac, kapsi_bias, kapsi_ls, kapsi_ctl, kapsi_dischg, kapsi_opamp_n, kapsi_opamp_p, kapsi_sink, kapsi_source, kapsi_mirror11; levels kapsi_stage, kapsi_channel |
+| `cells/` | one block a file: kapsi_dac, kapsi_bias, kapsi_ls, kapsi_ctl, kapsi_dischg, kapsi_opamp_n, kapsi_opamp_p, kapsi_sink, kapsi_source, kapsi_mirror11, kapsi_guard; levels kapsi_stage, kapsi_channel |
 | `layout/kapsi_stage.py` | the output stage's layout (KLayout with the kit's PCells); `make layout` writes `build/layout/kapsi_stage.gds`, never committed |
 | `rtl/kapsi_seq.sv` | the sequencer (vcore domain), run inside the channel decks under ngspice's d_cosim with Icarus |
-| `benches/` | ngspice decks pulse, sequence, fs, comp, step, dnl, bal, stab, tg, safety, powerup, trip, stage_fs (the stage alone) and drop (the datasheet's current against drop); their post scripts; `seq/` the sequencer's self-checking bench |
+| `model/kapsi_channel.va` | the channel's Verilog-A model (OpenVAF), with kapsi_channel's pins |
+| `benches/` | ngspice decks pulse, sequence, fs, comp, step, dnl, bal, stab, tg, safety, powerup, trip, guard, seq_model (the sequencer on the model), stage_fs (the stage alone) and drop (the datasheet's current against drop); their post scripts; `model_bench.py`, the model's command bench; `seq/` the sequencer's self-checking bench |
 | `crossings/` | the crossings' configuration for `make crossings` |
 | `curves/` | the datasheet curves' configuration for `make curves` (the drop bench), outside CI |
 | `flow/` | the stock OpenROAD flow for the sequencer and its STA script |
-| `kapsi/measure.py` | measurements (phase charge and balance, DNL, the dnl staircase and its settling residue, ngspice's log notes, balance, phase margin, peak, settling, logic edges and pulses, worst-of, the compliance knee of a drop sweep), tested in `tests/` |
-| `tools/` | the pulse, drop, DNL and balance plots, the layout picture, the crossings section of `doc/crossings.md`, the balance statistics, the datasheet's results tables |
+| `kapsi/` | `measure.py`: measurements (phase charge and balance, DNL, the dnl staircase and its settling residue, ngspice's log notes, balance, phase margin, peak, settling, logic edges and pulses, worst-of, the compliance knee of a drop sweep); `model_fit.py`: the model's compliance fit; `sequencer.py`: the pulses a sequencer run must give; all tested in `tests/` |
+| `tools/` | the pulse, drop, DNL and balance plots, the layout picture, the crossings section of `doc/crossings.md`, the balance statistics, the datasheet's results tables, the model's parameter table and its 1000-pulse run |
 | `tests/faults/` | planted faults, each a patch applied to a copy |
-| `tests/cases/` | test inputs written for the project (the datasheet tables' small run) |
+| `tests/cases/` | test inputs written for the project (the datasheet tables' small run, a model bench's output at five corners) |
 | `doc/` | `datasheet.md`, `design_review.rst` (every review finding), `failures.md` (design failures), `layout.md` (the drawn stage and its strap drops), `crossings.md`, plots |
 
 ## What is not built yet
 
-See `signoff/pending`; in short: the Verilog-A model and its row, kapsi_guard (the VDD-domain
-phase watchdog) with the clock-stopped case, and the planted circuit fault that moves a figure
-of the model. Three findings of the review of the drawn stage are open as well
-(`doc/design_review.rst`, R18 to R20): a placement that is common-centroid for the ratios that
-set the balance, the residual after an abort at the end of the first phase or in the gap, and
-hysteresis for the vcore detector. The datasheet (`doc/datasheet.md`) is a first draft: the
-model's results and the phase watchdog are added with them.
+`signoff/pending` is empty: every row of the specification and of the project has its bench.
+Three findings of the review of the drawn stage are open (`doc/design_review.rst`, R18 to R20):
+a placement that is common-centroid for the ratios that set the balance, the residual after an
+abort at the end of the first phase or in the gap, and hysteresis for the vcore detector.
+`make crossings` has not been run since the stage was extracted, the model was added or the
+watchdog was added. The watchdog's limit has no mismatch run.

@@ -556,3 +556,14 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
   transients (pulse, sequence, fs, comp, step, dnl and the model bench's deck). All three
   copies then ran through; draw 1 of dnl read the same DNL and steps to the last digit, and the
   fault's fs copy the same 25.095 uA.
+
+## 51. Pulse at ff_cold stopped as the discharge gate turned on
+
+- What: in the clean-clone run of 6132d15, with the tolerances of note 50, the pulse bench
+  stopped at ff_cold 0.27 us after the end of the 200 us pulse's second phase ("timestep too
+  small", node vdd); every other bench and draw ran.
+- Cause: the solver trap of note 16, at the edge where kapsi_ctl's delay turns the discharge
+  gate on, whose time the circuit sets (0.26 to 0.36 us after a phase over the corners).
+- Fix: breakpoints about every 2.5 ns from 0.15 to 0.45 us after each phase's end, as the
+  supply benches have at their events. The bench then ran at ff_cold, tt and ff_hot with the
+  figures of the run before (signoff sim, pulse).
