@@ -7,11 +7,11 @@ after the first build (R9 to R14), a sweep of a copy of the comp bench after tha
 the as-built design after the stage was drawn, with short single-block decks (R16 to R20). The table below holds every finding with its failing case, its severity, the fix or the
 reason for none, the test or run that covers it and the result of that run today.
 
-Unless the row says otherwise, a result comes from the whole-channel run of ``.ci/run`` named in
-the README's table of results (``signoff run signoff/kapsi.toml``, five corners, mismatch at tt
-with fixed seeds), with the output stage extracted from its layout (C only) and the other
-blocks on their schematics. That run is the clean-clone ``.ci/run`` of commit 3fe97a6 on
-2026-12-24. Figures marked 08d7bcb come from the earlier clean-clone run with every block on its
+Unless the row says otherwise, a result comes from the clean-clone ``.ci/run`` of commit 3fe97a6
+on 2026-12-24 (``signoff run signoff/kapsi.toml``, five corners, mismatch at tt with fixed
+seeds), with the output stage extracted from its layout (C only) and the other blocks on their
+schematics. The README's and the datasheet's tables come from a later run, the clean-clone
+``.ci/run`` of 83d0716, made after the phase watchdog and the model were added. Figures marked 08d7bcb come from the earlier clean-clone run with every block on its
 schematic, and the crossings are the schematic run of ``make crossings`` recorded in the
 crossings document.
 
@@ -95,7 +95,10 @@ Every finding of the five rounds is listed once, in the order raised.
        (clock stopped 100 us into a code-63 phase, rows ``guard_*``), pulse bench (row
        ``guard_quiet``), sequencer bench (the cap).
      - Output at most 0.23 nA with vcore absent, lost, sagging or ramped, TG on, at every
-       corner (safety and powerup benches). Clock stopped: GUARD_RESULT
+       corner (safety and powerup benches). Clock stopped: the guard trips 1502 to 1580 us
+       after the phase start, and 80 to 100 us later the output is at most 0.23 nA with the
+       TG on, at every corner; it draws 5.3 to 5.6 nA in idle and never trips in the pulse
+       bench (clean-clone run of 83d0716).
    * - R7
      - An abort left an unbalanced half pulse, and the 1 ms discharge removes about 9 % of it.
      - High: residue on the electrode.
