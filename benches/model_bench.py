@@ -57,6 +57,15 @@ IBIAS  0       ibias  5u
 RBIAS  0       ibias  1g
 VEN    en_s    0      {{vdd}}
 REN    en_s    en     1k
+
+* code 63 through the drivers' resistance
+VHI    hi_s    0      {{vcore}}
+RC0    hi_s    c0     2k
+RC1    hi_s    c1     2k
+RC2    hi_s    c2     2k
+RC3    hi_s    c3     2k
+RC4    hi_s    c4     2k
+RC5    hi_s    c5     2k
 """
 
 
@@ -69,15 +78,8 @@ BLOCKS = """\
 * electrode held by a source at the return
 VEL    el      0      {{vdd/2}}
 
-* code 63, static inputs through their drivers' resistance
+* phases and range, static, through their drivers' resistance
 VLO    lo_s    0      0
-VHI    hi_s    0      {{vcore}}
-RC0    hi_s    c0     2k
-RC1    hi_s    c1     2k
-RC2    hi_s    c2     2k
-RC3    hi_s    c3     2k
-RC4    hi_s    c4     2k
-RC5    hi_s    c5     2k
 VCATH  cath_s  0      {{vcore}}
 RCATH  cath_s  cath   2k
 VANOD  anod_s  0      0
@@ -181,13 +183,6 @@ CDLM   dl_m    ret_m  1u
 
 * code 63, full range: cathodic 20-220 us, anodic 270-470 us; then the low range from 500 us,
 * with 50 us of settle as in the fs bench: cathodic 550-650 us, anodic 700-800 us
-VHI    hi_s    0      {{vcore}}
-RC0    hi_s    c0     2k
-RC1    hi_s    c1     2k
-RC2    hi_s    c2     2k
-RC3    hi_s    c3     2k
-RC4    hi_s    c4     2k
-RC5    hi_s    c5     2k
 VCATH  cath_s  0      pwl(0 0 20u 0 20.002u {{vcore}} 220u {{vcore}} 220.002u 0
 +                         550u 0 550.002u {{vcore}} 650u {{vcore}} 650.002u 0)
 RCATH  cath_s  cath   2k

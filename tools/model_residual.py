@@ -23,6 +23,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
 from balance_stats import read_samples, summary  # noqa: E402
+from kapsi.docs import write_section  # noqa: E402
 from kapsi.measure import MeasureError, read_wrdata  # noqa: E402
 
 PULSES = 1000
@@ -132,13 +133,10 @@ def run_case(out, case, params, osdi, k, sigma, mean, held):
 
 
 def write(target, lines):
-    target = Path(target)
-    text = target.read_text() if target.is_file() else ""
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise SystemExit(f"{target}: needs exactly one begin and one end marker, in order")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    target.write_text(head + "\n".join(lines) + tail)
+    try:
+        write_section(target, BEGIN, END, lines)
+    except ValueError as error:
+        raise SystemExit(str(error))
 
 
 def main(model_run, balance_run, out, png, run_name, *targets):
