@@ -18,17 +18,8 @@ class MeasureError(ValueError):
 # waveform files
 # ----------------------------------------------------------------------------
 
-def read_wrdata(path, names, single_scale=False):
-    """Read an ngspice `wrdata` file holding len(names) vectors against time.
-
-    wrdata writes the scale before each vector, so a row has 2 * len(names) fields, and the
-    time columns must agree; with `set wr_singlescale` (single_scale) it writes the scale once,
-    and a row has 1 + len(names). Time must rise. Returns a dict with 'time' and one array per
-    name."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    width = 1 + len(names) if single_scale else 2 * len(names)
+def _read_table(path, width, least):
+    """Rows of `width` numbers from a wrdata file, at least `least` of them, all finite."""
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
@@ -40,11 +31,25 @@ def read_wrdata(path, names, single_scale=False):
             rows.append([float(field) for field in fields])
         except ValueError as error:
             raise MeasureError(f"{path}:{number}: {error}") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
+    if len(rows) < least:
+        raise MeasureError(f"{path}: fewer than {least} rows")
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: value not finite")
+    return table
+
+
+def read_wrdata(path, names, single_scale=False):
+    """Read an ngspice `wrdata` file holding len(names) vectors against time.
+
+    wrdata writes the scale before each vector, so a row has 2 * len(names) fields, and the
+    time columns must agree; with `set wr_singlescale` (single_scale) it writes the scale once,
+    and a row has 1 + len(names). Time must rise. Returns a dict with 'time' and one array per
+    name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    table = _read_table(path, 1 + len(names) if single_scale else 2 * len(names), 2)
     time = table[:, 0]
     values = table[:, 1:] if single_scale else table[:, 1::2]
     if not single_scale and not np.allclose(table[:, 0::2], time[:, None], rtol=0, atol=1e-15):
@@ -496,22 +501,7 @@ def read_sweep(path, names):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 * len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {error}") from None
-    if len(rows) < 3:
-        raise MeasureError(f"{path}: fewer than three rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: value not finite")
+    table = _read_table(path, 2 * len(names), 3)
     sweep = table[:, 0]
     if not np.allclose(table[:, 0::2], sweep[:, None], rtol=0, atol=1e-12):
         raise MeasureError(f"{path}: sweep columns disagree")
