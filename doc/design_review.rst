@@ -11,7 +11,7 @@ Unless the row says otherwise, a result comes from the clean-clone ``.ci/run`` o
 on 2026-12-24 (``signoff run signoff/kapsi.toml``, five corners, mismatch at tt with fixed
 seeds), with the output stage extracted from its layout (C only) and the other blocks on their
 schematics. The README's and the datasheet's tables come from a later run, the clean-clone
-``.ci/run`` of 83d0716, made after the phase watchdog and the model were added. Figures marked 08d7bcb come from the earlier clean-clone run with every block on its
+``.ci/run`` of 8413eed, made after the phase watchdog and the model were added. Figures marked 08d7bcb come from the earlier clean-clone run with every block on its
 schematic, and the crossings are the schematic run of ``make crossings`` recorded in the
 crossings document.
 
@@ -98,7 +98,7 @@ Every finding of the five rounds is listed once, in the order raised.
        corner (safety and powerup benches). Clock stopped: the guard trips 1502 to 1580 us
        after the phase start, and 80 to 100 us later the output is at most 0.23 nA with the
        TG on, at every corner; it draws 5.3 to 5.6 nA in idle and never trips in the pulse
-       bench (clean-clone run of 83d0716).
+       bench (clean-clone run of 8413eed).
    * - R7
      - An abort left an unbalanced half pulse, and the 1 ms discharge removes about 9 % of it.
      - High: residue on the electrode.
