@@ -229,7 +229,7 @@ row `model` holds the worse polarity within 2 % at every corner.
 The regulated output holds its current up to a sharp knee and then falls almost linearly to
 the rail, which a single exponential does not follow. The fit takes the exponential with the
 least worst error from the knee down to half the current (about 5 %), so the model puts the
-1 % drop 70 to 120 mV farther from the rail than the transistors do (section 5.2) and is on
+1 % drop 90 to 125 mV farther from the rail than the transistors do (section 5.2) and is on
 the safe side there. For electrodes that stay within the compliance of section 7.1 the model
 follows the transistors within the figures below.
 
