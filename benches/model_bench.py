@@ -19,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kapsi.measure import MeasureError, mean_over, read_wrdata  # noqa: E402
+from kapsi.measure import MeasureError, mean_over, read_wrdata, solver_trouble  # noqa: E402
 from kapsi.model_fit import fit_compliance, drop_at_share  # noqa: E402
 
 PDK_INIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
@@ -233,6 +233,14 @@ def ngspice(work, deck, name):
             fail(f"{name}: '{bad}' in {log.name}")
     if status != 0:
         fail(f"{name}: ngspice exit {status}")
+    # a point that ngspice reached another way than directly or by completed gmin stepping
+    # (a transient fallback above all) is never read
+    try:
+        trouble = solver_trouble(log)
+    except MeasureError as error:
+        fail(str(error))
+    if trouble:
+        fail("; ".join(trouble[:3]))
     return text
 
 

@@ -147,7 +147,7 @@ REN    en_s   en     1k
 NDUT   vdd vss vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_ideal
 .model kapsi_ideal kapsi_channel
 
-* solver settings of the pulse bench
+* gear as in the channel benches; the model alone needs no looser abstol than 100 pA
 .option method=gear reltol=1e-4 abstol=1e-10 rshunt=1e12
 .control
 save v(el) v(dl) v(ret) i(vdd) i(vsnk) v(cath) v(anod) v(dis) v(busy) v(clk_a) v(rst_a)
