@@ -4,7 +4,7 @@
 SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SEQ_VVP := build/kapsi_seq.vvp
+SEQ_VVP := build/kapsi_seq.vvp build/kapsi_seq_bench.vvp
 MODEL   := build/model/kapsi_channel.osdi
 DEMO    := build/signoff/kapsi.sim.pulse/spec/pulse/tt
 LAYOUT  := build/layout/kapsi_stage.gds
@@ -32,9 +32,17 @@ layout-png: $(LAYOUT)
 	GDS=$(LAYOUT) PNG=doc/kapsi_stage_layout.png $(KLAYOUT) -r tools/plot_layout.py
 
 # sequencer for the d_cosim runs
-$(SEQ_VVP): rtl/kapsi_seq.sv
+build/kapsi_seq.vvp: rtl/kapsi_seq.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# The same sequencer for the channel's transistor benches (pulse, sequence), whose double layer
+# starts discharged by .ic: its discharge out of reset is 10 cycles (DEFAULT_DIS) in place of
+# the 1000 that the sequencer's own benches check, so that no bench simulates a millisecond in
+# which nothing moves. Every setting that a pulse latches comes from the bench's pins.
+build/kapsi_seq_bench.vvp: rtl/kapsi_seq.sv
+	mkdir -p build
+	iverilog -g2012 -P kapsi_seq.DEFAULT_DIS=10 -o $@ $<
 
 # channel model for the d_cosim bench around it
 $(MODEL): model/kapsi_channel.va
