@@ -11,8 +11,9 @@
 * none. The range change before the low-range pulse moves no reference level, only the range
 * switches' charge, so its settle is 50 us: a hand-run deck read the same low-range peaks
 * (within 0.02 %) and phase charges after 50 and 300 us at ff_hot. Its discharge is not run.
-* The 1 ms discharge after reset is the sequencer's own, and the long pulse's 1 ms discharge
-* is the residual row's case. The short gaps and discharge leave the 10 us after each phase
+* The sequencer is its bench build (Makefile), whose discharge out of reset is 10 cycles: the
+* double layer starts discharged, and the 1 ms reset discharge is the sequencer's own benches'
+* case. The long pulse's 1 ms discharge is the residual row's case. The short gaps and discharge leave the 10 us after each phase
 * that its charge is integrated over.
 
 * supplies and return
@@ -52,49 +53,50 @@ ACLK   [clk_a] [clk] ain_bridge
 * sequencer sees those edges within a few ns and each phase lasts its count. Without them an
 * edge is seen up to one step late, and the short phases came out 49.85 to 50.15 us long.
 VMARK  mark    0      pwl(0 0
-+                         1331.24u 0 1331.26u 1m 1381.24u 1m 1381.26u 0
-+                         1401.24u 0 1401.26u 1m 1451.24u 1m 1451.26u 0
-+                         1466.24u 0 1466.26u 1m 1666.24u 1m 1666.26u 0
-+                         1716.24u 0 1716.26u 1m 1916.24u 1m 1916.26u 0
-+                         2971.24u 0 2971.26u 1m 3021.24u 1m 3021.26u 0
-+                         3041.24u 0 3041.26u 1m 3091.24u 1m 3091.26u 0)
++                         381.24u 0 381.26u 1m 431.24u 1m 431.26u 0
++                         451.24u 0 451.26u 1m 501.24u 1m 501.26u 0
++                         516.24u 0 516.26u 1m 716.24u 1m 716.26u 0
++                         766.24u 0 766.26u 1m 966.24u 1m 966.26u 0
++                         2021.24u 0 2021.26u 1m 2071.24u 1m 2071.26u 0
++                         2091.24u 0 2091.26u 1m 2141.24u 1m 2141.26u 0)
 RMARK  mark    0      1meg
 
 * discharge-gate guides
 * Breakpoints about every 2.5 ns from 0.15 to 0.45 us after each phase's end, where kapsi_ctl's
 * delay turns the discharge gate on (0.26 to 0.36 us over the corners): with the step control
 * alone the run stopped there at ff_cold (failure notes). These sources drive nothing.
-VTG1   tg1     0      pulse(0 1 1381.40u 2n 2n 3n 10n 30)
+VTG1   tg1     0      pulse(0 1 431.4u 2n 2n 3n 10n 30)
 RTG1   tg1     0      1meg
-VTG2   tg2     0      pulse(0 1 1451.40u 2n 2n 3n 10n 30)
+VTG2   tg2     0      pulse(0 1 501.4u 2n 2n 3n 10n 30)
 RTG2   tg2     0      1meg
-VTG3   tg3     0      pulse(0 1 1666.40u 2n 2n 3n 10n 30)
+VTG3   tg3     0      pulse(0 1 716.4u 2n 2n 3n 10n 30)
 RTG3   tg3     0      1meg
-VTG4   tg4     0      pulse(0 1 1916.40u 2n 2n 3n 10n 30)
+VTG4   tg4     0      pulse(0 1 966.4u 2n 2n 3n 10n 30)
 RTG4   tg4     0      1meg
-VTG5   tg5     0      pulse(0 1 3021.40u 2n 2n 3n 10n 30)
+VTG5   tg5     0      pulse(0 1 2071.4u 2n 2n 3n 10n 30)
 RTG5   tg5     0      1meg
-VTG6   tg6     0      pulse(0 1 3091.40u 2n 2n 3n 10n 30)
+VTG6   tg6     0      pulse(0 1 2141.4u 2n 2n 3n 10n 30)
 RTG6   tg6     0      1meg
 
 * reset, triggers and settings (vcore domain) through real source impedance. The sequencer
-* leaves reset through its 1 ms discharge, so the first trig comes after it, and each later
+* leaves reset through its 10-cycle discharge by 31 us; the first trig comes 50 us after it,
+* which leaves the idle supply at code 0 a window before the settle, and each later
 * trig comes after the pulse before it has ended its discharge. long selects the long pulse's
 * counts and short the short pulses', both latched at each trig; low selects the low range
 * and its short settle, full the first settle.
 VRST   rst_s   0      pwl(0 0 20u 0 20.005u {vcore})
 RRST   rst_s   rst_a  1k
-VTRIG  trig_s  0      pwl(0 0 1030u 0 1030.005u {vcore} 1040u {vcore} 1040.005u 0
-+                         1465u 0 1465.005u {vcore} 1475u {vcore} 1475.005u 0
-+                         2920u 0 2920.005u {vcore} 2930u {vcore} 2930.005u 0)
+VTRIG  trig_s  0      pwl(0 0 80u 0 80.005u {vcore} 90u {vcore} 90.005u 0
++                         515u 0 515.005u {vcore} 525u {vcore} 525.005u 0
++                         1970u 0 1970.005u {vcore} 1980u {vcore} 1980.005u 0)
 RTRIG  trig_s  trig_a 1k
-VLONG  long_s  0      pwl(0 0 1450u 0 1450.005u {vcore} 2910u {vcore} 2910.005u 0)
+VLONG  long_s  0      pwl(0 0 500u 0 500.005u {vcore} 1960u {vcore} 1960.005u 0)
 RLONG  long_s  long_a 1k
-VSHORT shrt_s  0      pwl(0 {vcore} 1450u {vcore} 1450.005u 0 2910u 0 2910.005u {vcore})
+VSHORT shrt_s  0      pwl(0 {vcore} 500u {vcore} 500.005u 0 1960u 0 1960.005u {vcore})
 RSHORT shrt_s  shrt_a 1k
-VLOW   low_s   0      pwl(0 0 2910u 0 2910.005u {vcore})
+VLOW   low_s   0      pwl(0 0 1960u 0 1960.005u {vcore})
 RLOW   low_s   low_a  1k
-VFULL  full_s  0      pwl(0 {vcore} 2910u {vcore} 2910.005u 0)
+VFULL  full_s  0      pwl(0 {vcore} 1960u {vcore} 1960.005u 0)
 RFULL  full_s  full_a 1k
 AIN    [rst_a trig_a long_a shrt_a low_a full_a] [rst_n trig long short low full] ain_bridge
 .model ain_bridge adc_bridge in_low={vcore/2} in_high={vcore/2}
@@ -116,7 +118,7 @@ ASEQ   [clk rst_n trig lo lo lo
 +       lo lo lo lo lo long hi lo short long lo
 +       lo long long long long long lo hi lo short lo]
 +      [q5 q4 q3 q2 q1 q0 qrng qcath qanod qdis qbusy] kapsi_seq
-.model kapsi_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/kapsi_seq.vvp"]
+.model kapsi_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/kapsi_seq_bench.vvp"]
 
 * sequencer outputs, with a standard cell's edges and drive
 AOUT   [q0 q1 q2 q3 q4 q5 qrng qcath qanod qdis] [d0 d1 d2 d3 d4 d5 drng dcath danod ddis]
@@ -148,7 +150,7 @@ XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_ch
 let vdd_nom = @vdd[dc]
 set vdd_nom = "$&vdd_nom"
 save v(el) v(dl) v(ret) i(vdd) v(cath) v(anod) v(dis) v(xdut.en_g)
-tran 0.2u 3104u 0 0.2u
+tran 0.2u 2154u 0 0.2u
 * the watchdog never trips on a pulse: 1 if its output ever fell below half of VDD
 meas tran en_g_min min v(xdut.en_g)
 let guard_trips = en_g_min lt ($vdd_nom / 2)
