@@ -162,11 +162,18 @@ class Pin:
         self.net, self.x, self.y, self.up, self.width = net, x, y, up, width
 
 
-def place(model, w, l, ng, nets, x0, y0):
+PLACED = {}       # device name -> centre of its gate area as placed in the drawing (um)
+
+
+def place(model, w, l, ng, nets, x0, y0, name=None):
     """One PCell at x0, y0 (lower left of its active area), its gates joined by a poly bar
-    with contacts above the active area. nets = (d, g, s). Returns its pins and its width."""
+    with contacts above the active area. nets = (d, g, s). Returns its pins and its width.
+    A named device's gate centre is read back from the placed instance into PLACED."""
     c, h, strips, polys, bb = pcell(model, w, l, ng)
-    top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x0, y0)))
+    inst = top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x0, y0)))
+    if name:
+        gate = pya.DPoint((polys[0][0] + polys[-1][1]) / 2, h / 2)   # in the PCell's frame
+        PLACED[name] = inst.dcplx_trans * gate
     d, g, s = nets
     pins = []
     for i, (a, b) in enumerate(strips):
@@ -202,7 +209,7 @@ FOLD = {"xsnk.xnc": 2, "xsrc.xpc": 4, "xopp.xm6": 2, "xa11.xm6": 2,
 tracks = {}      # net -> list of (track y, track width, pin x)
 rows_box = []    # (x1, y1, x2, y2, polarity)
 X0 = 0.0
-XR = 273.0         # right edge of every row: the N array's width
+XR = 0.0           # right edge of every row: the widest row's width, set before drawing
 
 
 def track_plan(nets, wide):
@@ -210,11 +217,10 @@ def track_plan(nets, wide):
     return [(n, wide.get(n, TRK)) for n in nets]
 
 
-def row(entries, y, wide=None, pol="n"):
-    """Draws one row with its two channels from height y up; returns the next free y."""
-    wide = wide or {}
+def row_items(entries, pol):
+    """A row's entries as items: ("gap", um), ("tap",) or ("dev", model, w, l, ng, (d, g, s),
+    instance path or None for a dummy)."""
     rail = "vss" if pol == "n" else "vdd"
-    # first pass: widths and heights
     items = []
     for e in entries:
         if isinstance(e, tuple) and e[0] == "gap":
@@ -225,13 +231,19 @@ def row(entries, y, wide=None, pol="n"):
             continue
         if isinstance(e, tuple) and e[0] == "dummy":
             _, model, w, l = e
-            items.append(("dev", model, w, l, 1, (rail, rail, rail)))
+            items.append(("dev", model, w, l, 1, (rail, rail, rail), None))
             continue
         model, nets, p = DEVS[e]
         w, l = um(p["w"]), um(p["l"])
         ng = FOLD.get(e, int(p.get("ng", 1)))
-        items.append(("dev", model, w, l, ng, (nets[0], nets[1], nets[2])))
-    hmax = max(pcell(i[1], i[2], i[3], i[4])[1] for i in items if i[0] == "dev")
+        items.append(("dev", model, w, l, ng, (nets[0], nets[1], nets[2]), e))
+    return items
+
+
+def row_nets(entries, pol):
+    """The nets of a row's lower (source and drain) and upper (gate) channels, in order."""
+    rail = "vss" if pol == "n" else "vdd"
+    items = row_items(entries, pol)
     low_nets, up_nets = ([rail], []) if any(i[0] == "tap" for i in items) else ([], [])
     for i in items:
         if i[0] == "dev":
@@ -241,13 +253,33 @@ def row(entries, y, wide=None, pol="n"):
                     low_nets.append(n)
             if g not in up_nets:
                 up_nets.append(g)
+    return low_nets, up_nets
+
+
+def row_width(entries, pol):
+    items = row_items(entries, pol)
+    return sum(i[1] for i in items if i[0] == "gap") + sum(
+        0.6 + GAPX for i in items if i[0] == "tap") + sum(
+        pcell(i[1], i[2], i[3], i[4])[4].width() + GAPX for i in items if i[0] == "dev")
+
+
+def row(entries, y, wide=None, pol="n", chan=None):
+    """Draws one row with its two channels from height y up; returns the next free y.
+    chan = (lower nets, upper nets) gives the channels' tracks in place of the row's own nets,
+    so that the rows of one array get the same channels whatever units each holds."""
+    wide = wide or {}
+    rail = "vss" if pol == "n" else "vdd"
+    items = row_items(entries, pol)
+    hmax = max(pcell(i[1], i[2], i[3], i[4])[1] for i in items if i[0] == "dev")
+    low_nets, up_nets = row_nets(entries, pol)
+    if chan:
+        assert set(low_nets) <= set(chan[0]) and set(up_nets) <= set(chan[1]), (chan, entries)
+        low_nets, up_nets = list(chan[0]), list(chan[1])
     low = track_plan(low_nets, wide)
     up = track_plan(up_nets, wide)
     low_h = sum(wd + space(0.0, wd) for _, wd in low) + 1.4
     y_dev = y + low_h
-    width = sum(i[1] for i in items if i[0] == "gap") + sum(
-        0.6 + GAPX for i in items if i[0] == "tap") + sum(
-        pcell(i[1], i[2], i[3], i[4])[4].width() + GAPX for i in items if i[0] == "dev")
+    width = row_width(entries, pol)
     x = XR - width                    # rows end at one right edge, next to the spine field
     pins = []
     for i in items:
@@ -265,8 +297,9 @@ def row(entries, y, wide=None, pol="n"):
             pins.append(Pin(rail, x + 0.3, y_dev, False, 0.3))
             x += 0.6 + GAPX
             continue
-        _, model, w, l, ng, nets = i
-        ppins, dw, h = place(model, w, l, ng, nets, x - pcell(model, w, l, ng)[4].left, y_dev)
+        _, model, w, l, ng, nets, name = i
+        ppins, dw, h = place(model, w, l, ng, nets, x - pcell(model, w, l, ng)[4].left, y_dev,
+                             name)
         pins += ppins
         x += dw + GAPX
     x_end = x
@@ -300,37 +333,110 @@ def row(entries, y, wide=None, pol="n"):
 
 
 # ---- placement ------------------------------------------------------------------------
-# N array and P array: 3 rows of 10 units, mirrored about the array's centre: reference (R)
-# and replica (P) at the centre, full-range units (H) and low-range units (L) in pairs about
-# it, charge-return units (K) in the remaining symmetric places, and in the last one (D) a
-# dummy in the N array and the 1:1 copy P_11 in the P array; one dummy unit at each row's end.
-# The rows stand apart, with their channels between them, so every unit sees the same space
-# above and below: the outer rows need no row of dummies.
+# N array and P array: 3 rows of 11 places each (design review R18), one dummy unit at each
+# row's end. The maps below are drawn as the arrays stand, top row first; columns run -5 to 5
+# and rows -1 to 1 about the centre place (0, 0).
+#   R  the mirror's reference: N_ref at the centre of the N array, P_ref beside P_11
+#   C  the 1:1 copy P_11, at the centre of the P array
+#   P  the parking replica: beside N_ref; diagonally beside P_ref
+#   L  the 5 low-range units: (0, 1) (1, 1) (0, -1) (1, -1) (-2, 0), centroid (0, 0)
+#   H  the 15 further full-range units: (-1, 1) (-1, -1) (2, 0) plus six pairs point-symmetric
+#      about the centre, centroid (0, 0); so the 20 of the full range also centre on (0, 0)
+#   K  the 7 charge-return units (no ratio): the two that serve both ranges a symmetric pair
+#   D  a dummy unit (every terminal on the rail)
+# So each output group shares its centroid with N_ref (sink) and with P_11 (source), the pairs
+# that set the balance (P_out N_ref) / (P_11 N_out); P_ref, which sets the source's full scale
+# alone, and each replica sit one pitch from their partners. The rows stand apart, with their
+# channels between them, and the three rows of an array get the same channels (the tracks of
+# every net of the array, each row using its own), so the row pitch is one and every unit sees
+# the same space above and below: the outer rows need no row of dummies.
 
-PLAN = ["H K H L H H L H K H",
-        "K H K H R P L D H K",
-        "H K H L H H L H K H"]
+PLAN = {"n": ["D H K H H L L K H K D",
+              "H H H L K R P H H H H",
+              "D K H K H L L H K H D"],
+        "p": ["D H K H H L L P H K K",
+              "H H H L K C R H H H H",
+              "D K H K H L L H K H D"]}
 
 
 def array_rows(side):
+    """The array's rows from the bottom up, each with its end dummies."""
     s = {"n": "xsnk", "p": "xsrc"}[side]
     u = {"n": "xno", "p": "xpo"}[side]
     unit = {"n": ("sg13_hv_nmos", 10, 20), "p": ("sg13_hv_pmos", 10, 10)}[side]
+    dummy = ("dummy",) + unit
     pool = {"R": [s + ".x%sr" % side], "P": [s + ".x%sp" % side],
             "L": [s + ".%s%02d" % (u, k) for k in range(1, 6)],
             "H": [s + ".%s%02d" % (u, k) for k in range(6, 21)],
             "K": [s + ".x%sk%d" % (side, k) for k in (1, 3, 4, 5, 6, 7, 2)],
-            "D": [("dummy",) + unit] if side == "n" else ["xm11.xp11"]}
-    dummy = ("dummy",) + unit
+            "C": ["xm11.xp11"] if side == "p" else []}
     rows = []
-    for line in PLAN:
+    for line in PLAN[side]:
         r = [dummy]
         for ch in line.split():
-            r.append(pool[ch].pop(0))
+            r.append(dummy if ch == "D" else pool[ch].pop(0))
         r.append(dummy)
         rows.append(r)
-    assert all(len(v) == 0 for k, v in pool.items() if k != "D"), pool
-    return rows
+    assert all(len(v) == 0 for v in pool.values()), pool
+    return list(reversed(rows))
+
+
+def array_channels(rows, pol):
+    """One set of channels for all rows of an array: every net of its rows, in order."""
+    low, up = [], []
+    for r in rows:
+        lo, hi = row_nets(r, pol)
+        low += [n for n in lo if n not in low]
+        up += [n for n in hi if n not in up]
+    return low, up
+
+
+# ---- centroid gate (R18) -------------------------------------------------------------------
+# Each matched group's centroid against its reference's, from the gate centres of the placed
+# instances (PLACED), in um and in the array's pitches (column and row spacing of its units as
+# drawn). The balance pairs must share their centroid within a tenth of a pitch in each axis;
+# the full-scale pairs (source outputs against P_ref) and the replicas within one pitch.
+
+N_LOW = ["xsnk.xno%02d" % k for k in range(1, 6)]
+N_ALL = ["xsnk.xno%02d" % k for k in range(1, 21)]
+P_LOW = ["xsrc.xpo%02d" % k for k in range(1, 6)]
+P_ALL = ["xsrc.xpo%02d" % k for k in range(1, 21)]
+PAIRS = [  # (name, side, group, reference, bound in pitches, what the pair sets)
+    ("N5/N_ref", "n", N_LOW, ["xsnk.xnr"], 0.1, "balance"),
+    ("N20/N_ref", "n", N_ALL, ["xsnk.xnr"], 0.1, "balance"),
+    ("P5/P_11", "p", P_LOW, ["xm11.xp11"], 0.1, "balance"),
+    ("P20/P_11", "p", P_ALL, ["xm11.xp11"], 0.1, "balance"),
+    ("P5/P_ref", "p", P_LOW, ["xsrc.xpr"], 1.0, "full scale"),
+    ("P20/P_ref", "p", P_ALL, ["xsrc.xpr"], 1.0, "full scale"),
+    ("N_rep/N_ref", "n", ["xsnk.xnp"], ["xsnk.xnr"], 1.0, "replica"),
+    ("P_rep/P_ref", "p", ["xsrc.xpp"], ["xsrc.xpr"], 1.0, "replica"),
+]
+
+
+def centroid(names):
+    ps = [PLACED[n] for n in names]
+    return sum(p.x for p in ps) / len(ps), sum(p.y for p in ps) / len(ps)
+
+
+def pitch(names):
+    """Column and row spacing of an array's units as placed: the least step between them."""
+    def step(vs):
+        vs = sorted(set(round(v, 3) for v in vs))
+        return min(b - a for a, b in zip(vs, vs[1:]))
+    return step(PLACED[n].x for n in names), step(PLACED[n].y for n in names)
+
+
+def centroid_offsets(units):
+    """Each pair's offset (dx, dy in um and in pitches) and whether it meets its bound."""
+    out = []
+    for name, side, group, ref, bound, sets in PAIRS:
+        px, py = pitch(units[side])
+        (gx, gy), (rx, ry) = centroid(group), centroid(ref)
+        dx, dy = gx - rx, gy - ry
+        ok = abs(dx) / px <= bound + 1e-6 and abs(dy) / py <= bound + 1e-6
+        dx, dy = (0.0 if abs(v) < 5e-4 else v for v in (dx, dy))     # no "-0.000" printed
+        out.append((name, sets, bound, dx, dy, dx / px, dy / py, px, py, ok))
+    return out
 
 
 NSMALL = [
@@ -533,18 +639,23 @@ if __name__ == "__main__":
     used = set()
     y = 0.0
     taps = []                                    # (y, polarity, x1, x2)
-    order = ([(r, "n") for r in array_rows("n") + list(reversed(NSMALL[1:])) + [NSMALL[0]]] +
-             [(r, "p") for r in [PSMALL[0]] + PSMALL[1:] + array_rows("p")])
+    arrays = {side: array_rows(side) for side in ("n", "p")}
+    chans = {side: array_channels(arrays[side], side) for side in ("n", "p")}
+    order = ([(r, "n", chans["n"]) for r in arrays["n"]] +
+             [(r, "n", None) for r in list(reversed(NSMALL[1:])) + [NSMALL[0]]] +
+             [(r, "p", None) for r in [PSMALL[0]] + PSMALL[1:]] +
+             [(r, "p", chans["p"]) for r in arrays["p"]])
+    XR = max(row_width(r, pol) for r, pol, _ in order)
     mids = {}
     y_np = None
-    for k, (r, pol) in enumerate(order):
+    for k, (r, pol, chan) in enumerate(order):
         if pol == "p" and y_np is None:
             y_np = y
             y += 3.0
             taps.append((y, pol))                # the first P row's well tie below it (LU.a)
             y += 2.0
         y0 = y
-        y, xe = row(r, y, WIDE, pol)
+        y, xe = row(r, y, WIDE, pol, chan)
         if k in (1, len(order) - 2):          # the middle array rows: joining points
             mids[pol] = (y0 + y) / 2
         taps.append((y, pol))
@@ -590,6 +701,21 @@ if __name__ == "__main__":
         for n, (i, v) in strap_drops(xs, rail, nets, yj).items():
             print("  %-8s %6.1f uA  %6.4f mV" % (n, i * 1e6, v * 1e3))
             over += [n] if v > 0.1e-3 else []
+    units = {side: [e for r in arrays[side] for e in r if isinstance(e, str)]
+             for side in ("n", "p")}
+    offs = centroid_offsets(units)
+    print("matched arrays: each group's centroid from its reference's, as placed "
+          "(x along the rows, y across them)")
+    for side, label in (("n", "N"), ("p", "P")):
+        px, py = pitch(units[side])
+        print("  %s array pitch: %.2f um in x, %.2f um in y" % (label, px, py))
+    print("  %-12s %-10s %5s  %8s %8s  %8s %8s" % ("pair", "sets", "bound", "x um", "y um",
+                                                 "x pitch", "y pitch"))
+    missed = []
+    for name, sets, bound, dx, dy, fx, fy, px, py, ok in offs:
+        print("  %-12s %-10s %5.1f  %8.3f %8.3f  %8.3f %8.3f%s" % (
+            name, sets, bound, dx, dy, fx, fy, "" if ok else "  beyond its bound"))
+        missed += [] if ok else [name]
     pw = min(x1 for _, pol, x1 in spans if pol == "p")
     box("NWell", pw - 2.0, y_np + 1.5, xmax + 1.0, y_ptop + 0.5)
     box("ThickGateOx", min(x1 for _, _, x1 in spans) - 2.0, -1.5, xmax + 1.0, y_ptop + 0.5)
@@ -597,6 +723,9 @@ if __name__ == "__main__":
     print("drawn: %.1f um x %.1f um" % (bb.width(), bb.height()))
     if over:                          # R10: no GDS from a drawing whose straps drop too much
         print("strap drop above 0.1 mV: " + " ".join(over))
+    if missed:                        # R18: nor from one whose matched groups are off-centre
+        print("centroid offset beyond its bound: " + " ".join(missed))
+    if over or missed:
         sys.exit(1)
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     ly.write(OUT)
