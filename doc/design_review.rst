@@ -267,11 +267,19 @@ Every finding of the five rounds is listed once, in the order raised.
        low-range group 0.8 pitch off, and P_11 three pitches from P_ref.
      - Medium: a linear gradient moves the balance (about 0.01 to 0.015 % per mV/mm, computed),
        which no simulation shows.
-     - Not yet: the pairs that set the balance are to share their centroid within a tenth of a
-       pitch, and ``make layout`` is to print and bound each offset.
-     - Layout note with the printed offsets; ``signoff run signoff/kapsi_stage.toml``.
-     - Not yet built: the placement stays as drawn, and the layout note no longer calls it
-       common-centroid.
+     - Each array is 3 rows of 11 places, with N_ref and P_11 at the centres. The low-range 5
+       and the full-range 20 of each output group centre on them in both axes, and P_ref and
+       the replicas sit one pitch away. ``make layout`` prints each pair's offset, read from
+       the placed instances, and writes no GDS beyond 0.1 pitch (balance pairs) or 1 pitch
+       (full-scale and replica pairs). The stage grew from 354 x 474 um to 377 x 491 um.
+     - ``make layout`` (layout note, section 2); ``tests/test_layout.py`` (a swapped place is
+       refused); ``signoff run signoff/kapsi_stage.toml``; fs and bal benches at tt.
+     - Hand runs on 83bcc4f: every balance pair is 0.000 pitch off in both axes, P_ref 1.000
+       pitch and the replicas at most 1.000 pitch in either axis. The stage's sign-off ended
+       SIGNOFF PASS, with its planted fault caught. fs (tt) reads 100.23 / 100.25 uA and
+       25.059 / 25.063 uA, as before. bal (tt, 30 samples) reads -1.245 to +1.381 % at 3 sigma
+       (low range -1.211 to +1.369 %). Mismatch has no gradient, so no simulation shows the
+       gain.
    * - R19
      - An abort in the gap (or at the end of the first phase) leaves almost the whole first
        phase on the double layer: 20.1 nC on 1 uF with tau about 10.6 ms leaves 18.3 mV after

@@ -53,7 +53,7 @@ device with the reason for its size beside it.
 
 ![kapsi_stage layout](doc/kapsi_stage_layout.png)
 
-The drawn stage above is 354 um x 474 um: the N array at the bottom, the P array at the top, the
+The drawn stage above is 377 um x 491 um: the N array at the bottom, the P array at the top, the
 Miller capacitors beside the P rows and the spines on the right (`doc/layout.md`).
 
 ## Results

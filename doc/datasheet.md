@@ -358,9 +358,9 @@ Balance term: 200 samples, mean +0.014 %, sigma 0.373 %.
 
 ![kapsi_stage layout](kapsi_stage_layout.png)
 
-The picture above shows the drawn output stage, 354 um x 474 um: the N array at the bottom, the
+The picture above shows the drawn output stage, 377 um x 491 um: the N array at the bottom, the
 P array at the top, the Miller capacitors beside the P rows and the spines on the right. It was
-drawn by `make layout-png` on a77907b; the stage's drawing has not changed since.
+drawn by `make layout-png` on 83bcc4f, the common-centroid placement of design review R18.
 
 ## 6. Sequencer timing and settings
 

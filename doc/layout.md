@@ -12,7 +12,7 @@ and in what order.
 ![kapsi_stage layout](kapsi_stage_layout.png)
 
 The picture above comes from `make layout-png` (`tools/plot_layout.py`). The drawing is one
-column of device rows, NMOS below and PMOS above, 354 um x 474 um. The rows run, from the
+column of device rows, NMOS below and PMOS above, 377 um x 491 um. The rows run, from the
 bottom up:
 
 1. the N array;
@@ -42,24 +42,65 @@ Routing works the same way in every row:
 
 ## 2. Matched arrays
 
-Each array is 3 rows of 10 units, with one dummy unit at each row's end. The rows stand apart,
-with their channels between them, so every unit sees the same space above and below it, and
-the outer rows need no row of dummies. The units are placed in pairs about the middle of the
-centre row, as shown below. The placement is not common-centroid for the ratios that set the
-balance (design review R18): the reference sits half a pitch from the array's centre, the
-low-range group's centroid 0.8 pitch from it, and P_11 three pitches from P_ref, so no ratio
-pair shares a centroid. A placement in which they do is still to be drawn.
+Each array is 3 rows of 11 places, with one dummy unit at each row's end (design review R18).
+The maps below show the arrays as they stand, top row first. Columns run from -5 to 5 and rows
+from -1 to 1 about the centre place (0, 0).
 
-- R (reference) and P (parking replica) sit at the centre.
-- H (the 15 full-range units) and L (the 5 low-range units) sit in pairs about the centre. The
-  one unpaired H faces the one unpaired L.
-- K (the 7 charge-return units) fills the remaining symmetric places. The two that serve both
-  ranges face each other.
-- The last place holds a dummy (D) in the N array and the 1:1 copy P_11 in the P array.
+    N array                                     P array
+    D H K H H L L K H K D                       D H K H H L L P H K K
+    H H H L K R P H H H H                       H H H L K C R H H H H
+    D K H K H L L H K H D                       D K H K H L L H K H D
 
-    H K H L H H L H K H
-    K H K H R P L D H K        (P array: D is P_11)
-    H K H L H H L H K H
+- R: the mirror's reference. N_ref sits at the N array's centre; P_ref sits beside P_11, at
+  (1, 0).
+- C: the 1:1 copy P_11, at the P array's centre.
+- P: the parking replica. N_rep sits beside N_ref at (1, 0); P_rep sits at (2, 1), diagonally
+  beside P_ref.
+- L: the 5 low-range units, at (0, 1), (1, 1), (0, -1), (1, -1) and (-2, 0). Their centroid is
+  (0, 0).
+- H: the 15 further full-range units. Three sit at (-1, 1), (-1, -1) and (2, 0), and the other
+  twelve in six pairs that are point-symmetric about the centre. Their centroid is (0, 0), so
+  the 20 units of the full range (L and H) also centre on (0, 0).
+- K: the 7 charge-return units, which set no ratio. The two that serve both ranges are a pair
+  that is point-symmetric about the centre.
+- D: a dummy unit.
+
+The channel's charge balance is I_anod / I_cath = (P_out · N_ref) / (P_11 · N_out), so P_ref
+cancels from it. Each output group therefore shares its centroid with N_ref on the sink side
+and with P_11 on the source side. P_ref, which sets the source's full scale alone, sits one
+pitch from the output groups, and each replica sits one pitch from its reference in each axis.
+
+The rows stand apart, with their channels between them, so the outer rows need no row of
+dummies. All three rows of an array get the same channels: a track for every net of the array,
+and each row uses its own. So the rows stand at one pitch, and every unit sees the same space
+above and below it.
+
+`make layout` reads each unit's gate centre from its placed instance and prints each pair's
+centroid offset, in um and in the array's pitches (the column and row spacing of the placed
+units). It writes no GDS if a balance pair is more than 0.1 pitch off in either axis, or if a
+full-scale or replica pair is more than 1 pitch off. The names in the table are short:
+- N5 and N20 are the low-range 5 and the full-range 20 of the N array; P5 and P20 are the same
+  groups of the P array.
+- A balance pair sets the charge balance; a full-scale pair sets the source's full scale alone.
+
+These are the offsets that `make layout` printed on 83bcc4f:
+
+    matched arrays: each group's centroid from its reference's, as placed (x along the rows, y across them)
+      N array pitch: 22.72 um in x, 42.10 um in y
+      P array pitch: 13.42 um in x, 45.70 um in y
+      pair         sets       bound      x um     y um   x pitch  y pitch
+      N5/N_ref     balance      0.1     0.000    0.000     0.000    0.000
+      N20/N_ref    balance      0.1     0.000    0.000     0.000    0.000
+      P5/P_11      balance      0.1     0.000    0.000     0.000    0.000
+      P20/P_11     balance      0.1     0.000    0.000     0.000    0.000
+      P5/P_ref     full scale   1.0   -13.420    0.000    -1.000    0.000
+      P20/P_ref    full scale   1.0   -13.420    0.000    -1.000    0.000
+      N_rep/N_ref  replica      1.0    22.720    0.000     1.000    0.000
+      P_rep/P_ref  replica      1.0    13.420   45.700     1.000    1.000
+
+`tests/test_layout.py` swaps an L and the K beside it in a copy of the script. That moves the
+low-range group 0.2 pitch from N_ref, and the copy is refused with "centroid offset beyond its
+bound: N5/N_ref" and no GDS.
 
 Dummies have every terminal on the rail: vss for NMOS, vdd for PMOS. LVS drops them as shorted
 dummies.
@@ -89,21 +130,22 @@ How the drop of each strap is worked out:
   the reference, so they are left out.
 
 `make layout` stops without writing the GDS if any strap drops more than 0.1 mV. The table below
-gives the drops that `make layout` printed for this layout at commit 7124077 (its log is
-`build/layout/kapsi_stage.log`; the drops have not changed since the unit straps were widened).
+gives the drops that `make layout` printed for this layout on 83bcc4f (its log is
+`build/layout/kapsi_stage.log`).
 
 | strap | units | current at full scale | width (track / spine) | worst drop |
 |---|---|---|---|---|
-| sn_ref  | N reference       |   5 uA | 2.4 um / 2 um  | 0.0456 mV |
-| sn_rep  | N parking replica |   5 uA | 2.4 um / 2 um  | 0.0420 mV |
-| sn_out  | 20 N output units | 100 uA | 14 um / 10 um  | 0.0832 mV |
-| sp_ref  | P reference       |   5 uA | 2.4 um / 2 um  | 0.0351 mV |
-| sp_rep  | P parking replica |   5 uA | 2.4 um / 2 um  | 0.0336 mV |
-| sp_copy | P_11 (1:1 copy)   |   5 uA | 2.4 um / 2 um  | 0.0291 mV |
-| sp_out  | 20 P output units | 100 uA | 14 um / 10 um  | 0.0718 mV |
+| sn_ref  | N reference       |   5 uA | 2.4 um / 2 um  | 0.0457 mV |
+| sn_rep  | N parking replica |   5 uA | 2.4 um / 2 um  | 0.0421 mV |
+| sn_out  | 20 N output units | 100 uA | 14 um / 10 um  | 0.0700 mV |
+| sp_ref  | P reference       |   5 uA | 2.4 um / 2 um  | 0.0333 mV |
+| sp_rep  | P parking replica |   5 uA | 2.4 um / 2 um  | 0.0332 mV |
+| sp_copy | P_11 (1:1 copy)   |   5 uA | 2.4 um / 2 um  | 0.0360 mV |
+| sp_out  | 20 P output units | 100 uA | 14 um / 10 um  | 0.0590 mV |
 
 At the architecture's 0.9 % per mV, the largest difference between a group and its reference
-(0.083 − 0.046 = 0.037 mV on the sink side) is worth about 0.03 % of full scale.
+(0.0590 − 0.0333 = 0.026 mV, sp_out against sp_ref; 0.024 mV on the sink side) is worth about
+0.02 % of full scale.
 
 The extraction is C-only, so none of these drops reaches the simulations. They are bounded
 here, from the drawn metal, instead.
@@ -119,10 +161,13 @@ alone:
   the DAC's output impedance (91 MOhm, 52 fF), and biases the op-amps from diodes of
   kapsi_bias's size.
 
-In the clean-clone `.ci/run` of commit effeba1 it ended SIGNOFF PASS in 18 s. The stage_fs rows
-(98 to 102 uA full range, 24.5 to 25.5 uA low range) read 100.31 to 100.49 uA (sink) and 100.33
-to 100.51 uA (source), and 25.08 to 25.12 / 25.08 to 25.13 uA in the low range, over the five
-corners; the planted layout fault was caught.
+In a hand run on 83bcc4f, the placement of section 2, it ended SIGNOFF PASS in 20 s. DRC found
+no violation, and LVS matched 154 devices and 21 ports. The stage_fs rows (98 to 102 uA full
+range, 24.5 to 25.5 uA low range) read, over the five corners:
+- full range: 100.31 to 100.49 uA (sink) and 100.33 to 100.51 uA (source);
+- low range: 25.079 to 25.123 uA (sink) and 25.085 to 25.126 uA (source).
+
+The planted layout fault was caught.
 
 The channel's configuration (`signoff/kapsi.toml`) gives kapsi_stage its layout key with
 `parasitics = "c"`. Every bench there therefore simulates the extracted stage, and the stage's
