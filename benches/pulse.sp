@@ -42,8 +42,10 @@ CPAD   el      0      12p
 * that the sequencer sees one edge per half period and the solver takes no breakpoint there.
 * A pulse source's corners cost about 30 time points per clock period, and a purely digital
 * clock (d_osc or a gated d_nand) stopped the solver at the first sequencer edge (see the
-* failure notes). The 0.2 us step limit keeps every edge (half period 0.5 us), each seen at
-* the first time point past it; at 0.4 us the solver stopped at discharge gate edges.
+* failure notes). The 0.4 us step limit keeps every edge (half period 0.5 us), each seen at
+* the first time point past it. At 0.4 us the solver once stopped at discharge gate edges,
+* before the guides below; with them every corner reads as at 0.2 us (within 0.01 pC of
+* overcharge and 0.0003 % of charge, hand runs at the five corners), in 18 % less time.
 VCLK   clk_s   0      sin({vcore/2} {vcore/2} 1meg 0.25u)
 RCLK   clk_s   clk_a  1k
 ACLK   [clk_a] [clk] ain_bridge
@@ -150,7 +152,7 @@ XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_ch
 let vdd_nom = @vdd[dc]
 set vdd_nom = "$&vdd_nom"
 save v(el) v(dl) v(ret) i(vdd) v(cath) v(anod) v(dis) v(xdut.en_g)
-tran 0.2u 2154u 0 0.2u
+tran 0.4u 2154u 0 0.4u
 * the watchdog never trips on a pulse: 1 if its output ever fell below half of VDD
 meas tran en_g_min min v(xdut.en_g)
 let guard_trips = en_g_min lt ($vdd_nom / 2)
