@@ -37,9 +37,10 @@ build/kapsi_seq.vvp: rtl/kapsi_seq.sv
 	iverilog -g2012 -o $@ $<
 
 # The same sequencer for the channel's transistor benches (pulse, sequence), whose double layer
-# starts discharged by .ic: its discharge out of reset is 10 cycles (DEFAULT_DIS) in place of
-# the 1000 that the sequencer's own benches check, so that no bench simulates a millisecond in
-# which nothing moves. Every setting that a pulse latches comes from the bench's pins.
+# starts discharged by .ic: each of the three passes of its discharge out of reset is 10 cycles
+# (DEFAULT_DIS) in place of the 1000 that the sequencer's own benches check, so that no bench
+# simulates milliseconds in which nothing moves. Every setting that a pulse latches comes from
+# the bench's pins.
 build/kapsi_seq_bench.vvp: rtl/kapsi_seq.sv
 	mkdir -p build
 	iverilog -g2012 -P kapsi_seq.DEFAULT_DIS=10 -o $@ $<

@@ -9,7 +9,8 @@ module kapsi_seq #(
   parameter int unsigned DEFAULT_PHASE   = 200,
   parameter int unsigned DEFAULT_GAP     = 50,
   parameter int unsigned DEFAULT_DIS     = 1000,
-  parameter int unsigned MAX_PHASE       = 1000
+  parameter int unsigned MAX_PHASE       = 1000,
+  parameter int unsigned ABORT_PASSES    = 3
 ) (
   input  logic                  clk,
   input  logic                  rst_n,
@@ -40,8 +41,11 @@ module kapsi_seq #(
     DISCH  = 3'd5
   } state_t;
 
+  localparam int unsigned PASS_BITS = $clog2(ABORT_PASSES + 1);
+
   state_t                state;
   logic [COUNT_BITS-1:0] count;
+  logic [PASS_BITS-1:0]  passes;
   logic                  trig_seen;
   logic                  code_valid;
 
@@ -56,6 +60,13 @@ module kapsi_seq #(
   wire trig_rise = trig & ~trig_seen;
   wire last      = (count <= 1);
 
+  // An abort at the end of the first phase or in the gap leaves the whole phase on the double
+  // layer: 20.1 nC at code 63 and 200 us, 20.1 mV on 1 uF. Its time constant, (10 kOhm +
+  // gate) x 1 uF, is about 10.6 ms, so one 1 ms discharge leaves 18.3 mV (19.2 mV at +5 % full
+  // scale) against the 20 mV limit. After an abort or reset the discharge therefore runs
+  // ABORT_PASSES times: three 1 ms passes leave 15.1 mV (15.9 mV). A whole pulse runs it once.
+  wire [PASS_BITS-1:0] extra_passes = PASS_BITS'(ABORT_PASSES - 1);
+
   // A longer phase is taken as MAX_PHASE, which stays below the watchdog's limit in kapsi_guard.
   wire [COUNT_BITS-1:0] t_phase_cap = (t_phase > COUNT_BITS'(MAX_PHASE)) ? COUNT_BITS'(MAX_PHASE)
                                                                          : t_phase;
@@ -67,6 +78,7 @@ module kapsi_seq #(
     if (!rst_n) begin
       state          <= DISCH;
       count          <= COUNT_BITS'(DEFAULT_DIS);
+      passes         <= extra_passes;
       trig_seen      <= 1'b1;
       code_valid     <= 1'b0;
       code           <= 6'd0;
@@ -81,8 +93,9 @@ module kapsi_seq #(
       trig_seen <= trig;
 
       if (abort && state != IDLE && state != DISCH) begin
-        state <= DISCH;
-        count <= t_dis_q;
+        state  <= DISCH;
+        count  <= t_dis_q;
+        passes <= extra_passes;
       end else begin
         case (state)
           IDLE: begin
@@ -128,13 +141,17 @@ module kapsi_seq #(
           end
 
           SECOND: if (last) begin
-            state <= DISCH;
-            count <= t_dis_q;
+            state  <= DISCH;
+            count  <= t_dis_q;
+            passes <= '0;
           end else begin
             count <= count - 1'b1;
           end
 
-          DISCH: if (last) begin
+          DISCH: if (last && passes != 0) begin
+            count  <= t_dis_q;
+            passes <= passes - 1'b1;
+          end else if (last) begin
             state <= IDLE;
             count <= '0;
           end else begin
@@ -142,8 +159,9 @@ module kapsi_seq #(
           end
 
           default: begin
-            state <= DISCH;
-            count <= t_dis_q;
+            state  <= DISCH;
+            count  <= t_dis_q;
+            passes <= extra_passes;
           end
         endcase
       end

@@ -5,8 +5,10 @@
 
 module kapsi_seq_tb;
 
-  localparam int unsigned COUNT_BITS = 11;
-  localparam time         PERIOD     = 1000ns;
+  localparam int unsigned COUNT_BITS  = 11;
+  localparam time         PERIOD      = 1000ns;
+  localparam int unsigned DEFAULT_DIS = 1000;
+  localparam int unsigned PASSES      = 3;      // discharge passes after an abort or reset
 
   logic                  clk = 1'b0;
   logic                  rst_n = 1'b1;
@@ -130,6 +132,61 @@ module kapsi_seq_tb;
     if (seen != want) fail($sformatf("%s: got \"%s\", expected \"%s\"", name, seen, want));
   endtask
 
+  // The pulse of the cut tests (settle 20, phases 30, gap 10, discharge 40) as recorded from
+  // its trig up to sample `samples`, then a discharge of nd samples and idle, or with nd 0 a
+  // discharge to the end of the record.
+  byte cut_sym [5] = '{"I", "C", "I", "A", "D"};
+  int  cut_len [5] = '{20, 30, 10, 30, 40};
+
+  task automatic expect_cut(input string name, input int samples, input bit held_before,
+                            input int nd);
+    int    left;
+    int    length;
+    string want;
+    runs = 0;
+    push(held_before ? "D" : "I", 1);
+    left = samples - 1;
+    for (int k = 0; k < 5; k++) begin
+      length = cut_len[k] < left ? cut_len[k] : left;
+      push(cut_sym[k], length);
+      left -= length;
+    end
+    if (nd > 0) begin
+      push("D", nd);
+      push("I", 1);
+    end else begin
+      push("D", 1);
+    end
+    want = text();
+    if (seen != want) fail($sformatf("%s: got \"%s\", expected \"%s\"", name, seen, want));
+  endtask
+
+  // After a reset is released: busy and the discharge gate for PASSES x DEFAULT_DIS samples,
+  // no phase, and the gate held on in idle.
+  task automatic check_reset_discharge(input string name);
+    int cycles;
+    cycles = 0;
+    @(posedge clk);
+    #1;
+    while (busy === 1'b1 && cycles < 2 * PASSES * DEFAULT_DIS) begin
+      if (cath !== 1'b0 || anod !== 1'b0 || dis !== 1'b1)
+        fail($sformatf("%s: a phase or the gate open in the reset's discharge", name));
+      cycles++;
+      @(posedge clk);
+      #1;
+    end
+    if (cycles != PASSES * DEFAULT_DIS)
+      fail($sformatf("%s: discharge of %0d cycles, expected %0d", name, cycles,
+                     PASSES * DEFAULT_DIS));
+    if (dis !== 1'b1) fail($sformatf("%s: gate not held on in idle", name));
+  endtask
+
+  // clock edges of the cut tests after the trig, and the state that each one cuts
+  int    cuts       [8] = '{3, 25, 51, 55, 61, 75, 91, 100};
+  string cut_states [8] = '{"settle", "first phase", "first phase's last edge", "gap",
+                            "gap's last edge", "second phase", "second phase's last edge",
+                            "discharge"};
+
   task automatic pulse_trig();
     @(negedge clk) trig = 1'b1;
     @(negedge clk) trig = 1'b0;
@@ -154,6 +211,7 @@ module kapsi_seq_tb;
     if (!(dis === 1'b1 && cath === 1'b0 && anod === 1'b0)) fail("reset did not force discharge");
     if (rng !== 1'b0) fail("reset did not select the full range");
     @(negedge clk) rst_n = 1'b1;
+    check_reset_discharge("reset at start");
     wait_idle();
 
     // default pulse after reset, code 63: counted settle, cathodic first
@@ -254,36 +312,63 @@ module kapsi_seq_tb;
     expect_pulse("phase 999", 0, 0, 20, 999, 10, 40, 0, 0);
     wait_idle();
 
-    // abort and reset in every state: discharge at once, never the rest of the pulse
+    // Abort and reset in every state and at the last edge of each phase and of the gap: the
+    // discharge at once, PASSES times t_dis after an abort and PASSES times DEFAULT_DIS after a
+    // reset, never the rest of the pulse. An abort in the discharge changes nothing. Each cut
+    // is the clock edge that samples it: the first phase runs over edges 21 to 51, the gap to
+    // 61, the second phase to 91.
     for (int stop = 0; stop < 2; stop++) begin
-      for (int k = 0; k < 4; k++) begin
-        code_in = 6'(10 + k + 4 * stop); rng_in = 1'b1; t_settle = 11'd20; t_phase = 11'd30;
-        t_gap = 11'd10; t_dis = 11'd40;
-        fork
-          pulse_trig();
-          begin
-            repeat (k == 0 ? 3 : k == 1 ? 25 : k == 2 ? 55 : 75) @(negedge clk);
-            if (stop == 0) abort = 1'b1; else rst_n = 1'b0;
-            #1;
-            if (stop == 1 && !(dis === 1'b1 && cath === 1'b0 && anod === 1'b0 && rng === 1'b0))
-              fail($sformatf("reset in state %0d did not force discharge and full range at once",
-                             k));
-            @(negedge clk);
-            abort = 1'b0;
-            rst_n = 1'b1;
-            record(60);
-            for (int j = 0; j < runs; j++)
-              if (run_sym[j] == "C" || run_sym[j] == "A")
-                fail($sformatf("%s in state %0d went on with the pulse: %s",
-                               stop ? "reset" : "abort", k, seen));
-            if (run_sym[0] != "D")
-              fail($sformatf("%s in state %0d: no discharge: %s", stop ? "reset" : "abort", k,
-                             seen));
-          end
-        join
+      for (int k = 0; k < 8; k++) begin
+        string name;
+        name = $sformatf("%s in the %s", stop ? "reset" : "abort", cut_states[k]);
+        code_in = 6'(10 + k + 8 * stop); rng_in = 1'b1; anodic_first = 1'b0; dis_hold = 1'b0;
+        t_settle = 11'd20; t_phase = 11'd30; t_gap = 11'd10; t_dis = 11'd40;
+        if (stop == 0) begin
+          fork
+            pulse_trig();
+            record(cuts[k] + PASSES * 40 + 5);
+            begin
+              repeat (cuts[k]) @(negedge clk);
+              abort = 1'b1;
+              @(negedge clk) abort = 1'b0;
+            end
+          join
+          if (cuts[k] > 91) expect_pulse(name, 1, 0, 20, 30, 10, 40, 0, 0);
+          else              expect_cut(name, cuts[k], 0, PASSES * 40);
+        end else begin
+          fork
+            pulse_trig();
+            record(cuts[k]);
+            begin
+              repeat (cuts[k]) @(negedge clk);
+              rst_n = 1'b0;
+              #1;
+              if (!(dis === 1'b1 && cath === 1'b0 && anod === 1'b0 && rng === 1'b0))
+                fail($sformatf("%s did not force discharge and full range at once", name));
+              @(negedge clk) rst_n = 1'b1;
+            end
+          join
+          expect_cut(name, cuts[k] - 1, k > 0, 0);
+          check_reset_discharge(name);
+        end
         wait_idle();
       end
     end
+
+    // a whole pulse after an abort and after a reset: one discharge of t_dis
+    code_in = 6'd50;
+    fork pulse_trig(); record(200); join
+    expect_pulse("whole pulse after a reset", 1, 0, 20, 30, 10, 40, 1, 0);
+    wait_idle();
+    fork
+      pulse_trig();
+      record(200);
+      begin repeat (40) @(negedge clk); abort = 1'b1; @(negedge clk) abort = 1'b0; end
+    join
+    wait_idle();
+    fork pulse_trig(); record(200); join
+    expect_pulse("whole pulse after an abort", 0, 0, 20, 30, 10, 40, 0, 0);
+    wait_idle();
 
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
