@@ -35,58 +35,59 @@ ACLK   [clk_a] [clk] ain_bridge
 * ---------------------------------------------------------------------------
 * Host edges fall at whole microseconds, between clock edges. code = 42 codea + 21 codeb, and
 * long and short select the count sets (settle / phase / gap / discharge in us: short 20 / 50 /
-* 10 / 300, default 300 / 200 / 50 / 1000) and are driven as a pair. The post script reads every
-* setting from these lines at each clock edge, so a change here needs none there.
+* 10 / 100, default 300 / 200 / 50 / 1000) and are driven as a pair. The post script reads every
+* setting from these lines at each clock edge, so a change here needs none there. The reset and
+* each abort discharge for three passes of t_dis (3 ms after reset).
 *   trig    code  range  first   hold  counts   case
-*   1010    63    full   cath    0     short    settle from reset
-*   1450    63    full   anod    1     short    no settle, TG held in idle, trig at 1600 ignored
-*   1870    21    low    cath    0     short
-*   2310    42    low    anod    0     short
-*   2750    21    full   cath    0     short    abort at 2760 in SETTLE
-*   3070    21    full   cath    0     short    abort at 3095 in FIRST
-*   3400    21    full   anod    0     short    abort at 3455 in GAP
-*   3760    21    full   cath    0     short    abort at 3845 in SECOND
-*   4150    21    full   anod    0     short    abort at 4400 in DISCH (no effect)
-*   4570    42    full   cath    0     short    reset from 4610 to 4615 in FIRST
-*   5620    63    full   cath    0     short    code 42, anodic first, default counts written at 5660
-*   6060    42    full   anod    0     default  the settings written at 5660
+*   3010    63    full   cath    0     short    settle from reset
+*   3250    63    full   anod    1     short    no settle, TG held in idle, trig at 3400 ignored
+*   3470    21    low    cath    0     short
+*   3710    42    low    anod    0     short
+*   3950    21    full   cath    0     short    abort at 3960 in SETTLE
+*   4270    21    full   cath    0     short    abort at 4295 in FIRST
+*   4600    21    full   anod    0     short    abort at 4655 in GAP
+*   4960    21    full   cath    0     short    abort at 5045 in SECOND
+*   5350    21    full   anod    0     short    abort at 5500 in DISCH (no effect)
+*   5570    42    full   cath    0     short    reset from 5610 to 5615 in FIRST
+*   8620    63    full   cath    0     short    code 42, anodic first, default counts written at 8660
+*   8860    42    full   anod    0     default  the settings written at 8660
 * The aborted pulses leave 0.83, -1.67 and 0.83 nC on the double layer, which cancel. The reset
 * leaves 1.25 nC, which the last two pulses' residuals carry.
-VRST   rst_s   0      pwl(0 0 5u 0 5.005u {vcore} 4610u {vcore} 4610.005u 0 4615u 0 4615.005u {vcore})
+VRST   rst_s   0      pwl(0 0 5u 0 5.005u {vcore} 5610u {vcore} 5610.005u 0 5615u 0 5615.005u {vcore})
 VTRIG  trig_s  0      pwl(0 0
-+                         1010u 0 1010.005u {vcore} 1020u {vcore} 1020.005u 0
-+                         1450u 0 1450.005u {vcore} 1460u {vcore} 1460.005u 0
-+                         1600u 0 1600.005u {vcore} 1610u {vcore} 1610.005u 0
-+                         1870u 0 1870.005u {vcore} 1880u {vcore} 1880.005u 0
-+                         2310u 0 2310.005u {vcore} 2320u {vcore} 2320.005u 0
-+                         2750u 0 2750.005u {vcore} 2760u {vcore} 2760.005u 0
-+                         3070u 0 3070.005u {vcore} 3080u {vcore} 3080.005u 0
++                         3010u 0 3010.005u {vcore} 3020u {vcore} 3020.005u 0
++                         3250u 0 3250.005u {vcore} 3260u {vcore} 3260.005u 0
 +                         3400u 0 3400.005u {vcore} 3410u {vcore} 3410.005u 0
-+                         3760u 0 3760.005u {vcore} 3770u {vcore} 3770.005u 0
-+                         4150u 0 4150.005u {vcore} 4160u {vcore} 4160.005u 0
-+                         4570u 0 4570.005u {vcore} 4580u {vcore} 4580.005u 0
-+                         5620u 0 5620.005u {vcore} 5630u {vcore} 5630.005u 0
-+                         6060u 0 6060.005u {vcore} 6070u {vcore} 6070.005u 0)
++                         3470u 0 3470.005u {vcore} 3480u {vcore} 3480.005u 0
++                         3710u 0 3710.005u {vcore} 3720u {vcore} 3720.005u 0
++                         3950u 0 3950.005u {vcore} 3960u {vcore} 3960.005u 0
++                         4270u 0 4270.005u {vcore} 4280u {vcore} 4280.005u 0
++                         4600u 0 4600.005u {vcore} 4610u {vcore} 4610.005u 0
++                         4960u 0 4960.005u {vcore} 4970u {vcore} 4970.005u 0
++                         5350u 0 5350.005u {vcore} 5360u {vcore} 5360.005u 0
++                         5570u 0 5570.005u {vcore} 5580u {vcore} 5580.005u 0
++                         8620u 0 8620.005u {vcore} 8630u {vcore} 8630.005u 0
++                         8860u 0 8860.005u {vcore} 8870u {vcore} 8870.005u 0)
 VABORT abort_s 0      pwl(0 0
-+                         2760u 0 2760.005u {vcore} 2761u {vcore} 2761.005u 0
-+                         3095u 0 3095.005u {vcore} 3096u {vcore} 3096.005u 0
-+                         3455u 0 3455.005u {vcore} 3456u {vcore} 3456.005u 0
-+                         3845u 0 3845.005u {vcore} 3846u {vcore} 3846.005u 0
-+                         4400u 0 4400.005u {vcore} 4401u {vcore} 4401.005u 0)
-VCODEA codea_s 0      pwl(0 {vcore} 1865u {vcore} 1865.005u 0 2305u 0 2305.005u {vcore}
-+                         2745u {vcore} 2745.005u 0 4565u 0 4565.005u {vcore})
-VCODEB codeb_s 0      pwl(0 {vcore} 2305u {vcore} 2305.005u 0 2745u 0 2745.005u {vcore}
-+                         4565u {vcore} 4565.005u 0 5617u 0 5617.005u {vcore}
-+                         5660u {vcore} 5660.005u 0)
-VLOW   low_s   0      pwl(0 0 1865u 0 1865.005u {vcore} 2745u {vcore} 2745.005u 0)
-VANOD1 anod1_s 0      pwl(0 0 1445u 0 1445.005u {vcore} 1865u {vcore} 1865.005u 0
-+                         2305u 0 2305.005u {vcore} 2745u {vcore} 2745.005u 0
-+                         3398u 0 3398.005u {vcore} 3758u {vcore} 3758.005u 0
-+                         4148u 0 4148.005u {vcore} 4565u {vcore} 4565.005u 0
-+                         5660u 0 5660.005u {vcore})
-VHOLD  hold_s  0      pwl(0 0 1445u 0 1445.005u {vcore} 1865u {vcore} 1865.005u 0)
-VLONG  long_s  0      pwl(0 0 5660u 0 5660.005u {vcore})
-VSHORT short_s 0      pwl(0 {vcore} 5660u {vcore} 5660.005u 0)
++                         3960u 0 3960.005u {vcore} 3961u {vcore} 3961.005u 0
++                         4295u 0 4295.005u {vcore} 4296u {vcore} 4296.005u 0
++                         4655u 0 4655.005u {vcore} 4656u {vcore} 4656.005u 0
++                         5045u 0 5045.005u {vcore} 5046u {vcore} 5046.005u 0
++                         5500u 0 5500.005u {vcore} 5501u {vcore} 5501.005u 0)
+VCODEA codea_s 0      pwl(0 {vcore} 3465u {vcore} 3465.005u 0 3705u 0 3705.005u {vcore}
++                         3945u {vcore} 3945.005u 0 5565u 0 5565.005u {vcore})
+VCODEB codeb_s 0      pwl(0 {vcore} 3705u {vcore} 3705.005u 0 3945u 0 3945.005u {vcore}
++                         5565u {vcore} 5565.005u 0 8617u 0 8617.005u {vcore}
++                         8660u {vcore} 8660.005u 0)
+VLOW   low_s   0      pwl(0 0 3465u 0 3465.005u {vcore} 3945u {vcore} 3945.005u 0)
+VANOD1 anod1_s 0      pwl(0 0 3245u 0 3245.005u {vcore} 3465u {vcore} 3465.005u 0
++                         3705u 0 3705.005u {vcore} 3945u {vcore} 3945.005u 0
++                         4598u 0 4598.005u {vcore} 4958u {vcore} 4958.005u 0
++                         5348u 0 5348.005u {vcore} 5565u {vcore} 5565.005u 0
++                         8660u 0 8660.005u {vcore})
+VHOLD  hold_s  0      pwl(0 0 3245u 0 3245.005u {vcore} 3465u {vcore} 3465.005u 0)
+VLONG  long_s  0      pwl(0 0 8660u 0 8660.005u {vcore})
+VSHORT short_s 0      pwl(0 {vcore} 8660u {vcore} 8660.005u 0)
 RRST   rst_s   rst_a   1k
 RTRIG  trig_s  trig_a  1k
 RABORT abort_s abort_a 1k
@@ -108,7 +109,7 @@ AIN    [rst_a trig_a abort_a codea_a codeb_a low_a anod1_a hold_a long_a short_a
 * t_settle              300           20
 * t_phase               200           50
 * t_gap                 50            10
-* t_dis                 1000          300
+* t_dis                 1000          100
 ALO    lo  tie0
 AHI    hi  tie1
 .model tie0 d_pulldown
@@ -118,7 +119,7 @@ ASEQ   [clk rst_n trig abort anod1 hold
 +       lo lo long lo lo long short long hi lo lo
 +       lo lo lo long long short short long lo short lo
 +       lo lo lo lo lo long long short lo hi lo
-+       lo long hi long long hi lo hi short lo lo]
++       lo long long long hi hi lo long short lo lo]
 +      [q5 q4 q3 q2 q1 q0 qrng qcath qanod qdis qbusy] kapsi_seq
 .model kapsi_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/kapsi_seq.vvp"]
 
@@ -153,7 +154,7 @@ NDUT   vdd vss vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_
 save v(el) v(dl) v(ret) i(vdd) i(vsnk) v(cath) v(anod) v(dis) v(busy) v(clk_a) v(rst_a)
 +    v(trig_a) v(abort_a) v(codea_a) v(codeb_a) v(low_a) v(anod1_a) v(hold_a) v(long_a)
 +    v(short_a)
-tran 0.2u 7815u 0 0.2u
+tran 0.2u 10615u 0 0.2u
 * current into the channel, positive while it sinks (cathodic); phase current from the pins
 let i_el = (v(dl) - v(el)) / 10k
 let i_phase = i(vsnk) - i(vdd)

@@ -21,7 +21,7 @@ PERIOD = 1e-6
 LEAD = 0.1e-6             # host lines are read this long before each clock edge
 
 # count sets as wired in the deck: settle, phase, gap, discharge
-COUNTS = {"long": (300, 200, 50, 1000), "short": (20, 50, 10, 300)}
+COUNTS = {"long": (300, 200, 50, 1000), "short": (20, 50, 10, 100)}
 
 
 def clock_edges(time, clock, threshold):

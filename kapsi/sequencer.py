@@ -16,7 +16,8 @@ import numpy as np
 from kapsi import measure
 from kapsi.measure import MeasureError
 
-RESET_DIS = 1000              # discharge after reset, clock periods
+RESET_DIS = 1000              # discharge count after reset, clock periods
+PASSES = 3                    # the discharge runs this many times after an abort or reset
 RATIO = {False: 20, True: 5}  # output units of the full and the low range
 
 SETTLE = "SETTLE"
@@ -103,10 +104,10 @@ def plan_pulses(times, trig, abort, settings, resets):
             raise MeasureError(f"reset {fall:g}..{rise:g} s does not end after it starts")
         in_reset |= (times >= fall) & (times <= rise)
         release = int(np.searchsorted(times, rise, side="right"))
-        if release + RESET_DIS >= count:
+        if release + PASSES * RESET_DIS >= count:
             raise MeasureError(f"the record ends before the discharge of the reset at {fall:g} s")
         # a reset held from the record's start shows once the sequencer first runs
-        released.append((max(fall, float(times[0])), release + RESET_DIS))
+        released.append((max(fall, float(times[0])), release + PASSES * RESET_DIS))
 
     def edge(index, what):
         if index >= count:
@@ -154,7 +155,8 @@ def plan_pulses(times, trig, abort, settings, resets):
                     return name
             return ""
 
-        # the first abort in SETTLE to SECOND ends the pulse; one in DISCH does nothing
+        # the first abort in SETTLE to SECOND ends the pulse with the longer discharge; one in
+        # DISCH does nothing
         cut_at, cut = math.inf, ""
         aborts = []
         for k in sorted(abort_rises):
@@ -162,7 +164,7 @@ def plan_pulses(times, trig, abort, settings, resets):
                 aborts.append(state(k))
                 if state(k) != DISCH:
                     cut_at, cut = edge(k + 1, f"pulse {number}'s abort"), f"abort in {state(k)}"
-                    end = k + 1 + wanted.dis
+                    end = k + 1 + PASSES * wanted.dis
                     break
 
         # a reset before the pulse ends cuts it where it stands and restarts the discharge

@@ -65,7 +65,7 @@ def test_match_spans_refuses_a_reversed_span():
 # plan from host lines sampled at clock edges
 # ----------------------------------------------------------------------------
 
-SHORT = dict(settle=20, phase=50, gap=10, dis=300)
+SHORT = dict(settle=20, phase=50, gap=10, dis=100)
 LONG = dict(settle=300, phase=200, gap=50, dis=1000)
 
 
@@ -97,90 +97,92 @@ def edges_of(pulse):
 
 
 def test_plan_of_a_whole_pulse():
-    # reset released before edge 5: discharge to edge 1005; trig seen at edge 1010
-    plan = edge_plan(1500, [1010])
+    # reset released before edge 5: three passes of discharge to edge 3005; trig seen at 3010
+    plan = edge_plan(3500, [3010])
     (pulse,) = plan.pulses
-    assert plan.resets == [pytest.approx((0.25e-6, 1005.25e-6))]
+    assert plan.resets == [pytest.approx((0.25e-6, 3005.25e-6))]
     assert pulse.settled and not pulse.cut
-    assert edges_of(pulse) == [("cath", 1031, 1081, True), ("anod", 1091, 1141, True)]
-    assert round(pulse.end * 1e6 - 0.25) == 1441
+    assert edges_of(pulse) == [("cath", 3031, 3081, True), ("anod", 3091, 3141, True)]
+    assert round(pulse.end * 1e6 - 0.25) == 3241
     assert pulse.settings.coded_charge(5e-6, 1e-6) == pytest.approx(5e-9)
 
 
 def test_plan_skips_the_settle_for_the_same_code_and_ignores_a_trig_while_busy():
-    plan = edge_plan(2000, [1010, 1200, 1450], changes=[(1445, dict(anodic_first=True))])
+    plan = edge_plan(4000, [3010, 3200, 3450], changes=[(3445, dict(anodic_first=True))])
     first, second = plan.pulses
     assert plan.ignored_trigs == 1
     assert not second.settled
-    assert edges_of(second) == [("anod", 1451, 1501, True), ("cath", 1511, 1561, True)]
+    assert edges_of(second) == [("anod", 3451, 3501, True), ("cath", 3511, 3561, True)]
 
 
 @pytest.mark.parametrize("at, cut, phases", [
-    (1020, "abort in SETTLE", []),
-    (1050, "abort in FIRST", [("cath", 1031, 1051, False)]),
-    (1085, "abort in GAP", [("cath", 1031, 1081, True)]),
-    (1100, "abort in SECOND", [("cath", 1031, 1081, True), ("anod", 1091, 1101, False)]),
+    (3020, "abort in SETTLE", []),
+    (3050, "abort in FIRST", [("cath", 3031, 3051, False)]),
+    (3080, "abort in FIRST", [("cath", 3031, 3081, True)]),
+    (3085, "abort in GAP", [("cath", 3031, 3081, True)]),
+    (3100, "abort in SECOND", [("cath", 3031, 3081, True), ("anod", 3091, 3101, False)]),
 ])
 def test_plan_of_an_abort_in_each_state(at, cut, phases):
-    plan = edge_plan(1500, [1010], aborts=[at])
+    plan = edge_plan(3500, [3010], aborts=[at])
     (pulse,) = plan.pulses
     assert pulse.cut == cut
     assert edges_of(pulse) == phases
     assert round(pulse.dis_start * 1e6 - 0.25) == at + 1
-    assert round(pulse.end * 1e6 - 0.25) == at + 301
+    # three passes of the discharge count
+    assert round(pulse.end * 1e6 - 0.25) == at + 1 + 3 * 100
 
 
 def test_plan_of_an_abort_in_the_discharge_changes_nothing():
-    (pulse,) = edge_plan(1500, [1010], aborts=[1200]).pulses
+    (pulse,) = edge_plan(3500, [3010], aborts=[3200]).pulses
     assert pulse.cut == "" and pulse.aborts == ["DISCH"]
-    assert round(pulse.end * 1e6 - 0.25) == 1441
+    assert round(pulse.end * 1e6 - 0.25) == 3241
 
 
 def test_plan_of_a_reset_in_a_phase():
-    # reset from 1050 to 1055 us: phase cut at 1050 us, discharge to edge 1055 + 1000; the
-    # trig at 1500 is ignored and the one at 2100 settles again
-    plan = edge_plan(2600, [1010, 1500, 2100], resets=[(-1.0, 5.0), (1050.0, 1055.0)])
+    # reset from 3050 to 3055 us: phase cut at 3050 us, discharge to edge 3055 + 3 x 1000; the
+    # trig at 3500 is ignored and the one at 6100 settles again
+    plan = edge_plan(6600, [3010, 3500, 6100], resets=[(-1.0, 5.0), (3050.0, 3055.0)])
     first, second = plan.pulses
     assert first.cut == "reset in FIRST"
-    assert [(p.polarity, p.stop) for p in first.phases] == [("cath", pytest.approx(1050e-6))]
-    assert round(first.end * 1e6 - 0.25) == 2055
+    assert [(p.polarity, p.stop) for p in first.phases] == [("cath", pytest.approx(3050e-6))]
+    assert round(first.end * 1e6 - 0.25) == 6055
     assert plan.ignored_trigs == 1
     assert second.settled
 
 
 def test_plan_keeps_settings_written_while_busy_for_the_next_pulse():
-    changes = [(1050, dict(code=42, anodic_first=True, **LONG))]
-    first, second = edge_plan(3500, [1010, 1450], changes=changes).pulses
+    changes = [(3050, dict(code=42, anodic_first=True, **LONG))]
+    first, second = edge_plan(5500, [3010, 3450], changes=changes).pulses
     assert first.settings.code == 63 and not first.settings.anodic_first
-    assert edges_of(first) == [("cath", 1031, 1081, True), ("anod", 1091, 1141, True)]
+    assert edges_of(first) == [("cath", 3031, 3081, True), ("anod", 3091, 3141, True)]
     assert {"code", "anodic_first", "settle", "phase", "gap", "dis"} <= set(first.written)
     assert second.settings.code == 42 and second.settled
-    assert edges_of(second) == [("anod", 1751, 1951, True), ("cath", 2001, 2201, True)]
+    assert edges_of(second) == [("anod", 3751, 3951, True), ("cath", 4001, 4201, True)]
     assert not second.written
 
 
 def test_plan_needs_the_whole_pulse_in_the_record():
     with pytest.raises(MeasureError):
-        edge_plan(1300, [1010])
+        edge_plan(3200, [3010])
 
 
 # ----------------------------------------------------------------------------
 # records as the deck writes them
 # ----------------------------------------------------------------------------
-# Two pulses after a reset released at 5 us: trig at 1010 us, code 63, full range, cathodic
-# first; trig at 1450 us, code 21, low range, anodic first. Short counts in both.
+# Two pulses after a reset released at 5 us: trig at 3010 us, code 63, full range, cathodic
+# first; trig at 3450 us, code 21, low range, anodic first. Short counts in both.
 
-HOST = {"rst": [(0, 0), (5, 1)], "trig": [(0, 0), (1010, 1), (1020, 0), (1450, 1), (1460, 0)],
-        "abort": [(0, 0)], "codea": [(0, 1), (1445, 0)], "codeb": [(0, 1)],
-        "low": [(0, 0), (1445, 1)], "anod1": [(0, 0), (1445, 1)], "hold": [(0, 0)],
+HOST = {"rst": [(0, 0), (5, 1)], "trig": [(0, 0), (3010, 1), (3020, 0), (3450, 1), (3460, 0)],
+        "abort": [(0, 0)], "codea": [(0, 1), (3445, 0)], "codeb": [(0, 1)],
+        "low": [(0, 0), (3445, 1)], "anod1": [(0, 0), (3445, 1)], "hold": [(0, 0)],
         "long": [(0, 0)], "short": [(0, 1)]}
-PHASES = [("cath", 1031.25, 1081.25, FULL), ("anod", 1091.25, 1141.25, FULL),
-          ("anod", 1471.25, 1521.25, LOW21), ("cath", 1531.25, 1581.25, LOW21)]
-GATE = [(0.25, 1011.25), (1141.25, 1441.25), (1581.25, 1881.25)]
-BUSY = [(0.25, 1005.25), (1011.25, 1441.25), (1451.25, 1881.25)]
+PHASES = [("cath", 3031.25, 3081.25, FULL), ("anod", 3091.25, 3141.25, FULL),
+          ("anod", 3471.25, 3521.25, LOW21), ("cath", 3531.25, 3581.25, LOW21)]
+GATE = [(0.25, 3011.25), (3141.25, 3241.25), (3581.25, 3681.25)]
+BUSY = [(0.25, 3005.25), (3011.25, 3241.25), (3451.25, 3681.25)]
 
 
-def write_record(folder, stop=1890.0, host=None, phases=None, gate=None, busy=None,
+def write_record(folder, stop=3690.0, host=None, phases=None, gate=None, busy=None,
                  residuals=(0.5e-3, -0.7e-3), scale=(1.0, 1.0, 1.0, 1.0)):
     """seq_model.txt as the deck writes it (one scale column), on a 0.05 us grid."""
     host = {**HOST, **(host or {})}
@@ -206,8 +208,8 @@ def write_record(folder, stop=1890.0, host=None, phases=None, gate=None, busy=No
         i_el[inside] = factor * current * (1 if polarity == "cath" else -1)
         columns[polarity].append((rise, fall))
     v_dl = np.zeros(index.size)
-    v_dl[index >= round(1400 / STEP)] = residuals[0]
-    v_dl[index >= round(1850 / STEP)] = residuals[1]
+    v_dl[index >= round(3200 / STEP)] = residuals[0]
+    v_dl[index >= round(3650 / STEP)] = residuals[1]
     clock = np.where((index % 20 >= 5) & (index % 20 < 15), VCORE, 0.0)
     values = {"i_el": i_el, "i_phase": np.abs(i_el), "v_dl": v_dl,
               "cath": spans(columns["cath"]), "anod": spans(columns["anod"]),
@@ -236,7 +238,7 @@ def test_record_known_answer(tmp_path):
 
 
 def test_record_with_a_swapped_phase_order_fails(tmp_path):
-    swapped = PHASES[:2] + [("cath", 1471.25, 1521.25, LOW21), ("anod", 1531.25, 1581.25, LOW21)]
+    swapped = PHASES[:2] + [("cath", 3471.25, 3521.25, LOW21), ("anod", 3531.25, 3581.25, LOW21)]
     write_record(tmp_path, phases=swapped)
     report, figures = checked(tmp_path)
     assert any("pulse 2" in line and "phases cath, anod; expected anod, cath" in line
@@ -253,20 +255,21 @@ def test_record_with_a_doubled_lsb_fails(tmp_path):
 
 
 def test_record_with_a_phase_one_period_long_fails(tmp_path):
-    longer = [("cath", 1031.25, 1082.25, FULL)] + PHASES[1:]
+    longer = [("cath", 3031.25, 3082.25, FULL)] + PHASES[1:]
     write_record(tmp_path, phases=longer)
     report, _ = checked(tmp_path)
-    assert any("cath on 1031.25..1082.25 us (51.00 us)" in line for line in report.failures)
+    assert any("cath on 3031.25..3082.25 us (51.00 us)" in line for line in report.failures)
 
 
-ABORT_GAP = {"abort": [(0, 0), (1085, 1), (1086, 0)]}
+ABORT_GAP = {"abort": [(0, 0), (3085, 1), (3086, 0)]}
 
 
 def test_record_of_an_abort_in_the_gap(tmp_path):
-    # the anodic phase never comes, the gate is on from the edge after the abort for 300 us
+    # the anodic phase never comes, the gate is on from the edge after the abort for three
+    # passes of 100 us
     write_record(tmp_path, host=ABORT_GAP, phases=PHASES[:1] + PHASES[2:],
-                 gate=[(0.25, 1011.25), (1086.25, 1386.25), (1581.25, 1881.25)],
-                 busy=[(0.25, 1005.25), (1011.25, 1386.25), (1451.25, 1881.25)])
+                 gate=[(0.25, 3011.25), (3086.25, 3386.25), (3581.25, 3681.25)],
+                 busy=[(0.25, 3005.25), (3011.25, 3386.25), (3451.25, 3681.25)])
     report, figures = checked(tmp_path)
     assert report.failures == []
     assert figures["cut_pulses"] == 1
@@ -278,7 +281,7 @@ def test_record_that_delivers_the_rest_of_an_aborted_pulse_fails(tmp_path):
     text = "\n".join(report.failures)
     assert "abort in GAP): phases cath, anod; expected cath" in text
     assert "phase current outside its phases" in text
-    assert "discharge gate expected on 1086.25..1386.25 us" in text
+    assert "discharge gate expected on 3086.25..3386.25 us" in text
 
 
 @pytest.mark.parametrize("residuals", [(3e-3, -12e-3), (-12e-3, 3e-3)])
@@ -332,7 +335,7 @@ def test_truncated_or_nan_record_fails(tmp_path):
 
 
 def test_record_that_ends_early_fails(tmp_path):
-    write_record(tmp_path, stop=1700.0)
+    write_record(tmp_path, stop=3600.0)
     with pytest.raises(MeasureError, match="record ends"):
         post().read_run(tmp_path)
 
@@ -360,7 +363,7 @@ def test_run_without_the_bench_cases_fails(tmp_path):
 
 
 def test_code_zero_pulse_cannot_be_checked(tmp_path):
-    write_record(tmp_path, host={"codea": [(0, 0)], "codeb": [(0, 0), (1445, 1)]})
+    write_record(tmp_path, host={"codea": [(0, 0)], "codeb": [(0, 0), (3445, 1)]})
     plan, run = post().read_run(tmp_path)
     with pytest.raises(MeasureError, match="code 0"):
         sequencer.check_run(plan, run)
