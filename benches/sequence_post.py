@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# sequence_post.py   abort residual, low-code phase charge and response
+# sequence_post.py   abort residuals, low-code phase charge and response
 # ----------------------------------------------------------------------------
 """Reads sequence.txt from $SIGNOFF_DIR (or the folder given) and prints the sequence figures."""
 
@@ -17,15 +17,21 @@ from kapsi.measure import MeasureError  # noqa: E402
 CODE = 1
 FULL_SCALE = 100e-6
 PHASE = 200e-6
-CUT = 100e-6          # the aborted phase runs this long
+CUT = 100e-6          # the phase aborted mid-way runs this long
+LENGTH_TOL = 0.1e-6   # a phase's length against its count (edges marked in the deck)
+ABORT_DIS = 3000e-6   # discharge after an abort: three passes of t_dis
+GAP = 50e-6
 OPENED = 10e-6        # residual is read this long after the TG opens
 SPAN = 150e-6         # settled current: the last part of each full phase
 BAND = 0.01           # settling band about the settled current
 
 # Charge after the phase ends, for the current's fall (a few ns). Kept short because the TG
-# closes as the anodic phase ends and returns the abort's residual through the electrode at
-# about 1 uA: 10 us of it would add 3 % to the code-1 anodic charge.
+# closes as an aborted phase ends and returns its charge through the electrode at about 2 uA.
 TAIL = 1e-6
+
+# the aborted cases in the order run: figure name, phase length, where the abort falls
+ABORTS = [("abort", CUT, "phase"), ("abort_phase_end", PHASE, "phase end"),
+          ("abort_gap", PHASE, "gap")]
 
 
 def windows(time, level, threshold, count, name):
@@ -46,33 +52,59 @@ def response(time, current, start, stop):
             measure.settling_time(time, current, start, stop, settled, BAND))
 
 
+def aborted(data, logic, phase, until, length, where, name):
+    """Charge of an aborted pulse's phase and the residual after its discharge.
+
+    The gate must close at the phase's end (an abort in the phase or at its last edge) or
+    within the gap, stay on for the abort's discharge, and open once before `until`; the
+    double layer must not be emptied before the residual is read."""
+    time = data["time"]
+    start, stop = phase
+    if not abs((stop - start) - length) < LENGTH_TOL:
+        raise MeasureError(f"{name}: phase ran {(stop - start) * 1e6:.2f} us, not "
+                           f"{length * 1e6:.0f} us")
+    dis = [(rise, fall) for rise, fall in measure.spans(time, data["dis"], logic)
+           if stop - 1e-6 < rise < until]
+    if len(dis) != 1:
+        raise MeasureError(f"{name}: expected one discharge before the next case, saw {len(dis)}")
+    closed, opened = dis[0]
+    if where == "gap":
+        if not stop + 1e-6 < closed < stop + GAP:
+            raise MeasureError(f"{name}: discharge starts {(closed - stop) * 1e6:.2f} us after "
+                               f"the phase, not within the gap")
+    elif not closed < stop + 1e-6:
+        raise MeasureError(f"{name}: discharge starts {(closed - stop) * 1e6:.2f} us after the "
+                           f"phase, not at its end")
+    if not abs((opened - closed) - ABORT_DIS) < LENGTH_TOL:
+        raise MeasureError(f"{name}: discharge lasted {(opened - closed) * 1e6:.2f} us, not "
+                           f"{ABORT_DIS * 1e6:.0f} us")
+    read = opened + OPENED
+    if not read < until:
+        raise MeasureError(f"{name}: the next case starts before the residual is read")
+    inside = (time >= start) & (time <= read)
+    if np.any(np.abs(data["erase"][inside]) > 1e-6):
+        raise MeasureError(f"{name}: the double layer was emptied before the residual was read")
+    v_res = measure.value_at(time, data["v_el"] - data["v_ret"], read)
+    return measure.integrate(time, data["i_el"], start, stop + TAIL), abs(v_res)
+
+
 def main(folder):
     data = measure.read_wrdata(Path(folder) / "sequence.txt",
-                               ["i_el", "v_el", "v_ret", "cath", "anod", "dis"])
+                               ["i_el", "v_el", "v_ret", "cath", "anod", "dis", "erase"])
     time = data["time"]
     logic = 0.5 * float(np.max(data["cath"]))
     if not logic > 0.3:
         raise MeasureError("cathodic phase never asserted")
 
-    # the aborted phase, then the code-1 pulse
-    cut, cath = windows(time, data["cath"], logic, 2, "cath")
+    # the three aborted phases, then the code-1 pulse
+    *cuts, cath = windows(time, data["cath"], logic, 4, "cath")
     (anod,) = windows(time, data["anod"], logic, 1, "anod")
-    if not abs((cut[1] - cut[0]) - CUT) < 2e-6:
-        raise MeasureError(f"aborted phase ran {(cut[1] - cut[0]) * 1e6:.1f} us, not "
-                           f"{CUT * 1e6:.0f} us")
-    if not cut[1] < cath[0] < cath[1] < anod[0]:
-        raise MeasureError("phases out of order: an anodic phase followed the abort")
+    if not cuts[-1][1] < cath[0] < cath[1] < anod[0]:
+        raise MeasureError("phases out of order: an anodic phase followed an abort")
 
-    # residual when the TG opens after the abort's discharge
-    _, dis_falls = measure.edges(time, data["dis"], logic)
-    opened = [fall for fall in dis_falls if cut[1] < fall < cath[0]]
-    if len(opened) != 1:
-        raise MeasureError(f"expected the TG to open once between the abort and the next "
-                           f"pulse, saw {len(opened)}")
-    if not opened[0] + OPENED < cath[0]:
-        raise MeasureError("the next phase starts before the residual is read")
-    v_res = measure.value_at(time, data["v_el"] - data["v_ret"], opened[0] + OPENED)
-    q_cut = measure.integrate(time, data["i_el"], cut[0], cut[1] + TAIL)
+    figures = {}
+    for (name, length, where), phase, after in zip(ABORTS, cuts, cuts[1:] + [cath]):
+        figures[name] = aborted(data, logic, phase, after[0], length, where, name)
 
     target = CODE / 63 * FULL_SCALE * PHASE
     q_cath = measure.integrate(time, data["i_el"], cath[0], cath[1] + TAIL)
@@ -82,8 +114,9 @@ def main(folder):
     over_cath, settle_cath = response(time, data["i_el"], *cath)
     over_anod, settle_anod = response(time, -data["i_el"], *anod)
 
-    print(f"q_abort_nc = {q_cut * 1e9:.4f}")
-    print(f"vres_abort_mv = {abs(v_res) * 1e3:.4f}")
+    for name, (charge, residual) in figures.items():
+        print(f"q_{name}_nc = {charge * 1e9:.4f}")
+        print(f"vres_{name}_mv = {residual * 1e3:.4f}")
     print(f"q_cath_pc = {q_cath * 1e12:.3f}")
     print(f"q_anod_pc = {q_anod * 1e12:.3f}")
     print(f"q_err_cath_pct = {err_cath:.4f}")
