@@ -411,8 +411,19 @@ because the reference gates are charged by I_DAC alone.
 | discharge | t_dis | dis |
 | idle | until the next trig | dis if dis_hold was set |
 
-Reset and abort both go to the discharge, which after reset lasts 1000 counts and is followed
-by idle with the discharge gate on. An abort never delivers the rest of the pulse.
+Reset and abort both go to the discharge, and an abort never delivers the rest of the pulse.
+After an abort or reset the discharge runs three times (parameter ABORT_PASSES): 3 x t_dis after
+an abort, and 3 x DEFAULT_DIS after reset, whose idle then keeps the discharge gate on. A pulse
+that ends normally discharges once, and an abort in the discharge changes nothing. An abort at
+the end of the first phase or in the gap leaves the whole first phase on the electrode, where a
+single 1 ms pass would leave about 18 mV. The residuals after three passes of 1 ms are listed
+in the table below (sequence bench, tt, code 63, 200 us phases, hand run on 25627e0).
+
+| abort | electrode from the return when the gate opens |
+|---|---|
+| 100 us into the cathodic phase | 7.50 mV |
+| at the last clock edge of the cathodic phase | 14.99 mV |
+| 25 us into the gap | 14.99 mV |
 
 ### 6.3 Settings
 
@@ -424,7 +435,7 @@ the table below.
 | DEFAULT_SETTLE | 300 us | settle on a code or range change |
 | DEFAULT_PHASE | 200 us | each phase |
 | DEFAULT_GAP | 50 us | gap |
-| DEFAULT_DIS | 1000 us | discharge |
+| DEFAULT_DIS | 1000 us | discharge, and each pass of the discharge after reset |
 | COUNT_BITS | 11 | counts of 1 to 2047 us |
 | MAX_PHASE | 1000 us | the longest phase; a larger t_phase is taken as this |
 
