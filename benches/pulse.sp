@@ -11,9 +11,9 @@
 * none. The range change before the low-range pulse moves no reference level, only the range
 * switches' charge, so its settle is 50 us: a hand-run deck read the same low-range peaks
 * (within 0.02 %) and phase charges after 50 and 300 us at ff_hot. Its discharge is not run.
-* The sequencer is its bench build (Makefile), whose discharge out of reset is 10 cycles: the
-* double layer starts discharged, and the 1 ms reset discharge is the sequencer's own benches'
-* case. The long pulse's 1 ms discharge is the residual row's case. The short gaps and discharge leave the 10 us after each phase
+* The sequencer is its bench build (Makefile), whose discharge out of reset is three passes of
+* 10 cycles: the double layer starts discharged, and the 3 ms reset discharge is the sequencer's
+* own benches' case. The long pulse's 1 ms discharge is the residual row's case. The short gaps and discharge leave the 10 us after each phase
 * that its charge is integrated over.
 
 * supplies and return
@@ -81,8 +81,8 @@ VTG6   tg6     0      pulse(0 1 2141.4u 2n 2n 3n 10n 30)
 RTG6   tg6     0      1meg
 
 * reset, triggers and settings (vcore domain) through real source impedance. The sequencer
-* leaves reset through its 10-cycle discharge by 31 us; the first trig comes 50 us after it,
-* which leaves the idle supply at code 0 a window before the settle, and each later
+* leaves reset through its 30-cycle discharge by 51 us; the first trig comes at 80 us, which
+* leaves the supply at code 0 (TG on) a window before the settle, and each later
 * trig comes after the pulse before it has ended its discharge. long selects the long pulse's
 * counts and short the short pulses', both latched at each trig; low selects the low range
 * and its short settle, full the first settle.

@@ -98,8 +98,8 @@ def main(folder):
     sup_cath = measure.mean_over(time, data["i_dd"], cath[0] + SETTLED, cath[1])
     sup_anod = measure.mean_over(time, data["i_dd"] + i_el, anod[0] + SETTLED, anod[1])
 
-    # idle supply: code 0 in idle before the first trig (the trig comes 301 us before the first
-    # phase, the reset discharge ends 350 us before it), and code 63 held in the discharge after
+    # idle supply: code 0 with the TG on before the first trig (the trig comes 301 us before the
+    # first phase, the run starts 381 us before it), and code 63 held in the discharge after
     # the long pulse (the TG's current comes from the return, not from VDD)
     first = short[0][0]
     idle_code0 = measure.mean_over(time, data["i_dd"], first - 340e-6, first - 305e-6)
