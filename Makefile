@@ -66,14 +66,18 @@ JOBS    ?= $(shell nproc)
 CROSSINGS := x_ss_cold_bcs,x_ff_hot_3v0,x_ff_cold_3v0,x_ss_hot_3v6,x_ff_hot_wcs
 CROSS_AC_DC   := stab dnl
 CROSS_CHANNEL := fs comp tg bal step safety trip powerup pulse sequence
+# the vcore detector alone, 30 mismatch draws at its own crossing (slow, cold, 3.6 V)
+CROSS_DETECTOR := x_ss_cold_3v6
 crossings: $(SEQ_VVP) $(MODEL) $(LAYOUT)
 	mkdir -p build
 	-signoff sim crossings/kapsi_crossings.toml $(CROSS_AC_DC) --corner $(CROSSINGS) \
 	  --samples 0 -j $(JOBS) --out build/crossings_ac_dc > build/crossings_ac_dc.log 2>&1
 	-signoff sim crossings/kapsi_crossings.toml $(CROSS_CHANNEL) --corner $(CROSSINGS) \
 	  --samples 0 -j $(JOBS) --out build/crossings_channel > build/crossings_channel.log 2>&1
+	-signoff sim crossings/kapsi_crossings.toml detector --corner $(CROSS_DETECTOR) \
+	  --samples 30 -j $(JOBS) --out build/crossings_detector > build/crossings_detector.log 2>&1
 	$(PYTHON) tools/crossings_doc.py doc/crossings.md build/crossings_ac_dc.log \
-	  build/crossings_channel.log
+	  build/crossings_channel.log --mismatch build/crossings_detector.log
 
 # balance over 200 fixed-seed mismatch samples at typical, once outside CI
 balance-long: $(SEQ_VVP) $(MODEL) $(LAYOUT)

@@ -2,16 +2,26 @@
 * ----------------------------------------------------------------------------
 * trip.sp   detector trip, shifter floor, power-up and speed
 * ----------------------------------------------------------------------------
+* The detector's trips come from DC sweeps of vcore, down from the corner's vcore and back up
+* (two branches: the detector has hysteresis), at the corner's VDD and again at the other end
+* of the supply range (3.6 V for a corner at or below 3.3 V, 3.0 V above it), so that the slow
+* cold corner's run also gives the slow, cold, 3.6 V case. The shifter's floor is read in a
+* transient at the corner's VDD, from the falling trip down.
 
-.param tfloor = {41e-6 + (vcore - 0.3) * 1e-3}
+.param vstart = {vcore}
+.param tfloor = {42e-6 + (vstart - 0.4) * 1e-3}
 
 * ---- shifter under test ----------------------------------------------------
 * VDD rises with vcore at 0 (power-up), then vcore comes up and the input toggles at 1 MHz
-* (speed). From 41 us vcore falls at 1 mV/us to 0.3 V while the input changes every 2 us; the
-* floor is the lowest vcore at which the output still followed each change.
+* (speed). At 41 us vcore steps in 1 us to vstart (20 mV above the detector's falling trip,
+* set from the DC sweep), then falls at 1 mV/us to 0.4 V while the input changes every 2 us;
+* the floor is the lowest vcore at which the output still followed each change. Above the trip
+* the floor does not matter: a shifter that misses the first change leaves the floor at vcore
+* and the margin negative. The ramp ends at 0.4 V, below every floor met (0.57 V, ff_hot); a
+* floor below it would read as 0.4 V, a smaller margin than the true one.
 VDDL   vddl_s  0      pwl(0 0 10u {vdd})
 RDDL   vddl_s  vddl   1
-VCL    vcl_s   0      pwl(0 0 20u 0 21u {vcore} 41u {vcore} {tfloor} 0.3)
+VCL    vcl_s   0      pwl(0 0 20u 0 21u {vcore} 41u {vcore} 42u {vstart} {tfloor} 0.4)
 RCL    vcl_s   vcl    10
 
 * input: a core inverter on vcore with 1 ns input edges, through 2 kOhm
@@ -57,17 +67,44 @@ let idd = -i(vddc) * 1e6
 set ctl_idd = "$&idd"
 let vdd_nom = @vddc[dc]
 let vcore_nom = @vcc[dc]
+let vdd_alt = 3.6 - 0.6 * (vdd_nom gt 3.45)
+let vcc_top = vcore_nom + 0.2
 set vdd_nom = "$&vdd_nom"
 set vcore_nom = "$&vcore_nom"
+set vdd_alt = "$&vdd_alt"
+set vcc_top = "$&vcc_top"
 
-* trip with vcore falling
-dc vcc $vcore_nom 0.2 -1m
+* trips at the corner's VDD: ok falls with vcore falling (phases forced off) and rises with
+* vcore rising (released); each sweep starts where the detector's state is unique
+dc vcc $vcore_nom 0.5 -1m
 let ok_half = $vdd_nom / 2
-meas dc trip_v when v(xctl.ok)=$&ok_half fall=1
-set trip = "$&trip_v"
+meas dc fall_nom when v(xctl.ok)=$&ok_half fall=1
+set trip = "$&fall_nom"
+dc vcc 0.5 $vcc_top 1m
+let ok_half = $vdd_nom / 2
+meas dc rise_nom when v(xctl.ok)=$&ok_half rise=1
+set trip_rise = "$&rise_nom"
 
-* power-up, speed and floor of the shifter
-let t_end = 41e-6 + ($vcore_nom - 0.3) * 1e-3
+* the same at the other end of the supply range (interlock and bias together)
+alter vddc dc = $vdd_alt
+alter vddb dc = $vdd_alt
+dc vcc $vcore_nom 0.5 -1m
+let ok_half = $vdd_alt / 2
+meas dc fall_alt when v(xctl.ok)=$&ok_half fall=1
+set trip_alt = "$&fall_alt"
+dc vcc 0.5 $vcc_top 1m
+let ok_half = $vdd_alt / 2
+meas dc rise_alt when v(xctl.ok)=$&ok_half rise=1
+set trip_rise_alt = "$&rise_alt"
+alter vddc dc = $vdd_nom
+alter vddb dc = $vdd_nom
+
+* power-up, speed and floor of the shifter, the ramp from 20 mV above the falling trip
+let vstart = $trip + 0.02
+set vstart = "$&vstart"
+alterparam vstart = $vstart
+reset
+let t_end = 42e-6 + ($vstart - 0.4) * 1e-3
 save v(vcl) v(vddl) v(in) v(out)
 tran 0.1u $&t_end 0 100n
 let vdd_nom = $vdd_nom
@@ -107,11 +144,40 @@ while missed = 0
   end
   let k = k + 1
 end
+
+* margins: the lower trip above the floor, the highest trip below the corner's vcore
 let trip_v = $trip
-let margin_mv = 1000 * (trip_v - floor_v)
+let trip_rise_v = $trip_rise
+let trip_alt_v = $trip_alt
+let trip_rise_alt_v = $trip_rise_alt
+let trip_low = trip_v
+if trip_rise_v < trip_low
+  let trip_low = trip_rise_v
+end
+let trip_high = trip_v
+if trip_rise_v > trip_high
+  let trip_high = trip_rise_v
+end
+if trip_alt_v > trip_high
+  let trip_high = trip_alt_v
+end
+if trip_rise_alt_v > trip_high
+  let trip_high = trip_rise_alt_v
+end
+let margin_mv = 1000 * (trip_low - floor_v)
+let margin_vcore_mv = 1000 * (vcore_nom - trip_high)
+let hyst_mv = 1000 * (trip_rise_v - trip_v)
+let hyst_alt_mv = 1000 * (trip_rise_alt_v - trip_alt_v)
 echo "trip_v = $&trip_v"
+echo "trip_rise_v = $&trip_rise_v"
+echo "hyst_mv = $&hyst_mv"
+echo "vdd_alt = $vdd_alt"
+echo "trip_alt_v = $&trip_alt_v"
+echo "trip_rise_alt_v = $&trip_rise_alt_v"
+echo "hyst_alt_mv = $&hyst_alt_mv"
 echo "floor_v = $&floor_v"
 echo "margin_mv = $&margin_mv"
+echo "margin_vcore_mv = $&margin_vcore_mv"
 echo "ctl_idd_ua = $ctl_idd"
 echo "ls_powerup_mv = $powerup"
 echo "ls_delay_ns = $delay"

@@ -45,21 +45,32 @@ XIV1  e   y   vdd  vss  kapsi_ctl_inv                   $ restores a full-speed 
 .subckt kapsi_ctl vdd vss vcore vb en cath anod dis son son_b aon aon_b tg tg_b
 
 * vcore presence detector
-* Nine hv NMOS in series, gates on vcore, against a weak load: the same device kind as the
-* level shifters' pull-downs, so the trip follows their floor over the corners. ok falls at
-* vcore 0.81 V (ff_hot) to 0.93 V (ss_cold), 147 to 236 mV above the shifters' floor and
-* 148 mV or more below the corner's vcore (1.08 V at ss_cold) (trip bench, five corners); the
-* trip rises with VDD, to 0.95 V at ss, 3.6 V, 85 C (crossings). The load needs no bias.
-XMPU  vlow   vss    vdd  vdd  sg13_hv_pmos  w=0.5u  l=80u    $ 0.36 uA (ss_hot) to 0.80 uA (ff_cold), the detector's whole draw (trip bench)
-XMSA  vlow   vcore  vs1  vss  sg13_hv_nmos  w=0.5u  l=0.45u  $ hv NMOS at the shifters' pull-down length; nine in series make the detector the weaker contest
-XMSB  vs1    vcore  vs2  vss  sg13_hv_nmos  w=0.5u  l=0.45u
-XMSC  vs2    vcore  vs3  vss  sg13_hv_nmos  w=0.5u  l=0.45u
-XMSD  vs3    vcore  vs4  vss  sg13_hv_nmos  w=0.5u  l=0.45u
-XMSE  vs4    vcore  vs5  vss  sg13_hv_nmos  w=0.5u  l=0.45u
-XMSF  vs5    vcore  vs6  vss  sg13_hv_nmos  w=0.5u  l=0.45u
-XMSG  vs6    vcore  vs7  vss  sg13_hv_nmos  w=0.5u  l=0.45u
-XMSH  vs7    vcore  vs8  vss  sg13_hv_nmos  w=0.5u  l=0.45u
-XMSI  vs8    vcore  vss  vss  sg13_hv_nmos  w=0.5u  l=0.45u
+* Eighteen hv NMOS in series, gates on vcore, against a load copied from the bias (vb, the 1 uA
+* unit of kapsi_ctl_delay): the stack is the level shifters' pull-down device, and the load's
+* current does not rise with VDD, so the trip follows the shifters' NMOS floor over the corners
+* and not the supply. Once vcore is taken absent (vok low), XMPS adds XMPH's current to the
+* load, so vcore must come back about 30 mV above the level at which it tripped.
+XMPU  vlow   vb     vdd  vdd  sg13_hv_pmos  w=2u    l=9u     $ 0.46 uA, 2/9 of the 2u/4u unit's 1.04 uA; the detector's whole draw with vcore present; 4.5 mV*um/sqrt(18 um2) = 1.1 mV
+XMPH  vh     vb     vdd  vdd  sg13_hv_pmos  w=1u    l=16u    $ 0.13 uA more with vcore absent: the rising trip about 30 mV above the falling one; 1.1 mV as XMPU
+XMPS  vlow   vok    vh   vdd  sg13_hv_pmos  w=0.5u  l=2u     $ switch, on while vok is low; the long gate turns it on over some ns: at 0.45u the safety bench stopped at the trip (failure notes)
+XMSA  vlow   vcore  vs1  vss  sg13_hv_nmos  w=1u    l=0.45u  $ the shifters' pull-down device and length; 7 mV*um/sqrt(0.45 um2) = 10 mV each, about 2.5 mV for the 18 in series
+XMSB  vs1    vcore  vs2  vss  sg13_hv_nmos  w=1u    l=0.45u
+XMSC  vs2    vcore  vs3  vss  sg13_hv_nmos  w=1u    l=0.45u
+XMSD  vs3    vcore  vs4  vss  sg13_hv_nmos  w=1u    l=0.45u
+XMSE  vs4    vcore  vs5  vss  sg13_hv_nmos  w=1u    l=0.45u
+XMSF  vs5    vcore  vs6  vss  sg13_hv_nmos  w=1u    l=0.45u
+XMSG  vs6    vcore  vs7  vss  sg13_hv_nmos  w=1u    l=0.45u
+XMSH  vs7    vcore  vs8  vss  sg13_hv_nmos  w=1u    l=0.45u
+XMSI  vs8    vcore  vs9  vss  sg13_hv_nmos  w=1u    l=0.45u
+XMSJ  vs9    vcore  vs10 vss  sg13_hv_nmos  w=1u    l=0.45u
+XMSK  vs10   vcore  vs11 vss  sg13_hv_nmos  w=1u    l=0.45u
+XMSL  vs11   vcore  vs12 vss  sg13_hv_nmos  w=1u    l=0.45u
+XMSM  vs12   vcore  vs13 vss  sg13_hv_nmos  w=1u    l=0.45u
+XMSN  vs13   vcore  vs14 vss  sg13_hv_nmos  w=1u    l=0.45u
+XMSO  vs14   vcore  vs15 vss  sg13_hv_nmos  w=1u    l=0.45u
+XMSP  vs15   vcore  vs16 vss  sg13_hv_nmos  w=1u    l=0.45u
+XMSQ  vs16   vcore  vs17 vss  sg13_hv_nmos  w=1u    l=0.45u
+XMSR  vs17   vcore  vss  vss  sg13_hv_nmos  w=1u    l=0.45u
 XIV1  vlow   vok    vdd  vss  kapsi_ctl_inv
 
 * ok = en & vcore present

@@ -4,9 +4,12 @@
 # ----------------------------------------------------------------------------
 """Reads the logs of `make crossings` and writes their figures into doc/crossings.md, between
 the generated-section markers. Every bench line and every row line of the logs goes in,
-failures too; logs with no bench line for a crossing fail."""
+failures too; logs with no bench line for a crossing fail. The log given after --mismatch is
+the detector bench's mismatch draws at its own crossing: its figures come from each draw's
+run.log under the runs folder that the log names, as mean, sigma and mean -/+ 3 sigma."""
 
 import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -21,6 +24,17 @@ CROSSINGS = {
 }
 BENCH_LINE = re.compile(r"^(\w+) (x_\w+): (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), (.*)$")
+MISMATCH_LINE = re.compile(r"^(\w+) (x_\w+) mismatch: (.*)$")
+RUNS_LINE = re.compile(r"runs in (\S+)$")
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+# the detector's crossing (design review, finding R20) and the figures of its draws
+MISMATCH_CROSSING = ("x_ss_cold_3v6", "ss, 3.6 V, 0 C, passives wcs")
+MISMATCH_FIGURES = {
+    "trip_fall_v":     ("trip, vcore falling", "V"),
+    "trip_rise_v":     ("trip, vcore rising", "V"),
+    "hyst_mv":         ("hysteresis", "mV"),
+    "margin_vcore_mv": ("vcore above the higher trip", "mV"),
+}
 
 
 def read_logs(paths):
@@ -41,6 +55,59 @@ def read_logs(paths):
     return benches, rows
 
 
+def read_mismatch(path):
+    """The detector's bench line, row lines and the figures of every draw, from its log and the
+    run.log of each draw in the runs folder that the log names."""
+    name, label = MISMATCH_CROSSING
+    line, rows, runs = None, [], None
+    for text in Path(path).read_text().splitlines():
+        match = MISMATCH_LINE.match(text)
+        if match and match.group(2) == name:
+            line = (match.group(1), match.group(3))
+        match = ROW_LINE.match(text)
+        if match:
+            rows.append((match.group(1), match.group(2)))
+        match = RUNS_LINE.search(text)
+        if match:
+            runs = Path(match.group(1))
+    if line is None or runs is None:
+        raise SystemExit(f"{path}: no mismatch line or runs folder for {name}")
+    bench = line[0]
+    draws = sorted((runs / bench).glob(f"{name}_sample_*/run.log"))
+    if not draws:
+        raise SystemExit(f"{runs / bench}: no draws at {name}")
+    values = {figure: [] for figure in MISMATCH_FIGURES}
+    for draw in draws:
+        found = dict(m.groups() for m in map(FIGURE_LINE.match, draw.read_text().splitlines()) if m)
+        for figure in MISMATCH_FIGURES:
+            if figure in found:
+                values[figure].append(float(found[figure]))
+    return line, rows, len(draws), values
+
+
+def mismatch_section(mismatch, log_name):
+    (bench, text), rows, count, values = mismatch
+    name, label = MISMATCH_CROSSING
+    out = [f"### 3.7 {bench} bench, {count} mismatch draws at {label} (`{name}`)", "",
+           f"Figures of each draw's run, from the runs that `{log_name}` names; the bench line",
+           "and the row lines of that log follow the table. A draw that gave no value is",
+           "counted out in the draws column.", "",
+           "| figure | draws | mean | sigma | mean - 3 sigma | mean + 3 sigma | unit |",
+           "|---|---|---|---|---|---|---|"]
+    for figure, (words, unit) in MISMATCH_FIGURES.items():
+        xs = values[figure]
+        if len(xs) < 2:
+            out.append(f"| {words} | {len(xs)} of {count} | **did not run** | | | | {unit} |")
+            continue
+        mean, sigma = statistics.mean(xs), statistics.stdev(xs)
+        out.append(f"| {words} | {len(xs)} of {count} | {mean:.4g} | {sigma:.3g} | "
+                   f"{mean - 3 * sigma:.4g} | {mean + 3 * sigma:.4g} | {unit} |")
+    out += ["", f"Bench line: {figures_cell(text)}.", ""]
+    out += [f"- row {row}: {verdict.replace('|', '/')}" for row, verdict in rows]
+    out.append("")
+    return out
+
+
 def figures_cell(text):
     """'a=1, b=2' as 'a = 1, b = 2'; an error text is kept as it is."""
     if "=" not in text or "Error" in text or "error" in text:
@@ -48,7 +115,7 @@ def figures_cell(text):
     return ", ".join(item.replace("=", " = ") for item in text.split(", "))
 
 
-def section(benches, rows, log_names):
+def section(benches, rows, log_names, mismatch=None, mismatch_name=None):
     out = [BEGIN, "",
            f"Figures as printed in {log_names} by `make crossings`; this section is written",
            "by tools/crossings_doc.py and is not edited by hand.", ""]
@@ -63,22 +130,35 @@ def section(benches, rows, log_names):
             "Each row of the configuration, judged over the crossings only.", "",
             "| row | verdict |", "|---|---|"]
     out += [f"| {row} | {verdict.replace('|', '/')} |" for row, verdict in rows]
-    out += ["", END]
+    out.append("")
+    if mismatch is not None:
+        out += mismatch_section(mismatch, mismatch_name)
+    out += [END]
     return "\n".join(out)
 
 
-def main(doc, logs):
+def main(doc, logs, mismatch_log=None):
     benches, rows = read_logs(logs)
+    mismatch = read_mismatch(mismatch_log) if mismatch_log else None
     text = Path(doc).read_text()
     if BEGIN not in text or END not in text:
         raise SystemExit(f"{doc}: generated-section markers missing")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
     names = " and ".join(f"`{Path(log).name}`" for log in logs)
-    Path(doc).write_text(head + section(benches, rows, names) + tail)
+    mismatch_name = Path(mismatch_log).name if mismatch_log else None
+    Path(doc).write_text(head + section(benches, rows, names, mismatch, mismatch_name) + tail)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 3:
-        raise SystemExit("usage: crossings_doc.py DOC LOG [LOG ...]")
-    main(sys.argv[1], sys.argv[2:])
+    args = sys.argv[1:]
+    mismatch_log = None
+    if "--mismatch" in args:
+        at = args.index("--mismatch")
+        if at + 1 >= len(args):
+            raise SystemExit("--mismatch needs a log")
+        mismatch_log = args[at + 1]
+        del args[at:at + 2]
+    if len(args) < 2:
+        raise SystemExit("usage: crossings_doc.py DOC LOG [LOG ...] [--mismatch LOG]")
+    main(args[0], args[1:], mismatch_log)
