@@ -49,9 +49,14 @@ XIV1  e   y   vdd  vss  kapsi_ctl_inv                   $ restores a full-speed 
 * unit of kapsi_ctl_delay): the stack is the level shifters' pull-down device, and the load's
 * current does not rise with VDD, so the trip follows the shifters' NMOS floor over the corners
 * and not the supply. Once vcore is taken absent (vok low), XMPS adds XMPH's current to the
-* load, so vcore must come back about 30 mV above the level at which it tripped.
-XMPU  vlow   vb     vdd  vdd  sg13_hv_pmos  w=2u    l=9u     $ 0.46 uA, 2/9 of the 2u/4u unit's 1.04 uA; the detector's whole draw with vcore present; 4.5 mV*um/sqrt(18 um2) = 1.1 mV
-XMPH  vh     vb     vdd  vdd  sg13_hv_pmos  w=1u    l=16u    $ 0.13 uA more with vcore absent: the rising trip about 30 mV above the falling one; 1.1 mV as XMPU
+* load, so vcore must come back about 30 mV above the level at which it tripped. ok falls at
+* vcore 0.76 V (ff) to 0.92 V (ss) and rises 29 to 37 mV higher, each within 1 mV of that at
+* the other end of the supply range; the lower trip is 122.9 mV (ff_cold) or more above the
+* shifters' floor, the higher 127.5 mV (ss_hot) or more below the corner's vcore (trip bench,
+* five corners, on 181235b). At ss, 0 C, 3.6 V the rising trip's mean + 3 sigma over 30
+* mismatch draws is 0.956 V, 124 mV below vcore (detector bench at x_ss_cold_3v6, on 181235b).
+XMPU  vlow   vb     vdd  vdd  sg13_hv_pmos  w=2u    l=9u     $ 0.45 uA (trip bench), 2/9 of the 2u/4u unit's 1.04 uA; the detector's whole draw with vcore present; 4.5 mV*um/sqrt(18 um2) = 1.1 mV
+XMPH  vh     vb     vdd  vdd  sg13_hv_pmos  w=1u    l=16u    $ 0.13 uA more with vcore absent (hand run, five corners): the rising trip about 30 mV above the falling one; 1.1 mV as XMPU
 XMPS  vlow   vok    vh   vdd  sg13_hv_pmos  w=0.5u  l=2u     $ switch, on while vok is low; the long gate turns it on over some ns: at 0.45u the safety bench stopped at the trip (failure notes)
 XMSA  vlow   vcore  vs1  vss  sg13_hv_nmos  w=1u    l=0.45u  $ the shifters' pull-down device and length; 7 mV*um/sqrt(0.45 um2) = 10 mV each, about 2.5 mV for the 18 in series
 XMSB  vs1    vcore  vs2  vss  sg13_hv_nmos  w=1u    l=0.45u

@@ -12,8 +12,9 @@ vcore is at the low end of its range (1.08 V) at every crossing.
 The figures below come from the benches as they stood at that run, with the output stage on
 its schematic. Since then the dnl bench reads a settled transient staircase through the whole
 channel in place of a DC sweep, the safety, powerup and stab benches read shorter windows, the
-pulse and sequence benches carry the pad's 12 pF on el, and kapsi_ctl holds the discharge gate
-off for 0.3 us after a phase. The crossings have not been run again with these changes.
+pulse and sequence benches carry the pad's 12 pF on el, kapsi_ctl holds the discharge gate
+off for 0.3 us after a phase, and the vcore detector has hysteresis and a load fed from the
+bias (finding 7). The crossings have not been run again with these changes.
 
 The crossings are listed in the table below.
 
@@ -24,6 +25,10 @@ The crossings are listed in the table below.
 | `x_ff_cold_3v0` | ff | 3.0 V | 0 C | bcs | 1.08 V |
 | `x_ss_hot_3v6` | ss | 3.6 V | 85 C | wcs | 1.08 V |
 | `x_ff_hot_wcs` | ff | 3.6 V | 85 C | wcs | 1.08 V |
+
+A sixth crossing, `x_ss_cold_3v6` (ss, 3.6 V, 0 C, wcs, vcore 1.08 V), is the vcore
+detector's (design review, finding R20): `make crossings` runs only the detector bench there,
+over 30 mismatch draws, and writes their table as section 3.7.
 
 The benches and the blocks that they cover are listed in the table below.
 
@@ -65,6 +70,12 @@ figures are in section 3. The findings are listed below.
    margin above the floor is 147 mV, at `x_ss_cold_bcs` (trip bench).
 6. The code-1 phase after a change from code 63 is within 1.29 % of its charge at every
    crossing, worst at `x_ff_hot_wcs` (sequence bench); the abort leaves 9.08 to 9.12 mV.
+7. Since that run the vcore detector has hysteresis and a load copied from the bias (design
+   review, finding R20). Its crossing `x_ss_cold_3v6` ran alone, by the Makefile's detector
+   step on 181235b (detector bench, 30 mismatch draws): the falling trip's mean is 0.916 V,
+   sigma 3.5 mV; the rising trip's mean 0.946 V, sigma 3.6 mV, mean + 3 sigma 0.956 V, 124 mV
+   below vcore (the detector before read 1.000 V there, design review). Section 3 still holds
+   the run of 2026-12-23; section 3.7 comes with the next whole `make crossings`.
 
 ## 3. Figures
 

@@ -85,12 +85,14 @@ through level shifters; the VDD domain is the output stage's own.
 | anod | vcore | in | anodic phase request |
 | dis | vcore | in | discharge request; el is joined to ret while no phase is on |
 
-A phase starts only while its request is high, the other request is low, en is high, vcore
-is present and the phase watchdog has not tripped (section 6.4), so with both requests high
-neither phase runs. vcore counts as lost below the
-detector's trip (0.81 to 0.93 V over the corners). The discharge gate turns on no sooner than
-0.3 us after a phase ends, so that the charge of the pad's capacitance on el returns through the
-electrode.
+A phase starts only while its request is high, the other request is low, en is high, vcore is
+present and the phase watchdog has not tripped (section 6.4), so with both requests high
+neither phase runs. vcore counts as lost once it falls below the detector's trip (0.76 to 0.92
+V over the corners) and as present again once it rises 29 to 37 mV higher, at 3.0 and 3.6 V
+alike (trip bench, five corners, on 181235b); at ss, 0 C, 3.6 V the rising trip's mean + 3
+sigma over 30 mismatch draws is 0.956 V, 124 mV below vcore (detector bench, on 181235b). The
+discharge gate turns on no sooner than 0.3 us after a phase ends, so that the charge of the
+pad's capacitance on el returns through the electrode.
 
 ## 4. Electrical characteristics
 

@@ -567,3 +567,17 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
 - Fix: breakpoints about every 2.5 ns from 0.15 to 0.45 us after each phase's end, as the
   supply benches have at their events. The bench then ran at ff_cold, tt and ff_hot with the
   figures of the run before (signoff sim, pulse).
+
+## 70. The safety bench stopped where the detector with hysteresis tripped
+
+- What: with hysteresis added to the vcore detector (a PMOS switch, gate on vok, 0.5u/0.45u,
+  that adds a second load current once vcore is taken absent), the safety bench stopped
+  ("timestep too small", node vdd) as vok fell after vcore's step: at tt in the 0.70 V case
+  (9 ns after the step) and in the case 20 mV below the trip, at ss_cold in one case; the case
+  with vcore lost ran at tt.
+- Cause: the solver trap of note 16, at the detector's regenerative edge. A hand-run copy of
+  the 0.70 V case (tt) ran through with the switch removed, and with its gate 2 um or 4 um
+  long, which turns the added current on more slowly.
+- Fix: the switch's gate 2 um long; it carries only 0.13 uA, and the trips moved 1 mV at most.
+  The safety bench then ran at all five corners (safety, signoff sim, five corners), and the
+  powerup bench at tt and ss_cold.
