@@ -568,7 +568,7 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
   supply benches have at their events. The bench then ran at ff_cold, tt and ff_hot with the
   figures of the run before (signoff sim, pulse).
 
-## 70. The safety bench stopped where the detector with hysteresis tripped
+## 52. The safety bench stopped where the detector with hysteresis tripped
 
 - What: with hysteresis added to the vcore detector (a PMOS switch, gate on vok, 0.5u/0.45u,
   that adds a second load current once vcore is taken absent), the safety bench stopped
