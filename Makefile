@@ -66,7 +66,7 @@ demo: $(SEQ_VVP) $(MODEL) $(LAYOUT)
 JOBS    ?= $(shell nproc)
 CROSSINGS := x_ss_cold_bcs,x_ff_hot_3v0,x_ff_cold_3v0,x_ss_hot_3v6,x_ff_hot_wcs
 CROSS_AC_DC   := stab dnl
-CROSS_CHANNEL := fs comp tg bal step safety trip powerup pulse sequence
+CROSS_CHANNEL := fs comp tg bal step safety trip powerup guard pulse sequence
 # the vcore detector alone, 30 mismatch draws at its own crossing (slow, cold, 3.6 V)
 CROSS_DETECTOR := x_ss_cold_3v6
 crossings: $(SEQ_VVP) $(MODEL) $(LAYOUT)
