@@ -75,10 +75,12 @@ RTS5   ts5     0      1meg
 * through the detector's trip (timestep too small, node vdd); more iterations a step (itl4 100)
 * or a larger gmin stopped at the same instant (failure notes).
 .control
-* The operating point is the all-off state at VDD 0. A 0.1 us step ceiling: with 2 us the
-* step grew to 0.37 us after the code step and the next one never converged (failure notes).
+* The operating point is the all-off state at VDD 0. A 0.2 us step ceiling: with 2 us the
+* step grew to 0.37 us after the code step and the next one never converged (failure notes);
+* 0.1 us read the same currents within 0.02 nA at the five corners (hand runs with the KLU
+* solver) in 16 % more time.
 save v(el) v(ret) i(vsel) i(vsrt) v(xdut.tg) v(vdd)
-tran 1u 390u 0 0.1u
+tran 1u 390u 0 0.2u
 * output current: what enters el and does not leave by ret (the TG's own current cancels)
 let i_out = i(vsel) + i(vsrt)
 let i_abs = abs(i_out)

@@ -10,11 +10,12 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 
-# stock flow to a routed block
+# stock flow to a routed block, on one thread: it runs beside the sign-off's simulations, and
+# on one thread it took 249 CPU seconds against 273 on eight, with the same slack (hand runs)
 export KAPSI_ROOT="$root"
 export TMPDIR=/tmp
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
-  WORK_HOME="$work" NUM_CORES="$(nproc)" finish > flow.log 2>&1 || {
+  WORK_HOME="$work" NUM_CORES=1 finish > flow.log 2>&1 || {
   tail -40 flow.log
   echo "flow failed" >&2
   exit 1

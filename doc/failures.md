@@ -581,3 +581,18 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
 - Fix: the switch's gate 2 um long; it carries only 0.13 uA, and the trips moved 1 mV at most.
   The safety bench then ran at all five corners (safety, signoff sim, five corners), and the
   powerup bench at tt and ss_cold.
+
+## 53. Three solver stops on the merged drawing and detector
+
+- What: the clean-clone run of ea43cd6 (the common-centroid stage, the detector with
+  hysteresis and the three-pass abort discharge together) stopped three runs: the safety bench
+  at tt ("timestep too small", node vdd, 61 ns after vcore was lost), the model bench's block
+  deck at ss_cold (the low-range cathodic operating point: gmin and source stepping failed),
+  and the comp bench at ss_cold on the planted cascode fault's copy (its operating point), so
+  that fault was not judged. Every other run passed.
+- Cause: the solver traps of notes 16 and 40 to 42, moved by the new netlists; the safety
+  bench had run at all five corners with the detector on the earlier drawing.
+- Fix: every simulation on ngspice's KLU matrix solver (`options = "klu"` in the channel's
+  configuration). Hand-run copies of the three runs' folders all ran through with it, and the
+  fs bench at tt read every figure to the last digit as with the default solver, in 12 % less
+  CPU time.
