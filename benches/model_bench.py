@@ -228,7 +228,9 @@ def ngspice(work, deck, name):
         status = subprocess.run(["ngspice", "-b", name], cwd=work, stdout=out,
                                 stderr=subprocess.STDOUT).returncode
     text = log.read_text()
-    for bad in ("Error", "error:", "singular matrix", "Timestep too small", "doAnalyses"):
+    # a singular matrix is judged by solver_trouble below, which keeps KLU's warning only where
+    # completed gmin stepping follows it
+    for bad in ("Error", "error:", "Timestep too small", "doAnalyses"):
         if bad in text:
             fail(f"{name}: '{bad}' in {log.name}")
     if status != 0:

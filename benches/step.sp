@@ -47,6 +47,9 @@ XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_ch
 * 1 uF load, and with 100 pA the channel with its phase watchdog stopped at single edges (failure
 * notes). Currents read here are microamperes.
 * rshunt 1 TOhm at each node: the code-0 operating point went to NaN without it.
+* Sparse 1.3, not the configuration's KLU: with KLU the operating point at ss_cold found a
+* singular matrix at a gate node of the extracted stage and failed (failure note 54).
+.option sparse
 .control
 save v(el) v(el_s)
 tran 0.5u 1350u 0 0.5u

@@ -427,6 +427,10 @@ def settle_residue(time, value, start, stop, floor):
 # ngspice notes each way it tried to an operating point. The last Newton solve of gmin
 # stepping that completes is on the circuit itself, so those two notes are kept; any failed
 # stepping, the transient fallback, a step too small or any other warning or error is not.
+# The KLU solver warns of a singular matrix when its first factorization meets a node that
+# no device holds yet (an op-amp's tail at code 0); that warning is kept only where gmin
+# stepping starts on the next line and completes on the one after, which is where ngspice
+# takes it.
 
 SOLVER_NOTES = (
     "Note: No compatibility mode selected!",
@@ -434,6 +438,7 @@ SOLVER_NOTES = (
     "Note: Dynamic gmin stepping completed",
     "Note: Simulation executed from .control section",
 )
+KLU_SINGULAR = "Warning: singular matrix:"
 SOLVER_TROUBLE = ("note", "warning", "error", "fail", "transient op", "too small", "singular",
                   "trouble", "abort", "converge")
 
@@ -448,10 +453,14 @@ def solver_trouble(path):
     if not text.strip():
         raise MeasureError(f"{path}: empty log")
     trouble = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        plain = line.strip()
+    lines = [line.strip() for line in text.splitlines()]
+    for number, plain in enumerate(lines, start=1):
         if plain in SOLVER_NOTES:
             continue
+        if KLU_SINGULAR in plain:
+            after = [line for line in lines[number:number + 3] if line][:2]
+            if after == list(SOLVER_NOTES[1:3]):
+                continue
         if any(word in plain.lower() for word in SOLVER_TROUBLE):
             trouble.append(f"{path.name}:{number}: {plain}")
     return trouble

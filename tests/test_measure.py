@@ -412,6 +412,29 @@ def test_fallback_or_failure_in_log_is_trouble(tmp_path, line):
     assert len(trouble) == 1 and line in trouble[0]
 
 
+KLU_LOG = """Using KLU as Direct Linear Solver
+ Reference value :  0.00000e+00Warning: singular matrix:  check node xdut.xstg.xopp_tail
+
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+"""
+
+
+def test_klu_singular_warning_before_completed_gmin_stepping_is_kept(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(KLU_LOG)
+    assert measure.solver_trouble(path) == []
+
+
+@pytest.mark.parametrize("after", ["Warning: Dynamic gmin stepping failed",
+                                   "Note: Transient op started"])
+def test_klu_singular_warning_without_completed_gmin_stepping_is_trouble(tmp_path, after):
+    path = tmp_path / "run.log"
+    path.write_text(KLU_LOG.replace("Note: Dynamic gmin stepping completed", after))
+    trouble = measure.solver_trouble(path)
+    assert any("singular matrix" in line for line in trouble)
+
+
 def test_missing_or_empty_log_fails(tmp_path):
     with pytest.raises(MeasureError):
         measure.solver_trouble(tmp_path / "run.log")

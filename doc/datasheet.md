@@ -505,3 +505,21 @@ arithmetic with the low range's 1 % point of 254 mV (source, ss_hot).
 At ss_cold the full range's worse 1 % point is 38 mV lower, which allows 0.38 kOhm more. At
 3.6 V, VDD/2 is 0.30 V higher. The drops on R and C scale with the current, so a lower code fits
 a larger electrode; the 1 % point was swept at code 63 only.
+
+### 7.2 Limits of use
+
+Cases that no row covers are listed below, with what the design does in them.
+
+- Repeated aborts: each abort at the end of the first phase or in the gap leaves the whole
+  first phase's charge, and three passes of t_dis remove about a quarter of it (1 - e^(-3 ms /
+  10.6 ms) with 10 kOhm + 1 uF). A host that aborts every pulse there and triggers again at
+  once builds the electrode up towards about 60 mV after each discharge (computed with tau
+  10.4 to 10.6 ms, not simulated); it should hold the discharge gate on in idle (dis_hold) or
+  wait after an abort.
+- A short discharge: the discharge after an abort is three passes of t_dis, so a host that
+  sets t_dis below 1000 cycles gets a shorter one, and a larger residual than section 6.2
+  lists.
+- No bias current: the vcore detector's load is a copy of the bias (section 3), so with no
+  current into ibias the detector cannot report vcore lost. The DAC and the mirrors carry no
+  current then either, so the channel delivers none. What the discharge gate does with no
+  bias current was not simulated.

@@ -596,3 +596,17 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
   configuration). Hand-run copies of the three runs' folders all ran through with it, and the
   fs bench at tt read every figure to the last digit as with the default solver, in 12 % less
   CPU time.
+
+## 54. The step bench's operating point failed with KLU at ss_cold
+
+- What: in the clean-clone run of 6423013, the first on the KLU solver, the step bench's
+  operating point at ss_cold failed (KLU: "singular matrix" at a gate node of the extracted
+  stage, then gmin and source stepping and the transient fallback failed). In the same run the
+  model bench refused its block deck at every corner for KLU's "singular matrix" warning, which
+  completed gmin stepping followed each time.
+- Cause: KLU's first factorization meets nodes that no device holds at the starting point (an
+  op-amp's tail at code 0); the step bench's start at ss_cold did not recover from it.
+- Fix: the step bench selects Sparse 1.3 in its deck (`.option sparse`), with which it ran at
+  every corner before (hand-run copy of the ss_cold folder: it ran through). The model bench
+  keeps KLU's warning only where completed gmin stepping follows it on the next two lines
+  (`kapsi/measure.py`, with tests), as it keeps completed gmin stepping itself.
