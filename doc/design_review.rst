@@ -11,7 +11,9 @@ Unless the row says otherwise, a result comes from the clean-clone ``.ci/run`` o
 on 2026-12-24 (``signoff run signoff/kapsi.toml``, five corners, mismatch at tt with fixed
 seeds), with the output stage extracted from its layout (C only) and the other blocks on their
 schematics. The README's and the datasheet's tables come from a later run, the clean-clone
-``.ci/run`` of 8413eed, made after the phase watchdog and the model were added. Figures marked 08d7bcb come from the earlier clean-clone run with every block on its
+``.ci/run`` of 4e00c0c, made after the phase watchdog, the model, the common-centroid placement,
+the detector with hysteresis and the three-pass abort discharge were added; the results of R18
+to R20 name their runs. Figures marked 08d7bcb come from the earlier clean-clone run with every block on its
 schematic, and the crossings are the schematic run of ``make crossings`` recorded in the
 crossings document.
 
@@ -278,22 +280,42 @@ Every finding of the five rounds is listed once, in the order raised.
        pitch and the replicas at most 1.000 pitch in either axis. The stage's sign-off ended
        SIGNOFF PASS, with its planted fault caught. fs (tt) reads 100.23 / 100.25 uA and
        25.059 / 25.063 uA, as before. bal (tt, 30 samples) reads -1.245 to +1.381 % at 3 sigma
-       (low range -1.211 to +1.369 %). Mismatch has no gradient, so no simulation shows the
-       gain.
+       (low range -1.211 to +1.369 %). The clean-clone ``.ci/run`` of 4e00c0c (the stage as
+       drawn here, the new detector) reads -1.042 to +1.063 % over its 30 draws (low range
+       -1.167 to +1.174 %), and ``make balance-long`` is in the README. Mismatch has no
+       gradient, so no simulation shows the gain.
    * - R19
      - An abort in the gap (or at the end of the first phase) leaves almost the whole first
        phase on the double layer: 20.1 nC on 1 uF with tau about 10.6 ms leaves 18.3 mV after
        the 1 ms discharge (computed), 19.1 mV at +5 % full scale.
      - Medium: the residual margin is thin for one abort point.
-     - Not yet: abort cases at the end of the first phase and in the gap, with rows, and a
-       discharge after an abort long enough for every abort point.
-     - Sequence bench (to come); today ``abort_residual`` covers an abort 100 us into the phase.
-     - Not yet built; the abort 100 us into the phase reads 9.10 mV (tt).
+     - After an abort or a reset the sequencer runs its discharge three times (ABORT_PASSES):
+       3 x t_dis, 3 ms at the default, which leaves 15.1 mV from 20.1 nC and 15.9 mV at +5 %
+       full scale (computed). A pulse that ends normally still discharges once. The sequence
+       bench aborts at three points in one run: 100 us into the phase, at the phase's last
+       clock edge and 25 us into the gap, each with its row at tt.
+     - Sequence bench rows ``abort_residual``, ``abort_residual_phase_end`` and
+       ``abort_residual_gap`` (tt); the sequencer's bench and reset test (an abort and a reset
+       at eight points, the discharge's exact length); ``seq_model`` on the model.
+     - 7.50 mV, 14.99 mV and 14.99 mV against 20 mV; the sequencer's bench and reset test,
+       ``model_sequencer`` and the flow pass. Clean-clone ``.ci/run`` of 4e00c0c.
    * - R20
      - The vcore detector's trip rises with VDD and has no hysteresis: at ss, 0 C, 3.6 V its
        mean plus 3 sigma over 30 draws is 1.000 V, 80 mV below vcore (1.08 V).
      - Medium: a small vcore dip ends a phase at that crossing.
-     - Not yet: hysteresis from the detector's output and a load that makes the trip follow
-       the level shifters.
-     - Trip bench at the corners and at ss, 0 C, 3.6 V, with mismatch (to come).
-     - Not yet built; the trip bench's five corners read 0.81 to 0.93 V, at least 147 mV above the shifters' floor.
+     - The stack is 18 hv NMOS of the level shifters' pull-down length against a load copied
+       from the bias, whose current does not rise with VDD; once vcore is taken absent a
+       switch adds a second load current, so vcore must rise 29 to 37 mV above the falling
+       trip to be present again. The trip bench sweeps vcore down and up at the corner's VDD
+       and at the other end of the supply, so its ss_cold run is also ss, 0 C, 3.6 V; the
+       detector bench (kapsi_ctl alone) runs 30 draws at tt in CI and at ss, 0 C, 3.6 V in
+       ``make crossings``.
+     - Trip bench rows ``trip_level``, ``trip_rise_level``, ``trip_margin`` (above the
+       shifters' floor), ``trip_margin_vcore`` (below the corner's vcore, both edges and both
+       supply ends) and ``trip_hysteresis`` at the five corners; ``detector_margin_vcore``
+       (tt, 30 draws, 3 sigma); the safety and powerup rows.
+     - Falling trip 0.762 to 0.916 V, rising 0.792 to 0.953 V; at least 122.9 mV above the
+       shifters' floor (ff_cold) and 127.5 mV below vcore (ss_hot); at ss, 0 C, 3.6 V 0.915
+       and 0.945 V. Over 30 draws at tt the margin below vcore is 315 mV at mean - 3 sigma;
+       every safety row is met. Clean-clone ``.ci/run`` of 4e00c0c. At ss, 0 C, 3.6 V over 30
+       draws: see the crossings document.

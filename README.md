@@ -58,7 +58,7 @@ Miller capacitors beside the P rows and the spines on the right (`doc/layout.md`
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 8413eed
+All figures below come from one run of `.ci/run` on a clean clone of commit 4e00c0c
 (2026-12-24, empty HOME, 8 cores): `signoff run signoff/kapsi.toml` at the five corners tt
 (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, 0 and 85 C), ff_cold and ff_hot (3.6 V, 0 and 85 C),
 with mismatch runs at tt with fixed seeds. In every transistor figure of the tables the output
@@ -68,12 +68,12 @@ block is drawn, and the tables below say "kapsi_stage extracted". The `model` ro
 Verilog-A model against those transistors, and `model_sequencer` the sequencer on the model.
 The run ended **SIGNOFF PASS** for both configurations: every row is met but the stretch row
 balance_1pct, which gates nothing, and the pending list is empty. All four planted faults were
-caught: the sequencer's live order, a low-range sink unit on the wrong gate line, the sink's
-output cascode drawn a tenth as wide (which moves the model's fitted compliance), and the
-layout's dummy gate. `.ci/run` took 1,152 s (19.2 minutes) and 7,903 CPU seconds (7,829 s user
-+ 74 s sys); `signoff run signoff/kapsi.toml` took 1,110 s and 7,821 CPU seconds of it,
-kapsi_stage.toml 14 s and 53 CPU seconds. The clean-clone run of 83d0716, whose benches and
-cells are the same, read the same figures in 1,131 s and 7,482 CPU seconds.
+caught: the sequencer's live order and the sink's output cascode drawn a tenth as wide (which
+moves the model's fitted compliance) in the channel's configuration, and the layout's dummy gate
+and a low-range sink unit on the wrong gate line in the stage's. `.ci/run` took 1,016 s (16.9
+minutes) and 5,760 CPU seconds (5,683 s user + 77 s sys); `signoff run signoff/kapsi.toml` took
+961 s and 5,658 CPU seconds of it, kapsi_stage.toml 18 s and 63 CPU seconds. The simulations
+run on ngspice's KLU solver, but the step bench on Sparse 1.3 (failure notes 53 and 54).
 
 The rows of both configurations are listed below, as `make datasheet` writes them from that
 run; the datasheet (`doc/datasheet.md`) holds the same tables.
@@ -176,21 +176,23 @@ Figures that bind no row, from the same run unless named:
 - Phase start (pulse bench, code 63, 12 pF on el): the pulse bench carries the analog pad's
   capacitance on el (12 pF, the low end of the kit's analog pad), and with it the phase start
   peaks at 0.3 % (cathodic) and 1.1 % (anodic) at tt and at most 5.0 % (ff_hot). Settling to
-  1 % takes 0.46 us cathodic and 1.20 us anodic at tt, but 4.5 us (ss_cold) and 5.4 us (ff_hot)
-  cathodic, with 0.18 and 15.4 pC over the settled current: the tail of the reference's kick
+  1 % takes 0.46 us cathodic and 1.23 us anodic at tt, but 4.5 us (ss_cold) and 5.4 us (ff_hot)
+  cathodic, with 0.19 and 15.4 pC over the settled current: the tail of the reference's kick
   and of the step between the parked and the active op-amp level, on the cathodic side.
-- Code 1 right after code 63 (sequence bench, tt, 12 pF on el): peaks of 2.8 % and 5.1 %,
-  settling to 1 % in 24 and 15 us.
-- Supply current without a phase (pulse bench): 22.6 uA at code 0 and 42.5 uA with code 63
+- Code 1 right after code 63 (sequence bench, tt, 12 pF on el): peaks of 2.9 % and 5.4 %,
+  settling to 1 % in 24 and 15 us. The three aborts of the same run delivered 10.03, 20.05 and
+  20.05 nC before they stopped the phase.
+- Supply current without a phase (pulse bench): 22.5 uA at code 0 and 42.4 uA with code 63
   held at tt: the DAC, the 1:1 copy and both parking replicas carry I_DAC all the time.
 - Parked against active op-amp output (fs bench): within −34 to +25 mV in both ranges at every
   corner.
 - The dnl bench reads every code of both polarities at the end of a hold on a transient
   staircase; no point of the 20 draws came from a fallback of ngspice.
 - The 30 balance draws of this run are other draws than those of earlier runs: kapsi_ctl
-  gained devices (the discharge gate's wait), and every device after them in the netlist draws
-  another value from the same seed. Their sigma is 0.51 %, against 0.40 % for the 30 draws of
-  the clean-clone run of 7124077.
+  gained devices (the detector's stack and load), and the extracted stage's instances come in
+  another order, so every later device draws another value from the same seed. They read
+  -1.04 to +1.06 % at 3 sigma, against -1.52 to +1.52 % for the 30 draws of the clean-clone
+  run of 8413eed.
 - Balance over 200 fixed-seed draws (`make balance-long`, tt, commit 6132d15, whose bal bench
   and cells are those of 8413eed, **extracted** stage): mean +0.015 %, sigma 0.373 % (95 %
   interval 0.336 to 0.410 %), 3-sigma bounds -1.10 % and +1.13 %; low range sigma 0.382 %,
@@ -219,9 +221,10 @@ sequencer, and `signoff`):
 `.ci/run` installs what it uses (make, numpy, pytest, matplotlib), builds from source (the
 sequencer, the model and the stage's layout), runs `make test` and prints its own wall and CPU
 time.
-`make layout` draws the stage and prints its strap drops; `make layout-png` redraws
+`make layout` draws the stage and prints its strap drops and each matched pair's centroid
+offset, and writes no GDS when a strap or a pair misses its bound; `make layout-png` redraws
 `doc/kapsi_stage_layout.png`. Outside CI: `make crossings` (the crossings, every figure into
-`doc/crossings.md`), `make balance-long` (200 balance samples) and `make curves` (code 63
+`doc/crossings.md`, and 30 mismatch draws of the detector at ss, 0 C, 3.6 V), `make balance-long` (200 balance samples) and `make curves` (code 63
 current against the drop across the output at four corners, `doc/drop_curves.png`).
 `make datasheet RUN=build/signoff/kapsi RUN_NAME="..."` writes the results tables into this
 file and `doc/datasheet.md` and redraws the datasheet's pulse, DNL and balance plots from a
@@ -245,7 +248,8 @@ through the project's configuration `signoff/kapsi.toml` (kind models: benches, 
 project's own rows and the planted faults; kapsi_stage there has its layout key, so every bench
 simulates the extracted stage). A second configuration, `signoff/kapsi_stage.toml` (kind
 analog), judges the drawn stage alone: the kit's DRC deck, LVS, C-only extraction, the stage_fs
-rows and the planted layout fault. The last line of `signoff run` is its verdict, and only
+rows and two planted faults (the layout's dummy gate, and a low-range sink unit on the wrong
+gate line, which the stage alone reads in seconds). The last line of `signoff run` is its verdict, and only
 **SIGNOFF PASS** is signed off. In the run of the results above both configurations ended
 SIGNOFF PASS. Whatever is not met stands in `signoff/pending`, a row each, with its reason, and
 CI prints that list; it is empty today. The model bench (`benches/model_bench.py`) is a command
@@ -260,7 +264,7 @@ runs it beside the transistors.
 | `layout/kapsi_stage.py` | the output stage's layout (KLayout with the kit's PCells); `make layout` writes `build/layout/kapsi_stage.gds`, never committed |
 | `rtl/kapsi_seq.sv` | the sequencer (vcore domain), run inside the channel decks under ngspice's d_cosim with Icarus |
 | `model/kapsi_channel.va` | the channel's Verilog-A model (OpenVAF), with kapsi_channel's pins |
-| `benches/` | ngspice decks pulse, sequence, fs, comp, step, dnl, bal, stab, tg, safety, powerup, trip, guard, seq_model (the sequencer on the model), stage_fs (the stage alone) and drop (the datasheet's current against drop); their post scripts; `model_bench.py`, the model's command bench; `seq/` the sequencer's self-checking bench |
+| `benches/` | ngspice decks pulse, sequence, fs, comp, step, dnl, bal, stab, tg, safety, powerup, trip, detector (kapsi_ctl alone, for mismatch), guard, seq_model (the sequencer on the model), stage_fs (the stage alone) and drop (the datasheet's current against drop); their post scripts; `model_bench.py`, the model's command bench; `seq/` the sequencer's self-checking bench |
 | `crossings/` | the crossings' configuration for `make crossings` |
 | `curves/` | the datasheet curves' configuration for `make curves` (the drop bench), outside CI |
 | `flow/` | the stock OpenROAD flow for the sequencer and its STA script |
@@ -272,9 +276,7 @@ runs it beside the transistors.
 
 ## What is not built yet
 
-`signoff/pending` is empty: every row of the specification and of the project has its bench.
-Three findings of the review of the drawn stage are open (`doc/design_review.rst`, R18 to R20):
-a placement that is common-centroid for the ratios that set the balance, the residual after an
-abort at the end of the first phase or in the gap, and hysteresis for the vcore detector.
-`make crossings` has not been run since the stage was extracted, the model was added or the
-watchdog was added. The watchdog's limit has no mismatch run.
+`signoff/pending` is empty: every row of the specification and of the project has its bench,
+and every finding of the design review has its fix and its result (`doc/design_review.rst`).
+The phase watchdog's limit has no mismatch run. Cases that no row covers (repeated aborts, a
+short t_dis, no bias current) are in the datasheet, section 7.2.
