@@ -108,8 +108,9 @@ Every finding of the five rounds is listed once, in the order raised.
        held closed in idle by default.
      - sequencer bench (abort and reset in each state); sequence bench, row
        ``abort_residual`` (abort 100 us into a code-63 phase, tt).
-     - 9.10 mV after the discharge (tt); 9.08 to 9.12 mV at the crossings (schematic); sequencer
-       bench 0 failures.
+     - 9.10 mV after the 1 ms discharge (tt); 9.08 to 9.12 mV at the crossings (schematic);
+       sequencer bench 0 failures. Since R19 the discharge after an abort is three passes: 7.50
+       mV (tt, clean-clone run of 4e00c0c).
    * - R8
      - The sign-off time was over the 30-minute aim with transient DNL and balance.
      - Medium: CI time.
@@ -117,7 +118,9 @@ Every finding of the five rounds is listed once, in the order raised.
        circuit fault aims at fs.
      - CI log: the time of each configuration's run.
      - ``.ci/run`` 14.6 min and 6,200 CPU s (user + sys) on 8 cores; the channel's signoff run
-       855 s and 6,144 CPU s.
+       855 s and 6,144 CPU s. With the guard, the model and the abort cases since added, the
+       clean-clone run of 4e00c0c took 16.9 min and 5,760 CPU s (the KLU solver, failure notes
+       53 and 54).
    * - C1
      - Only the code was latched at trig: a setting written for the next pulse during the gap
        changed the running pulse (the electrode left about 37 mV or 10 nC off).

@@ -5,16 +5,9 @@
 The five corners that CI runs pair slow process with the low supply and fast process with the
 high one. The crossings below pair them the other way, and set the passives (MIM capacitors and
 resistors) against the transistors. Each block's shortest bench ran once at each crossing,
-outside CI, on the schematic, with no mismatch, by `make crossings`
-(`crossings/kapsi_crossings.toml`, which adds these corners to the channel's configuration).
-vcore is at the low end of its range (1.08 V) at every crossing.
-
-The figures below come from the benches as they stood at that run, with the output stage on
-its schematic. Since then the dnl bench reads a settled transient staircase through the whole
-channel in place of a DC sweep, the safety, powerup and stab benches read shorter windows, the
-pulse and sequence benches carry the pad's 12 pF on el, kapsi_ctl holds the discharge gate
-off for 0.3 us after a phase, and the vcore detector has hysteresis and a load fed from the
-bias (finding 7). The crossings have not been run again with these changes.
+outside CI, with the output stage extracted from its layout (C only) and no mismatch, by `make
+crossings` (`crossings/kapsi_crossings.toml`, which adds these corners to the channel's
+configuration). vcore is at the low end of its range (1.08 V) at every crossing.
 
 The crossings are listed in the table below.
 
@@ -39,9 +32,11 @@ The benches and the blocks that they cover are listed in the table below.
 | step | the output loops after a 0.5 V step of the electrode |
 | tg | kapsi_dischg in the channel |
 | stab | the three op-amps in their loops, both ranges, active and parked |
-| dnl | kapsi_dac, kapsi_bias and the stage over 64 codes (no mismatch; a DC sweep at that run) |
+| dnl | kapsi_dac, kapsi_bias and the stage over 64 codes, a settled transient staircase (no mismatch) |
 | bal | the balance path at code 32 (no mismatch: the systematic part) |
-| trip, safety, powerup | kapsi_ls and kapsi_ctl: detector trip, shifter floor, vcore lost or sagging, VDD and vcore ramps |
+| trip, safety, powerup | kapsi_ls and kapsi_ctl: detector trip on both edges, shifter floor, vcore lost or sagging, VDD and vcore ramps |
+| guard | kapsi_guard: the phase watchdog's limit, the output after its trip, its idle current |
+| detector | kapsi_ctl alone: the detector's trips over 30 mismatch draws, at `x_ss_cold_3v6` only |
 | pulse, sequence | the whole channel with the sequencer |
 
 ## 2. Findings
