@@ -123,7 +123,10 @@ let vdd_nom = @vdd[dc]
 * phase start, tphase
 let t0 = 20u
 save v(el) v(ret) i(vsel) i(vsrt) v(xdut.tg) v(xdut.en_g) i(vgsup) v(geng)
-tran 1u 1740u 0 10u
+* The run covers a trip anywhere up to the limit's 2000 us after the phase start, with its
+* 100 us reading window: it ended at 1740 us before, and at ss, 85 C, 3.6 V (a crossing) the
+* trip came after it (failure notes).
+tran 1u 2130u 0 10u
 let t_end = time[length(time) - 1]
 let i_out = i(vsel) + i(vsrt)
 let i_abs = abs(i_out)

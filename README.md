@@ -212,9 +212,13 @@ Figures that bind no row, from the same run unless named:
 - The planted cascode fault moves the model's fitted compliance: at ss_hot the sink's v0 and
   vk went from 67.0 and 62.2 mV to 103.2 and 91.8 mV and the model's 1 % drop from 353 to
   526 mV (model bench on a patched copy of 616f1b1, signoff sim at ss_hot).
-- Crossings (`make crossings`, five more corners, outside CI, **schematic** stage, benches as
-  they stood before the changes above): every row met; see `doc/crossings.md`. They were not
-  run on the extracted stage.
+- Crossings (`make crossings` on e83d5e2, five more corners and the detector's ss, 0 C, 3.6 V
+  with 30 draws, outside CI, **extracted** stage): every row that was measured is met. Five
+  runs gave no value (dnl and bal at the slow, hot, 3.6 V crossing, bal at fast, hot, 3.6 V
+  with slow passives: no operating point; safety and guard: solver stops, which hand-run
+  copies on the Sparse solver ran through with every row met); they are listed, not mended,
+  in `doc/crossings.md`. The guard bench's run was lengthened there, as the watchdog trips at
+  up to 1922 us at 3.6 V and 85 C, inside its 2000 us bound.
 
 ## Commands
 

@@ -610,3 +610,14 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
   every corner before (hand-run copy of the ss_cold folder: it ran through). The model bench
   keeps KLU's warning only where completed gmin stepping follows it on the next two lines
   (`kapsi/measure.py`, with tests), as it keeps completed gmin stepping itself.
+
+## 55. The guard bench ended before the watchdog tripped at ss, 85 C, 3.6 V
+
+- What: in `make crossings` on e83d5e2 the guard bench gave no trip at `x_ss_hot_3v6`: its run
+  ended at 1740 us, 1720 us after the phase start, and the watchdog had not tripped.
+- Cause: the bench, not the watchdog. Its timer runs from VDD down to a fraction of VDD, so it
+  takes longest at 3.6 V, and the run was sized for the corners' 1502 to 1580 us; the limit
+  allows up to 2000 us.
+- Fix: the run ends at 2130 us, which covers a trip up to the limit with its 100 us reading
+  window. The crossing then read 1891 us, inside the limit, and tt read as before (1549.5 us)
+  (signoff sim, guard, x_ss_hot_3v6 and tt).
