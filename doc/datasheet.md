@@ -91,7 +91,8 @@ neither phase runs. vcore counts as lost once it falls below the detector's trip
 V over the corners) and as present again once it rises 29 to 37 mV higher, at 3.0 and 3.6 V
 alike (trip bench, five corners, clean-clone run of 4e00c0c); over 30 mismatch draws at tt
 the rising trip's mean + 3 sigma is 0.885 V (detector bench, same run), and at ss, 0 C, 3.6 V
-0.956 V, 124 mV below vcore (detector bench on 181235b; the crossings document). The
+0.956 V, 124 mV below vcore (detector bench, `make crossings` on e83d5e2; the crossings
+document). The
 discharge gate turns on no sooner than 0.3 us after a phase ends, so that the charge of the
 pad's capacitance on el returns through the electrode.
 
@@ -469,7 +470,7 @@ table below (clean-clone run of 4e00c0c).
 
 | figure | limit | result |
 |---|---|---|
-| trip after the phase start | 1100 to 2000 us | 1502 to 1580 us at the five corners |
+| trip after the phase start | 1100 to 2000 us | 1502 to 1580 us at the five corners (1234 to 1922 us at the crossings) |
 | output current 80 to 100 us after the trip | at most 10 nA | at most 0.23 nA |
 | discharge gate on after the trip | on | on at every corner |
 | supply current of the guard in idle | at most 10 nA | 5.3 to 5.6 nA |
