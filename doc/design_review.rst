@@ -11,7 +11,7 @@ Unless the row says otherwise, a result comes from the clean-clone ``.ci/run`` o
 on 2026-12-24 (``signoff run signoff/kapsi.toml``, five corners, mismatch at tt with fixed
 seeds), with the output stage extracted from its layout (C only) and the other blocks on their
 schematics. The README's and the datasheet's tables come from a later run, the clean-clone
-``.ci/run`` of 4e00c0c, made after the phase watchdog, the model, the common-centroid placement,
+``.ci/run`` of dae2194, made after the phase watchdog, the model, the common-centroid placement,
 the detector with hysteresis and the three-pass abort discharge were added; the results of R18
 to R20 name their runs. Figures marked 08d7bcb come from the earlier clean-clone run with every block on its
 schematic, and the crossings are the schematic run of ``make crossings`` recorded in the
@@ -110,7 +110,7 @@ Every finding of the five rounds is listed once, in the order raised.
        ``abort_residual`` (abort 100 us into a code-63 phase, tt).
      - 9.10 mV after the 1 ms discharge (tt); 9.08 to 9.12 mV at the crossings (schematic);
        sequencer bench 0 failures. Since R19 the discharge after an abort is three passes: 7.50
-       mV (tt, clean-clone run of 4e00c0c).
+       mV (tt, clean-clone run of dae2194).
    * - R8
      - The sign-off time was over the 30-minute aim with transient DNL and balance.
      - Medium: CI time.
@@ -119,7 +119,7 @@ Every finding of the five rounds is listed once, in the order raised.
      - CI log: the time of each configuration's run.
      - ``.ci/run`` 14.6 min and 6,200 CPU s (user + sys) on 8 cores; the channel's signoff run
        855 s and 6,144 CPU s. With the guard, the model and the abort cases since added, the
-       clean-clone run of 4e00c0c took 16.9 min and 5,760 CPU s (the KLU solver, failure notes
+       clean-clone run of dae2194 took 19.4 min and 6,441 CPU s (the KLU solver, failure notes
        53 and 54).
    * - C1
      - Only the code was latched at trig: a setting written for the next pulse during the gap
@@ -283,7 +283,7 @@ Every finding of the five rounds is listed once, in the order raised.
        pitch and the replicas at most 1.000 pitch in either axis. The stage's sign-off ended
        SIGNOFF PASS, with its planted fault caught. fs (tt) reads 100.23 / 100.25 uA and
        25.059 / 25.063 uA, as before. bal (tt, 30 samples) reads -1.245 to +1.381 % at 3 sigma
-       (low range -1.211 to +1.369 %). The clean-clone ``.ci/run`` of 4e00c0c (the stage as
+       (low range -1.211 to +1.369 %). The clean-clone ``.ci/run`` of dae2194 (the stage as
        drawn here, the new detector) reads -1.042 to +1.063 % over its 30 draws (low range
        -1.167 to +1.174 %), and ``make balance-long`` is in the README. Mismatch has no
        gradient, so no simulation shows the gain.
@@ -301,7 +301,7 @@ Every finding of the five rounds is listed once, in the order raised.
        ``abort_residual_gap`` (tt); the sequencer's bench and reset test (an abort and a reset
        at eight points, the discharge's exact length); ``seq_model`` on the model.
      - 7.50 mV, 14.99 mV and 14.99 mV against 20 mV; the sequencer's bench and reset test,
-       ``model_sequencer`` and the flow pass. Clean-clone ``.ci/run`` of 4e00c0c.
+       ``model_sequencer`` and the flow pass. Clean-clone ``.ci/run`` of dae2194.
    * - R20
      - The vcore detector's trip rises with VDD and has no hysteresis: at ss, 0 C, 3.6 V its
        mean plus 3 sigma over 30 draws is 1.000 V, 80 mV below vcore (1.08 V).
@@ -320,5 +320,5 @@ Every finding of the five rounds is listed once, in the order raised.
      - Falling trip 0.762 to 0.916 V, rising 0.792 to 0.953 V; at least 122.9 mV above the
        shifters' floor (ff_cold) and 127.5 mV below vcore (ss_hot); at ss, 0 C, 3.6 V 0.915
        and 0.945 V. Over 30 draws at tt the margin below vcore is 315 mV at mean - 3 sigma;
-       every safety row is met. Clean-clone ``.ci/run`` of 4e00c0c. At ss, 0 C, 3.6 V over 30
+       every safety row is met. Clean-clone ``.ci/run`` of dae2194. At ss, 0 C, 3.6 V over 30
        draws: see the crossings document.
