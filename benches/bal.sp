@@ -37,7 +37,7 @@ RRNG   rng_s   rng    2k
 VEN    en_s    0      {vdd}
 REN    en_s    en     1k
 
-XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_channel
+XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis fault  kapsi_channel
 
 * phase watchdog held
 * A phase held at DC trips the phase watchdog at once, since its timer has no other DC level.

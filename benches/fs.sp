@@ -41,7 +41,7 @@ RRNG   rng_s   rng    2k
 VEN    en_s    0      {vdd}
 REN    en_s    en     1k
 
-XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_channel
+XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis fault  kapsi_channel
 
 .option method=gear reltol=1e-4 abstol=1e-9 vntol=1e-5 rshunt=1e12
 * abstol 1 nA and vntol 10 uV: gear with the default 1 pA stalled at the discharge edge with the

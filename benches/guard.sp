@@ -52,7 +52,7 @@ RDIS   dis_s   dis    2k
 VEN    en_s    0      {vdd}
 REN    en_s    en     1k
 
-XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_channel
+XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis fault  kapsi_channel
 
 * watchdog alone, for its supply current
 * A second kapsi_guard on its own sensed supply and its own bias, so that its trip leaves the

@@ -89,7 +89,7 @@ RDIS   dis_s   dis    2k
 VRNG   rng_s   0      0
 RRNG   rng_s   rng    2k
 
-XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_channel
+XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis fault  kapsi_channel
 
 * phase watchdog held
 * A phase held at DC trips the phase watchdog at once, since its timer has no other DC level.
@@ -194,7 +194,7 @@ RDIS   dis_s   dis    2k
 VRNG   rng_s   0      pwl(0 0 500u 0 500.002u {{vcore}})
 RRNG   rng_s   rng    2k
 
-XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_channel
+XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis fault  kapsi_channel
 NMOD   vdd_m 0 vcore ibias_m ret_m el_m en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_fit
 .model kapsi_fit kapsi_channel {params}
 

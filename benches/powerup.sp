@@ -46,7 +46,7 @@ RRNG   lo_s    rng    2k
 VEN    en_s    0      pwl(0 0 10u {vdd})
 REN    en_s    en     1k
 
-XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_channel
+XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis fault  kapsi_channel
 
 * time-step guides
 * Four breakpoints every 20 ns through VDD's ramp, through vcore's ramps while vcore is between

@@ -52,7 +52,7 @@ RRNG   lo_s    rng    2k
 VEN    en_s    0      {vdd}
 REN    en_s    en     1k
 
-XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_channel
+XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis fault  kapsi_channel
 
 * worst power-up state
 * Every shifter's latch starts set (code 63, both phases, dis and rng on), the worst state that

@@ -129,7 +129,7 @@ RQD    ddis   dis    2k
 VEN    en_s   0      {vdd}
 REN    en_s   en     1k
 
-XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_channel
+XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis fault  kapsi_channel
 
 * solver settings of the pulse bench (abstol and rshunt: failure notes 10 and 11)
 .option method=gear reltol=1e-4 abstol=1e-9 vntol=1e-5 rshunt=1e12

@@ -34,7 +34,7 @@ RRNG   lo_s    rng    2k
 VEN    en_s    0      {vdd}
 REN    en_s    en     1k
 
-XDUT   vdd 0 vcore ibias ret_pin el en c0 c1 c2 c3 c4 c5 rng cath anod dis  kapsi_channel
+XDUT   vdd 0 vcore ibias ret_pin el en c0 c1 c2 c3 c4 c5 rng cath anod dis fault  kapsi_channel
 * return current sensed between the channel's ret pin and the return
 VSENSE ret     ret_pin 0
 

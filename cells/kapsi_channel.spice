@@ -2,7 +2,7 @@
 * kapsi_channel.spice   one biphasic stimulator channel, top level
 * ----------------------------------------------------------------------------
 
-.subckt kapsi_channel vdd vss vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis
+.subckt kapsi_channel vdd vss vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis fault
 
 * bias
 XBIAS  vdd vss ibias vn_dac vb_amp_n vb_amp_p  kapsi_bias
@@ -27,7 +27,7 @@ XLSD   vcore vdd vss dis  dis_h  dis_hb   kapsi_ls
 XDAC   vdd vss vn_dac b0 b1 b2 b3 b4 b5 vgp  kapsi_dac
 
 * interlock
-XCTL   vdd vss vcore vb_amp_n en_g cath_h anod_h dis_h son son_b aon aon_b tg tg_b  kapsi_ctl
+XCTL   vdd vss vcore vb_amp_n en_g cath_h anod_h dis_h son son_b aon aon_b tg tg_b ok  kapsi_ctl
 
 * output stage, each loop joined at its break pins
 XSTG   vdd vss vgp el ret vb_amp_n vb_amp_p son son_b aon aon_b tg tg_b

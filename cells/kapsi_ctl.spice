@@ -42,7 +42,7 @@ XMNS  e   d   vss  vss  sg13_hv_nmos  w=0.5u  l=2u
 XIV1  e   y   vdd  vss  kapsi_ctl_inv                   $ restores a full-speed edge for the NAND
 .ends kapsi_ctl_delay
 
-.subckt kapsi_ctl vdd vss vcore vb en cath anod dis son son_b aon aon_b tg tg_b
+.subckt kapsi_ctl vdd vss vcore vb en cath anod dis son son_b aon aon_b tg tg_b ok
 
 * vcore presence detector
 * Eighteen hv NMOS in series, gates on vcore, against a load copied from the bias (vb, the 1 uA
