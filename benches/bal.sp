@@ -44,7 +44,12 @@ XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis fault  ka
 * These readings stand for a phase inside the watchdog's limit, so its timer is held at VDD
 * through 1 MOhm (5 mV below VDD at its 5 nA).
 VGHOLD ghold_s 0      {vdd}
-RGHOLD ghold_s xdut.xgrd.timer 1meg
+RGHOLD ghold_s xdut.xgrd.xtph.timer 1meg
+
+* safe-state latch started clear
+* With a phase held and no discharge request neither its set nor its clear acts, so the
+* operating point could take either state.
+.nodeset v(xdut.xgrd.safe)=0 v(xdut.xgrd.safeb)={vdd}
 
 .option reltol=1e-5 rshunt=1e12
 * rshunt 1 TOhm at each node: the code-0 operating point went to NaN without it (see the pulse bench)

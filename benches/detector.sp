@@ -22,7 +22,7 @@ VLO    lo_s    0      0
 RCATH  lo_s    cath   2k
 RANOD  lo_s    anod   2k
 RDIS   lo_s    dis    2k
-XCTL   vdd 0 vcc vb_amp_n en cath anod dis son son_b aon aon_b tg tg_b ok  kapsi_ctl
+XCTL   vdd 0 vcc vb_amp_n en cath anod dis son son_b aon aon_b tg tg_b present  kapsi_ctl
 
 .option reltol=1e-3 abstol=1e-9 vntol=1e-5 rshunt=1e12
 .control

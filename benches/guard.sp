@@ -66,7 +66,9 @@ VGSUP  vdd     vdd_g  0
 VGREQ  greq_s  0      pwl(0 {vdd} {tphase} {vdd} {tphase + 2n} 0)
 RGREQ  greq_s  greq   1k
 RGIDL  en_s    gidle  1k
-XGRD   vdd_g 0 gvn en gidle greq geng  kapsi_guard
+VGDIS  gdis_s  0      pwl(0 {vdd} {tphase - 10u} {vdd} {tphase - 10u + 2n} 0)
+RGDIS  gdis_s  gdis   1k
+XGRD   vdd_g 0 vcore gvn en gidle greq gdis en geng gflt  kapsi_guard
 CGEN   geng    0      20f
 
 * time-step guides
@@ -90,12 +92,12 @@ CPD    pdd     0      0.5n
 BPG    pg      0      V = v(geng)
 RPG    pg      pgd    1k
 CPG    pgd     0      0.5n
-BW1    w1      0      V = 0.25 * ((1 + tanh((v(xdut.xgrd.trip) - 0.25) / 0.001)) * (1 + tanh((v(pdd) - {vdd/2}) / 0.05))
-+                           + (1 + tanh((v(xgrd.trip) - 0.25) / 0.001)) * (1 + tanh((v(pgd) - {vdd/2}) / 0.05)))
-BW2    w2      0      V = 0.25 * ((1 + tanh((v(xdut.xgrd.trip) - 0.6) / 0.001)) * (1 + tanh((v(pdd) - {vdd/2}) / 0.05))
-+                           + (1 + tanh((v(xgrd.trip) - 0.6) / 0.001)) * (1 + tanh((v(pgd) - {vdd/2}) / 0.05)))
-BW3    w3      0      V = 0.25 * ((1 + tanh((v(xdut.xgrd.trip) - 0.9) / 0.001)) * (1 + tanh((v(pdd) - {vdd/2}) / 0.05))
-+                           + (1 + tanh((v(xgrd.trip) - 0.9) / 0.001)) * (1 + tanh((v(pgd) - {vdd/2}) / 0.05)))
+BW1    w1      0      V = 0.25 * ((1 + tanh((v(xdut.xgrd.xtph.trip) - 0.25) / 0.001)) * (1 + tanh((v(pdd) - {vdd/2}) / 0.05))
++                           + (1 + tanh((v(xgrd.xtph.trip) - 0.25) / 0.001)) * (1 + tanh((v(pgd) - {vdd/2}) / 0.05)))
+BW2    w2      0      V = 0.25 * ((1 + tanh((v(xdut.xgrd.xtph.trip) - 0.6) / 0.001)) * (1 + tanh((v(pdd) - {vdd/2}) / 0.05))
++                           + (1 + tanh((v(xgrd.xtph.trip) - 0.6) / 0.001)) * (1 + tanh((v(pgd) - {vdd/2}) / 0.05)))
+BW3    w3      0      V = 0.25 * ((1 + tanh((v(xdut.xgrd.xtph.trip) - 0.9) / 0.001)) * (1 + tanh((v(pdd) - {vdd/2}) / 0.05))
++                           + (1 + tanh((v(xgrd.xtph.trip) - 0.9) / 0.001)) * (1 + tanh((v(pgd) - {vdd/2}) / 0.05)))
 BR1    r1      0      V = v(w1) * sin(1.5707963268e6 * time)
 BQ1    q1      0      V = v(w1) * cos(1.5707963268e6 * time)
 BR2    r2      0      V = v(w2) * sin(1.2566370614e7 * time)

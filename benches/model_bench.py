@@ -95,7 +95,12 @@ XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis fault  ka
 * A phase held at DC trips the phase watchdog at once, since its timer has no other DC level.
 * These points stand for a phase inside the watchdog's limit, as in the bal bench.
 VGHOLD ghold_s 0      {{vdd}}
-RGHOLD ghold_s xdut.xgrd.timer 1meg
+RGHOLD ghold_s xdut.xgrd.xtph.timer 1meg
+
+* safe-state latch started clear
+* With a phase held and no discharge request neither its set nor its clear acts, so the
+* operating point could take either state.
+.nodeset v(xdut.xgrd.safe)=0 v(xdut.xgrd.safeb)={{vdd}}
 
 .option reltol=1e-5 rshunt=1e12
 * rshunt 1 TOhm at each node: the code-0 operating point went to NaN without it (pulse bench)

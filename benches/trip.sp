@@ -52,7 +52,7 @@ VLO    lo_s    0      0
 RCATH  lo_s    cath   2k
 RANOD  lo_s    anod   2k
 RDIS   lo_s    dis    2k
-XCTL   vddc 0 vcc vb_amp_n en cath anod dis son son_b aon aon_b tg tg_b ok  kapsi_ctl
+XCTL   vddc 0 vcc vb_amp_n en cath anod dis son son_b aon aon_b tg tg_b present  kapsi_ctl
 CSON   son     0      60f
 CAON   aon     0      60f
 CTG    tg      0      300f

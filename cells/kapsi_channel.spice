@@ -27,7 +27,7 @@ XLSD   vcore vdd vss dis  dis_h  dis_hb   kapsi_ls
 XDAC   vdd vss vn_dac b0 b1 b2 b3 b4 b5 vgp  kapsi_dac
 
 * interlock
-XCTL   vdd vss vcore vb_amp_n en_g cath_h anod_h dis_h son son_b aon aon_b tg tg_b ok  kapsi_ctl
+XCTL   vdd vss vcore vb_amp_n en_g cath_h anod_h dis_h son son_b aon aon_b tg tg_b present  kapsi_ctl
 
 * output stage, each loop joined at its break pins
 XSTG   vdd vss vgp el ret vb_amp_n vb_amp_p son son_b aon aon_b tg tg_b
@@ -51,8 +51,8 @@ CWTG   tg     vss  30f
 CWTB   tg_b   vss  30f
 CWEG   en_g   vss  20f
 
-* phase watchdog
+* phase and gap watchdog, safe-state latch
 * Placed last: ngspice draws mismatch in instance order, so the blocks above keep their draws.
-XGRD   vdd vss vn_dac en cath_hb anod_hb en_g  kapsi_guard
+XGRD   vdd vss vcore vn_dac en cath_hb anod_hb dis_h present en_g fault  kapsi_guard
 
 .ends kapsi_channel

@@ -42,7 +42,7 @@ XMNS  e   d   vss  vss  sg13_hv_nmos  w=0.5u  l=2u
 XIV1  e   y   vdd  vss  kapsi_ctl_inv                   $ restores a full-speed edge for the NAND
 .ends kapsi_ctl_delay
 
-.subckt kapsi_ctl vdd vss vcore vb en cath anod dis son son_b aon aon_b tg tg_b ok
+.subckt kapsi_ctl vdd vss vcore vb en cath anod dis son son_b aon aon_b tg tg_b present
 
 * vcore presence detector
 * Eighteen hv NMOS in series, gates on vcore, against a load copied from the bias (vb, the 1 uA
@@ -77,6 +77,10 @@ XMSP  vs15   vcore  vs16 vss  sg13_hv_nmos  w=1u    l=0.45u
 XMSQ  vs16   vcore  vs17 vss  sg13_hv_nmos  w=1u    l=0.45u
 XMSR  vs17   vcore  vss  vss  sg13_hv_nmos  w=1u    l=0.45u
 XIV1  vlow   vok    vdd  vss  kapsi_ctl_inv
+
+* vcore present, to the safe-state latch in kapsi_guard
+XIV11 vok    vokb    vdd  vss  kapsi_ctl_inv
+XIV12 vokb   present vdd  vss  kapsi_ctl_inv
 
 * ok = en & vcore present
 XND0  en  vok  okb  vdd  vss  kapsi_ctl_nand2
