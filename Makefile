@@ -4,7 +4,7 @@
 SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SEQ_VVP := build/kapsi_seq.vvp build/kapsi_seq_bench.vvp
+SEQ_VVP := build/kapsi_seq.vvp build/kapsi_seq_bench.vvp build/kapsi_seq_short.vvp
 MODEL   := build/model/kapsi_channel.osdi
 DEMO    := build/signoff/kapsi.sim.pulse/spec/pulse/tt
 LAYOUT  := build/layout/kapsi_stage.gds
@@ -37,13 +37,21 @@ build/kapsi_seq.vvp: rtl/kapsi_seq.sv
 	iverilog -g2012 -o $@ $<
 
 # The same sequencer for the channel's transistor benches (pulse, sequence), whose double layer
-# starts discharged by .ic: each of the three passes of its discharge out of reset is 10 cycles
-# (DEFAULT_DIS) in place of the 1000 that the sequencer's own benches check, so that no bench
-# simulates milliseconds in which nothing moves. Every setting that a pulse latches comes from
-# the bench's pins.
+# starts discharged by .ic: the discharge out of reset is 30 cycles (RESET_DIS) in place of the
+# 30000 that the sequencer's own bench checks, so that no bench simulates 30 ms in which nothing
+# moves. The discharge after an abort or a fault keeps its 30000 cycles (ABORT_DIS). Every
+# setting that a pulse latches comes from the bench's pins; DEFAULT_DIS, the discharge count
+# held before the first trig, is no longer read before a trig replaces it.
 build/kapsi_seq_bench.vvp: rtl/kapsi_seq.sv
 	mkdir -p build
-	iverilog -g2012 -P kapsi_seq.DEFAULT_DIS=10 -o $@ $<
+	iverilog -g2012 -P kapsi_seq.DEFAULT_DIS=10 -P kapsi_seq.RESET_DIS=30 -o $@ $<
+
+# The bench build with a discharge of 100 cycles after an abort or a fault (ABORT_DIS), for a
+# bench of interrupted pulses that cannot simulate 30 ms after every cut.
+build/kapsi_seq_short.vvp: rtl/kapsi_seq.sv
+	mkdir -p build
+	iverilog -g2012 -P kapsi_seq.DEFAULT_DIS=10 -P kapsi_seq.RESET_DIS=30 \
+	  -P kapsi_seq.ABORT_DIS=100 -o $@ $<
 
 # channel model for the d_cosim bench around it
 $(MODEL): model/kapsi_channel.va

@@ -11,10 +11,10 @@
 * none. The range change before the low-range pulse moves no reference level, only the range
 * switches' charge, so its settle is 50 us: a hand-run deck read the same low-range peaks
 * (within 0.02 %) and phase charges after 50 and 300 us at ff_hot. Its discharge is not run.
-* The sequencer is its bench build (Makefile), whose discharge out of reset is three passes of
-* 10 cycles: the double layer starts discharged, and the 3 ms reset discharge is the sequencer's
-* own benches' case. The long pulse's 1 ms discharge is the residual row's case. The short gaps and discharge leave the 10 us after each phase
-* that its charge is integrated over.
+* The sequencer is its bench build (Makefile), whose discharge out of reset is 30 cycles: the
+* double layer starts discharged, and the 30 ms reset discharge is the sequencer's own bench's
+* case. The long pulse's 1 ms discharge is the residual row's case. The short gaps and
+* discharge leave the 10 us after each phase that its charge is integrated over.
 
 * supplies and return
 VDD    vdd_s   0      {vdd}
@@ -103,7 +103,8 @@ RFULL  full_s  full_a 1k
 AIN    [rst_a trig_a long_a shrt_a low_a full_a] [rst_n trig long short low full] ain_bridge
 .model ain_bridge adc_bridge in_low={vcore/2} in_high={vcore/2}
 
-* sequencer settings: code 63, cathodic first, TG open in idle
+* sequencer settings: code 63, cathodic first, TG open in idle; the last input is the channel's
+* fault, read as the other vcore lines are
 * counts, msb first     long          short
 * t_phase               200           50
 * t_gap                 50            20
@@ -118,7 +119,8 @@ ASEQ   [clk rst_n trig lo lo lo
 +       lo lo full lo lo hi low full full low lo
 +       lo lo lo long long short short long lo short lo
 +       lo lo lo lo lo long hi lo short long lo
-+       lo long long long long long lo hi lo short lo]
++       lo long long long long long lo hi lo short lo
++       fault_d]
 +      [q5 q4 q3 q2 q1 q0 qrng qcath qanod qdis qbusy] kapsi_seq
 .model kapsi_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/kapsi_seq_bench.vvp"]
 
@@ -142,6 +144,10 @@ VEN    en_s   0      {vdd}
 REN    en_s   en     1k
 
 XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis fault  kapsi_channel
+
+* the channel's safe-state output (vcore level) into the sequencer's fault input, as in the
+* product
+AFLT   [fault] [fault_d] ain_bridge
 
 .option method=gear reltol=1e-4 abstol=1e-9 vntol=1e-5 rshunt=1e12
 * abstol 1 nA and vntol 10 uV: gear with the default 1 pA stalled at the discharge edge with the

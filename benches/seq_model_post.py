@@ -2,8 +2,9 @@
 # ----------------------------------------------------------------------------
 # seq_model_post.py   sequencer on the channel model: pulses against the plan
 # ----------------------------------------------------------------------------
-"""Reads seq_model.txt from $SIGNOFF_DIR (or the folder given), takes each pulse's settings
-from the host lines, checks every pulse and prints each failure and `failures = N`."""
+"""Reads seq_model.txt and the clock's events seq_model_clk.txt from $SIGNOFF_DIR (or the folder
+given), takes each pulse's settings from the host lines at each clock edge, checks every pulse
+and prints each failure and `failures = N`."""
 
 import os
 import sys
@@ -16,24 +17,65 @@ from kapsi import measure, sequencer  # noqa: E402
 from kapsi.measure import MeasureError  # noqa: E402
 
 HOST = ["rst", "trig", "abort", "codea", "codeb", "low", "anod1", "hold", "long", "short"]
-NAMES = ["i_el", "i_phase", "v_dl", "cath", "anod", "dis", "busy", "clk"] + HOST
+NAMES = ["i_el", "i_phase", "v_dl", "cath", "anod", "dis", "busy"] + HOST
+CLOCK = "seq_model_clk.txt"   # the digital clock's events, as ngspice's eprint writes them
 PERIOD = 1e-6
 LEAD = 0.1e-6             # host lines are read this long before each clock edge
+
+# fixed discharges of build/kapsi_seq.vvp (the sequencer's defaults), clock periods
+ABORT_DIS = sequencer.ABORT_DIS
+RESET_DIS = sequencer.RESET_DIS
 
 # count sets as wired in the deck: settle, phase, gap, discharge
 COUNTS = {"long": (300, 200, 50, 1000), "short": (20, 50, 10, 100)}
 
 
-def clock_edges(time, clock, threshold):
-    edges, _ = measure.edges(time, clock, threshold)
-    edges = np.array(edges)
+def read_clock(path):
+    """Rising edges of the clock from ngspice's `eprint clk`: a header, one line of time and
+    state at each event (level 0, 1 or U, then strength s, r, z or u: 0s, 1s, Uu, ...), then
+    sections headed "****" (messages, statistics)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    times, states = [], []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if times and fields[0].startswith("****"):
+            break
+        try:
+            at = float(fields[0]) if len(fields) == 2 else None
+        except ValueError:
+            at = None
+        if at is None:
+            if times:
+                raise MeasureError(f"{path}:{number}: not an event line: {line.strip()!r}")
+            continue              # the header
+        if not (np.isfinite(at) and len(fields[1]) == 2 and fields[1][0] in "01U"
+                and fields[1][1] in "srzu"):
+            raise MeasureError(f"{path}:{number}: not an event line: {line.strip()!r}")
+        times.append(at)
+        states.append(fields[1][0])
+    if np.any(np.diff(times) < 0):
+        raise MeasureError(f"{path}: event times do not rise")
+    return np.array([at for k, (at, state) in enumerate(zip(times, states))
+                     if state == "1" and (k == 0 or states[k - 1] != "1")])
+
+
+def clock_edges(time, edges):
+    """The clock's rising edges over the record, one period apart from start to end."""
     if edges.size < 2:
         raise MeasureError("no clock in the record")
     step = np.diff(edges)
     if not np.all(np.abs(step - PERIOD) < 0.3 * PERIOD):
         raise MeasureError(f"clock edges {step.min() * 1e6:.3f} to {step.max() * 1e6:.3f} us "
                            f"apart, not {PERIOD * 1e6:.0f} us")
-    return edges[edges - LEAD >= time[0]]
+    if edges[0] > time[0] + PERIOD or edges[-1] < time[-1] - 1.5 * PERIOD:
+        raise MeasureError(f"the clock runs from {edges[0] * 1e6:.2f} to {edges[-1] * 1e6:.2f} "
+                           f"us, not over the record's {time[0] * 1e6:.2f} to "
+                           f"{time[-1] * 1e6:.2f} us")
+    return edges[(edges - LEAD >= time[0]) & (edges <= time[-1])]
 
 
 def host_lines(time, data, edges, vcore):
@@ -61,18 +103,20 @@ def settings(lines, k):
                               settle=counts[0], phase=counts[1], gap=counts[2], dis=counts[3])
 
 
-def read_run(folder):
-    """The plan taken from the host lines, and the run's waveforms and spans."""
+def read_run(folder, abort_dis=ABORT_DIS, reset_dis=RESET_DIS):
+    """The plan taken from the host lines, and the run's waveforms and spans. abort_dis and
+    reset_dis are the sequencer's fixed discharges in clock periods."""
     data = measure.read_wrdata(Path(folder) / "seq_model.txt", NAMES, single_scale=True)
     time = data["time"]
-    vcore = float(np.max(data["clk"]))
+    vcore = float(np.max(data["rst"]))
     if not 0.9 < vcore < 1.5:
-        raise MeasureError(f"clock swings to {vcore:.3f} V, not a vcore level")
-    edges = clock_edges(time, data["clk"], 0.5 * vcore)
+        raise MeasureError(f"reset line swings to {vcore:.3f} V, not a vcore level")
+    edges = clock_edges(time, read_clock(Path(folder) / CLOCK))
     lines = host_lines(time, data, edges, vcore)
     resets = measure.spans(time, vcore - data["rst"], 0.5 * vcore)
     plan = sequencer.plan_pulses(edges, lines["trig"], lines["abort"],
-                                 [settings(lines, k) for k in range(edges.size)], resets)
+                                 [settings(lines, k) for k in range(edges.size)], resets,
+                                 abort_dis=abort_dis, reset_dis=reset_dis)
     run = {name: data[name] for name in ("time", "i_el", "i_phase", "v_dl")}
     for name in ("cath", "anod", "dis", "busy"):
         run[name] = measure.spans(time, data[name], 0.5 * vcore)
@@ -126,8 +170,8 @@ def figures(plan, report):
     }
 
 
-def main(folder):
-    plan, run = read_run(folder)
+def main(folder, abort_dis=ABORT_DIS, reset_dis=RESET_DIS):
+    plan, run = read_run(folder, abort_dis, reset_dis)
     missing = coverage(plan)
     if missing:
         raise MeasureError("the run lacks " + "; ".join(missing))

@@ -8,6 +8,7 @@ Times are those of the clock edges in the record (the first sample past each ris
 crossing), when the sequencer saw them. Its outputs are registered, so a state entered at
 edge k shows from edge k + 1."""
 
+import dataclasses
 import math
 from dataclasses import dataclass, field
 
@@ -16,8 +17,10 @@ import numpy as np
 from kapsi import measure
 from kapsi.measure import MeasureError
 
-RESET_DIS = 1000              # discharge count after reset, clock periods
-PASSES = 3                    # the discharge runs this many times after an abort or reset
+ABORT_DIS = 30000             # discharge after an abort, clock periods, whatever t_dis
+RESET_DIS = 30000             # discharge after a reset, clock periods
+MAX_PHASE = 1000              # a longer t_phase is taken as this
+MAX_GAP = 1000                # a longer t_gap is taken as this
 RATIO = {False: 20, True: 5}  # output units of the full and the low range
 
 SETTLE = "SETTLE"
@@ -81,12 +84,15 @@ class Plan:
     first: float             # the first clock edge: the record is judged from here
 
 
-def plan_pulses(times, trig, abort, settings, resets):
+def plan_pulses(times, trig, abort, settings, resets, abort_dis=ABORT_DIS,
+                reset_dis=RESET_DIS):
     """Pulses that the sequencer must give.
 
     times: clock edge times; trig, abort: the host lines as sampled at each edge; settings:
     the Settings that the host lines give at each edge; resets: (fall, rise) times of each
-    span with rst_n low, in order."""
+    span with rst_n low, in order; abort_dis, reset_dis: the fixed discharges after an abort
+    and after a reset, in clock periods, as the sequencer was built. The fault input is low
+    throughout."""
     times = np.asarray(times, dtype=float)
     count = times.size
     trig = np.asarray(trig, dtype=bool)
@@ -104,10 +110,10 @@ def plan_pulses(times, trig, abort, settings, resets):
             raise MeasureError(f"reset {fall:g}..{rise:g} s does not end after it starts")
         in_reset |= (times >= fall) & (times <= rise)
         release = int(np.searchsorted(times, rise, side="right"))
-        if release + PASSES * RESET_DIS >= count:
+        if release + reset_dis >= count:
             raise MeasureError(f"the record ends before the discharge of the reset at {fall:g} s")
         # a reset held from the record's start shows once the sequencer first runs
-        released.append((max(fall, float(times[0])), release + PASSES * RESET_DIS))
+        released.append((max(fall, float(times[0])), release + reset_dis))
 
     def edge(index, what):
         if index >= count:
@@ -137,7 +143,10 @@ def plan_pulses(times, trig, abort, settings, resets):
             ignored += 1
             continue
 
-        wanted = settings[accept]
+        # the phase and the gap are capped as they are latched
+        given = settings[accept]
+        wanted = dataclasses.replace(given, phase=min(given.phase, MAX_PHASE),
+                                     gap=min(given.gap, MAX_GAP))
         number = len(pulses) + 1
         settled = latched is None or latched != (wanted.code, wanted.low)
         first = accept + 1
@@ -155,7 +164,7 @@ def plan_pulses(times, trig, abort, settings, resets):
                     return name
             return ""
 
-        # the first abort in SETTLE to SECOND ends the pulse with the longer discharge; one in
+        # the first abort in SETTLE to SECOND ends the pulse with the fixed discharge; one in
         # DISCH does nothing
         cut_at, cut = math.inf, ""
         aborts = []
@@ -164,7 +173,7 @@ def plan_pulses(times, trig, abort, settings, resets):
                 aborts.append(state(k))
                 if state(k) != DISCH:
                     cut_at, cut = edge(k + 1, f"pulse {number}'s abort"), f"abort in {state(k)}"
-                    end = k + 1 + PASSES * wanted.dis
+                    end = k + 1 + abort_dis
                     break
 
         # a reset before the pulse ends cuts it where it stands and restarts the discharge
@@ -185,12 +194,13 @@ def plan_pulses(times, trig, abort, settings, resets):
 
         written = [name for name in ("code", "low", "anodic_first", "hold", "settle", "phase",
                                      "gap", "dis")
-                   if any(getattr(settings[k], name) != getattr(wanted, name)
+                   if any(getattr(settings[k], name) != getattr(given, name)
                           for k in range(accept + 1, min(end, count)))]
         finish = edge(end, f"pulse {number} ends")
         pulses.append(Pulse(number, float(times[accept]), float(times[first]), wanted, settled,
                             phases, min(at(dis), cut_at), finish, cut, aborts, written))
-        latched = (wanted.code, wanted.low)
+        # a pulse after an abort settles, as one after a reset does
+        latched = None if cut.startswith("abort") else (wanted.code, wanted.low)
         free = end
     for fall, end_index in released[next_reset:]:
         plan_resets.append((fall, edge(end_index, "a reset's discharge ends")))
@@ -210,8 +220,8 @@ def _merge(spans):
 def expected_levels(plan, record_end):
     """Spans of the discharge gate and busy that the plan gives, up to record_end.
 
-    The gate stays on after a discharge while the hold latched with the pulse (or set by
-    reset) asks for it, until the edge after the next accepted trig."""
+    The gate stays on after a discharge while the hold latched with the pulse asks for it, and
+    always after a reset or an abort, until the edge after the next accepted trig."""
     events = sorted([("pulse", pulse.accept, pulse) for pulse in plan.pulses]
                     + [("reset", fall, (fall, end)) for fall, end in plan.resets],
                     key=lambda event: event[1])
@@ -223,7 +233,7 @@ def expected_levels(plan, record_end):
             held_from = None
         if kind == "reset":
             fall, end = item
-            if held_from is not None:
+            if held_from is not None and held_from < fall:
                 dis.append((held_from, fall))
             dis.append((fall, end))
             busy.append((fall, end))
@@ -232,7 +242,9 @@ def expected_levels(plan, record_end):
             pulse = item
             busy.append((pulse.started, pulse.end))
             dis.append((pulse.dis_start, pulse.end))
-            held_from = pulse.end if pulse.settings.hold else None
+            # a reset's cut is held by the reset's own event
+            held = pulse.settings.hold or pulse.cut.startswith("abort")
+            held_from = pulse.end if held else None
     if held_from is not None:
         dis.append((held_from, record_end))
     clip = lambda spans: [(rise, min(fall, record_end)) for rise, fall in _merge(spans)

@@ -17,6 +17,10 @@ VCORE = 1.2
 STEP = 0.05                   # us, grid of the written records
 FULL = 100e-6                 # code 63, full range
 LOW21 = 21 * 5e-6 / 63 * 5    # code 21, low range
+# fixed discharges of the plans and records below, in clock periods: short ones, the abort's
+# unlike any multiple of t_dis, so that a plan taking one for the other fails
+ABORT_DIS = 250
+RESET_DIS = 3000
 
 
 def post():
@@ -69,7 +73,8 @@ SHORT = dict(settle=20, phase=50, gap=10, dis=100)
 LONG = dict(settle=300, phase=200, gap=50, dis=1000)
 
 
-def edge_plan(count, trigs, aborts=(), resets=((-1.0, 5.0),), changes=()):
+def edge_plan(count, trigs, aborts=(), resets=((-1.0, 5.0),), changes=(),
+              abort_dis=ABORT_DIS, reset_dis=RESET_DIS):
     """plan_pulses on edges at k + 0.25 us, each trig or abort high for one edge at whole
     microseconds given in us; changes are (from us, dict of settings)."""
     times = (np.arange(count) + 0.25) * 1e-6
@@ -88,7 +93,8 @@ def edge_plan(count, trigs, aborts=(), resets=((-1.0, 5.0),), changes=()):
                 value.update(change)
         settings.append(sequencer.Settings(**value))
     return sequencer.plan_pulses(times, trig, abort, settings,
-                                 [(fall * 1e-6, rise * 1e-6) for fall, rise in resets])
+                                 [(fall * 1e-6, rise * 1e-6) for fall, rise in resets],
+                                 abort_dis=abort_dis, reset_dis=reset_dis)
 
 
 def edges_of(pulse):
@@ -97,7 +103,7 @@ def edges_of(pulse):
 
 
 def test_plan_of_a_whole_pulse():
-    # reset released before edge 5: three passes of discharge to edge 3005; trig seen at 3010
+    # reset released before edge 5: discharge to edge 3005; trig seen at 3010
     plan = edge_plan(3500, [3010])
     (pulse,) = plan.pulses
     assert plan.resets == [pytest.approx((0.25e-6, 3005.25e-6))]
@@ -128,8 +134,8 @@ def test_plan_of_an_abort_in_each_state(at, cut, phases):
     assert pulse.cut == cut
     assert edges_of(pulse) == phases
     assert round(pulse.dis_start * 1e6 - 0.25) == at + 1
-    # three passes of the discharge count
-    assert round(pulse.end * 1e6 - 0.25) == at + 1 + 3 * 100
+    # the fixed discharge after an abort, whatever t_dis
+    assert round(pulse.end * 1e6 - 0.25) == at + 1 + ABORT_DIS
 
 
 def test_plan_of_an_abort_in_the_discharge_changes_nothing():
@@ -139,7 +145,7 @@ def test_plan_of_an_abort_in_the_discharge_changes_nothing():
 
 
 def test_plan_of_a_reset_in_a_phase():
-    # reset from 3050 to 3055 us: phase cut at 3050 us, discharge to edge 3055 + 3 x 1000; the
+    # reset from 3050 to 3055 us: phase cut at 3050 us, discharge to edge 3055 + 3000; the
     # trig at 3500 is ignored and the one at 6100 settles again
     plan = edge_plan(6600, [3010, 3500, 6100], resets=[(-1.0, 5.0), (3050.0, 3055.0)])
     first, second = plan.pulses
@@ -166,11 +172,76 @@ def test_plan_needs_the_whole_pulse_in_the_record():
         edge_plan(3200, [3010])
 
 
+def test_plan_with_the_default_discharges():
+    # the sequencer's defaults: 30000 periods after the reset and after an abort, t_dis 100
+    plan = edge_plan(61000, [30010, 30100, 60080], aborts=[30050],
+                     abort_dis=sequencer.ABORT_DIS, reset_dis=sequencer.RESET_DIS)
+    assert sequencer.ABORT_DIS == sequencer.RESET_DIS == 30000
+    assert plan.resets == [pytest.approx((0.25e-6, 30005.25e-6))]
+    first, second = plan.pulses
+    assert first.cut == "abort in FIRST"
+    assert round(first.end * 1e6 - 0.25) == 30051 + 30000
+    assert plan.ignored_trigs == 1
+    assert second.settled and not second.cut
+
+
+def test_plan_caps_the_phase_and_the_gap():
+    # the trig at 5600 comes while the first pulse runs (to 6131) and is ignored
+    changes = [(0, dict(phase=2047, gap=1001)), (3300, dict(phase=999, gap=999))]
+    plan = edge_plan(9500, [3010, 5600, 6200], changes=changes)
+    assert plan.ignored_trigs == 1
+    first, second = plan.pulses
+    assert (first.settings.phase, first.settings.gap) == (1000, 1000)
+    # 20 settle, 1000 cathodic, 1000 gap, 1000 anodic from edge 3011
+    assert edges_of(first) == [("cath", 3031, 4031, True), ("anod", 5031, 6031, True)]
+    assert first.settings.coded_charge(5e-6, 1e-6) == pytest.approx(100e-9)
+    # a capped value held by the host is no write while busy; 999 is
+    assert set(first.written) == {"phase", "gap"}
+    assert (second.settings.phase, second.settings.gap) == (999, 999)
+    assert edges_of(second) == [("cath", 6201, 7200, True), ("anod", 8199, 9198, True)]
+
+
+def test_plan_settles_after_an_abort_whatever_the_code():
+    first, second, third = edge_plan(4500, [3010, 3300, 3600], aborts=[3040]).pulses
+    assert first.cut == "abort in FIRST"
+    assert second.settled and not second.cut
+    assert not third.settled
+
+
+def gate_after(plan, until):
+    return sequencer.expected_levels(plan, until * 1e-6)["dis"]
+
+
+def test_gate_held_after_an_abort_until_the_next_trig():
+    # abort at 3040: gate on from 3041.25 until the edge after the trig at 3400, whatever the
+    # hold; the pulse that follows settles (20), so its discharge runs from 3531.25, and the
+    # gate is open after it
+    plan = edge_plan(4000, [3010, 3400], aborts=[3040])
+    spans = [(round(rise * 1e6, 2), round(fall * 1e6, 2)) for rise, fall in gate_after(plan, 3999)]
+    assert spans == [(0.25, 3011.25), (3041.25, 3401.25), (3531.25, 3631.25)]
+
+
+def test_gate_open_after_a_whole_pulse_and_held_with_the_hold():
+    # the second pulse, same code, does not settle: its discharge runs from 3511.25 and the
+    # hold latched with it keeps the gate on to the end
+    plan = edge_plan(4000, [3010, 3400], changes=[(3300, dict(hold=True))])
+    spans = [(round(rise * 1e6, 2), round(fall * 1e6, 2)) for rise, fall in gate_after(plan, 3999)]
+    assert spans == [(0.25, 3011.25), (3141.25, 3241.25), (3511.25, 3999.0)]
+
+
+def test_gate_after_a_reset_that_cuts_a_held_pulse():
+    plan = edge_plan(6600, [3010, 6100], resets=[(-1.0, 5.0), (3050.0, 3055.0)],
+                     changes=[(0, dict(hold=True))])
+    spans = [(round(rise * 1e6, 2), round(fall * 1e6, 2)) for rise, fall in gate_after(plan, 6599)]
+    assert spans == [(0.25, 3011.25), (3050.0, 6101.25), (6231.25, 6599.0)]
+
+
 # ----------------------------------------------------------------------------
 # records as the deck writes them
 # ----------------------------------------------------------------------------
 # Two pulses after a reset released at 5 us: trig at 3010 us, code 63, full range, cathodic
-# first; trig at 3450 us, code 21, low range, anodic first. Short counts in both.
+# first; trig at 3450 us, code 21, low range, anodic first. Short counts in both. The records
+# are read with the short fixed discharges above.
 
 HOST = {"rst": [(0, 0), (5, 1)], "trig": [(0, 0), (3010, 1), (3020, 0), (3450, 1), (3460, 0)],
         "abort": [(0, 0)], "codea": [(0, 1), (3445, 0)], "codeb": [(0, 1)],
@@ -182,9 +253,26 @@ GATE = [(0.25, 3011.25), (3141.25, 3241.25), (3581.25, 3681.25)]
 BUSY = [(0.25, 3005.25), (3011.25, 3241.25), (3451.25, 3681.25)]
 
 
+def write_clock(folder, first=0.25, period=1.0, stop=3690.0, lines=None):
+    """seq_model_clk.txt as ngspice's eprint writes it: header, events, trailing sections."""
+    events = ["0.0000000000e+00    0u"]
+    at = first
+    while at <= stop:
+        events.append(f"{at * 1e-6:.10e}    1s")
+        if at + period / 2 <= stop:
+            events.append(f"{(at + period / 2) * 1e-6:.10e}    0s")
+        at += period
+    text = ["", "**** Results Data ****", "", "Time or Step", "clk", "", ""]
+    text += lines if lines is not None else events
+    text += ["", "", "", "**** Messages ****", "", "", "**** Statistics ****", "",
+             "Operating point analog/event alternations:  2"]
+    (folder / post().CLOCK).write_text("\n".join(text) + "\n")
+
+
 def write_record(folder, stop=3690.0, host=None, phases=None, gate=None, busy=None,
                  residuals=(0.5e-3, -0.7e-3), scale=(1.0, 1.0, 1.0, 1.0)):
-    """seq_model.txt as the deck writes it (one scale column), on a 0.05 us grid."""
+    """seq_model.txt as the deck writes it (one scale column), on a 0.05 us grid, and the
+    clock's events."""
     host = {**HOST, **(host or {})}
     index = np.arange(int(round(stop / STEP)) + 1)
     time = index * STEP
@@ -210,18 +298,22 @@ def write_record(folder, stop=3690.0, host=None, phases=None, gate=None, busy=No
     v_dl = np.zeros(index.size)
     v_dl[index >= round(3200 / STEP)] = residuals[0]
     v_dl[index >= round(3650 / STEP)] = residuals[1]
-    clock = np.where((index % 20 >= 5) & (index % 20 < 15), VCORE, 0.0)
     values = {"i_el": i_el, "i_phase": np.abs(i_el), "v_dl": v_dl,
               "cath": spans(columns["cath"]), "anod": spans(columns["anod"]),
-              "dis": spans(gate or GATE), "busy": spans(busy or BUSY), "clk": clock}
+              "dis": spans(gate or GATE), "busy": spans(busy or BUSY)}
     values.update({name: level(changes) for name, changes in host.items()})
     table = np.column_stack([time * 1e-6] + [values[name] for name in post().NAMES])
     np.savetxt(folder / "seq_model.txt", table, fmt="%.10e")
+    write_clock(folder, stop=stop)
+
+
+def read_run(folder):
+    return post().read_run(folder, abort_dis=ABORT_DIS, reset_dis=RESET_DIS)
 
 
 def checked(folder):
     module = post()
-    plan, run = module.read_run(folder)
+    plan, run = module.read_run(folder, abort_dis=ABORT_DIS, reset_dis=RESET_DIS)
     report = sequencer.check_run(plan, run)
     return report, module.figures(plan, report)
 
@@ -265,11 +357,11 @@ ABORT_GAP = {"abort": [(0, 0), (3085, 1), (3086, 0)]}
 
 
 def test_record_of_an_abort_in_the_gap(tmp_path):
-    # the anodic phase never comes, the gate is on from the edge after the abort for three
-    # passes of 100 us
+    # the anodic phase never comes, the gate is on from the edge after the abort, for the fixed
+    # discharge while busy and held after it until the edge after the next trig
     write_record(tmp_path, host=ABORT_GAP, phases=PHASES[:1] + PHASES[2:],
-                 gate=[(0.25, 3011.25), (3086.25, 3386.25), (3581.25, 3681.25)],
-                 busy=[(0.25, 3005.25), (3011.25, 3386.25), (3451.25, 3681.25)])
+                 gate=[(0.25, 3011.25), (3086.25, 3451.25), (3581.25, 3681.25)],
+                 busy=[(0.25, 3005.25), (3011.25, 3336.25), (3451.25, 3681.25)])
     report, figures = checked(tmp_path)
     assert report.failures == []
     assert figures["cut_pulses"] == 1
@@ -281,7 +373,26 @@ def test_record_that_delivers_the_rest_of_an_aborted_pulse_fails(tmp_path):
     text = "\n".join(report.failures)
     assert "abort in GAP): phases cath, anod; expected cath" in text
     assert "phase current outside its phases" in text
-    assert "discharge gate expected on 3086.25..3386.25 us" in text
+    assert "discharge gate expected on 3086.25..3451.25 us" in text
+
+
+def test_record_with_the_gate_open_after_an_abort_fails(tmp_path):
+    # the gate opens when the abort's discharge ends, not at the next trig
+    write_record(tmp_path, host=ABORT_GAP, phases=PHASES[:1] + PHASES[2:],
+                 gate=[(0.25, 3011.25), (3086.25, 3336.25), (3581.25, 3681.25)],
+                 busy=[(0.25, 3005.25), (3011.25, 3336.25), (3451.25, 3681.25)])
+    report, _ = checked(tmp_path)
+    assert report.failures == ["discharge gate expected on 3086.25..3451.25 us, not seen so",
+                               "discharge gate on 3086.25..3336.25 us, not expected"]
+
+
+def test_record_with_an_abort_discharge_of_t_dis_fails(tmp_path):
+    # busy ends after t_dis (100 us) in place of the fixed discharge
+    write_record(tmp_path, host=ABORT_GAP, phases=PHASES[:1] + PHASES[2:],
+                 gate=[(0.25, 3011.25), (3086.25, 3451.25), (3581.25, 3681.25)],
+                 busy=[(0.25, 3005.25), (3011.25, 3186.25), (3451.25, 3681.25)])
+    report, _ = checked(tmp_path)
+    assert "busy expected on 3011.25..3336.25 us, not seen so" in report.failures
 
 
 @pytest.mark.parametrize("residuals", [(3e-3, -12e-3), (-12e-3, 3e-3)])
@@ -313,7 +424,7 @@ def test_residual_over_20_mv_fails(tmp_path):
 
 def test_missing_record_fails(tmp_path):
     with pytest.raises(MeasureError):
-        post().read_run(tmp_path)
+        read_run(tmp_path)
     status = subprocess.run([sys.executable, str(ROOT / "benches" / "seq_model_post.py"),
                              str(tmp_path)], capture_output=True, text=True)
     assert status.returncode != 0
@@ -325,45 +436,70 @@ def test_truncated_or_nan_record_fails(tmp_path):
     lines = (tmp_path / "seq_model.txt").read_text().splitlines()
     (tmp_path / "seq_model.txt").write_text("\n".join(lines[:20000] + [lines[20000][:60]]))
     with pytest.raises(MeasureError):
-        post().read_run(tmp_path)
+        read_run(tmp_path)
     fields = lines[20000].split()
     fields[3] = "nan"
     (tmp_path / "seq_model.txt").write_text("\n".join(lines[:20000] + [" ".join(fields)]
                                                       + lines[20001:]))
     with pytest.raises(MeasureError):
-        post().read_run(tmp_path)
+        read_run(tmp_path)
 
 
 def test_record_that_ends_early_fails(tmp_path):
     write_record(tmp_path, stop=3600.0)
     with pytest.raises(MeasureError, match="record ends"):
+        read_run(tmp_path)
+
+
+def test_record_too_short_for_the_default_discharges_fails(tmp_path):
+    # the same record read as the default build's: the reset's 30 ms discharge is not in it
+    write_record(tmp_path)
+    with pytest.raises(MeasureError, match="record ends before the discharge of the reset"):
         post().read_run(tmp_path)
 
 
 def test_host_line_stuck_midway_fails(tmp_path):
     write_record(tmp_path, host={"codea": [(0, 0.5)]})
     with pytest.raises(MeasureError, match="neither low nor high"):
-        post().read_run(tmp_path)
+        read_run(tmp_path)
 
 
-def test_record_without_a_clock_fails(tmp_path):
+def test_clock_known_answer(tmp_path):
+    write_clock(tmp_path, stop=5.0)
+    edges = post().read_clock(tmp_path / post().CLOCK)
+    assert edges * 1e6 == pytest.approx([0.25, 1.25, 2.25, 3.25, 4.25])
+
+
+@pytest.mark.parametrize("clock, match", [
+    (None, "no such file"),
+    (dict(period=2.0), "apart"),
+    (dict(stop=3000.0), "the clock runs from"),
+    (dict(first=3.25), "the clock runs from"),
+    (dict(lines=["0.0000000000e+00    0u", "2.5000000000e-07    1s", "7.5e-07"]),
+     "not an event line"),
+    (dict(lines=["0.0000000000e+00    0u", "2.5000000000e-07    1s", "7.5e-07 0q"]),
+     "not an event line"),
+    (dict(lines=["0.0000000000e+00    0u", "2.5000000000e-07    1s", "1.0e-07 0s"]),
+     "do not rise"),
+])
+def test_record_with_a_bad_clock_fails(tmp_path, clock, match):
     write_record(tmp_path)
-    path = tmp_path / "seq_model.txt"
-    table = np.loadtxt(path)
-    table[:, 1 + post().NAMES.index("clk")] = 0.5 * VCORE
-    np.savetxt(path, table, fmt="%.10e")
-    with pytest.raises(MeasureError):
-        post().read_run(tmp_path)
+    if clock is None:
+        (tmp_path / post().CLOCK).unlink()
+    else:
+        write_clock(tmp_path, **clock)
+    with pytest.raises(MeasureError, match=match):
+        read_run(tmp_path)
 
 
 def test_run_without_the_bench_cases_fails(tmp_path):
     write_record(tmp_path)
     with pytest.raises(MeasureError, match="the run lacks"):
-        post().main(tmp_path)
+        post().main(tmp_path, abort_dis=ABORT_DIS, reset_dis=RESET_DIS)
 
 
 def test_code_zero_pulse_cannot_be_checked(tmp_path):
     write_record(tmp_path, host={"codea": [(0, 0)], "codeb": [(0, 0), (3445, 1)]})
-    plan, run = post().read_run(tmp_path)
+    plan, run = read_run(tmp_path)
     with pytest.raises(MeasureError, match="code 0"):
         sequencer.check_run(plan, run)
