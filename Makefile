@@ -46,12 +46,14 @@ build/kapsi_seq_bench.vvp: rtl/kapsi_seq.sv
 	mkdir -p build
 	iverilog -g2012 -P kapsi_seq.DEFAULT_DIS=10 -P kapsi_seq.RESET_DIS=30 -o $@ $<
 
-# The bench build with a discharge of 100 cycles after an abort or a fault (ABORT_DIS), for a
-# bench of interrupted pulses that cannot simulate 30 ms after every cut.
+# The bench build with a discharge of 20 cycles after an abort or a fault (ABORT_DIS), for the
+# benches of interrupted pulses (sequence, cut): each stops the clock during that discharge and
+# restarts it 30 ms after the abort, so that the gate is on for the product's 30 ms while no
+# clock cycle is simulated; the count of 30000 is the sequencer bench's check.
 build/kapsi_seq_short.vvp: rtl/kapsi_seq.sv
 	mkdir -p build
 	iverilog -g2012 -P kapsi_seq.DEFAULT_DIS=10 -P kapsi_seq.RESET_DIS=30 \
-	  -P kapsi_seq.ABORT_DIS=100 -o $@ $<
+	  -P kapsi_seq.ABORT_DIS=20 -o $@ $<
 
 # channel model for the d_cosim bench around it
 $(MODEL): model/kapsi_channel.va
@@ -74,7 +76,7 @@ demo: $(SEQ_VVP) $(MODEL) $(LAYOUT)
 JOBS    ?= $(shell nproc)
 CROSSINGS := x_ss_cold_bcs,x_ff_hot_3v0,x_ff_cold_3v0,x_ss_hot_3v6,x_ff_hot_wcs
 CROSS_AC_DC   := stab dnl
-CROSS_CHANNEL := fs comp tg bal step safety trip powerup guard pulse sequence
+CROSS_CHANNEL := fs comp tg bal step safety trip powerup cut pulse sequence
 # the vcore detector alone, 30 mismatch draws at its own crossing (slow, cold, 3.6 V)
 CROSS_DETECTOR := x_ss_cold_3v6
 crossings: $(SEQ_VVP) $(MODEL) $(LAYOUT)

@@ -22,81 +22,88 @@ CDL    dl      ret    1u
 CPAD   el      0      12p
 .ic v(dl)={vdd/2}
 
-* clock as in the pulse bench: a 1 MHz sine about the bridge threshold, rising at 0.25 us + k us
-* The 0.4 us step limit keeps one time point in every half period. Phase edges are marked and
-* the discharge gate's turn-on after each phase is guided, as in the pulse bench.
-VCLK   clk_s   0      sin({vcore/2} {vcore/2} 1meg 0.25u)
-RCLK   clk_s   clk_a  1k
-ACLK   [clk_a] [clk] ain_bridge
+* clock: 1 MHz with 0.25 us edges, rising from k + 0.5 us (the sequencer acts at k + 0.75 us),
+* falling from k + 1.0 us; it runs while run is high. The oscillator marks each edge's corners
+* as time points, so every phase lasts its count without a step ceiling, and a stopped clock
+* costs none. run changes only at k + 0.3 us, in the clock's low half, so the edges keep their
+* times.
+VRUN   run     0      pwl(0 1
++                         446.3u 1 446.301u 0 30420.3u 0 30420.301u 1
++                         30951.3u 1 30951.301u 0 60925.3u 0 60925.301u 1
++                         61482.3u 1 61482.301u 0 91456.3u 0 91456.301u 1
++                         92812.3u 1 92812.301u 0 122786.3u 0 122786.301u 1)
+RRUN   run     0      1meg
+ACLK   run     clk_a  clock
+.model clock square(cntl_array=[0 1] freq_array=[1e-3 1e6] out_low=0 out_high={vcore}
++                   duty_cycle=0.5 rise_time=0.25u fall_time=0.25u)
 
 * ---------------------------------------------------------------------------
 * cases
 * ---------------------------------------------------------------------------
-* Times are clock edges at which the outputs change. The sequencer leaves reset through three
-* 10-cycle passes of discharge (the bench build) and idles with the gate on. After each abort
-* the discharge runs three passes of 1000 cycles.
-*   trig    case                                  phase           abort    gate opens
-*   40      settle, abort 100 us into the phase   341.25-441.25   440.25   3441.25
-*   3476    abort at the phase's last edge        3477.25-3677.25 3676.25  6677.25
-*   6712    abort 25 us into the gap              6713.25-6913.25 6937.25  9938.25
-*   9973    code 1 after 63: settle, both phases  10274.25-10474.25, 10524.25-10724.25
-* The residual is read 10 us after the gate opens. Then the double layer is emptied, so that
-* each case starts discharged as the first does from .ic, and the run stops once the anodic
-* phase's current has fallen.
-
-* phase edge marks
-* Breakpoints 10 ns either side of each clock edge at which a phase or the gate switches, so
-* that the sequencer sees those edges within a few ns and each phase lasts its count.
-VMARK  mark    0      pwl(0 0
-+                         41.24u 0 41.26u 1m 341.24u 1m 341.26u 0
-+                         441.24u 0 441.26u 1m 3441.24u 1m 3441.26u 0
-+                         3477.24u 0 3477.26u 1m 3677.24u 1m 3677.26u 0
-+                         6677.24u 0 6677.26u 1m 6713.24u 1m 6713.26u 0
-+                         6913.24u 0 6913.26u 1m 6938.24u 1m 6938.26u 0
-+                         9938.24u 0 9938.26u 1m 10274.24u 1m 10274.26u 0
-+                         10474.24u 0 10474.26u 1m 10524.24u 1m 10524.26u 0
-+                         10724.24u 0 10724.26u 1m)
-RMARK  mark    0      1meg
+* Host lines change at whole microseconds and are seen at the next clock edge. The sequencer
+* leaves reset through its 30-cycle discharge (the bench build) and idles with the gate on. An
+* abort ends each of the first four pulses; the sequencer discharges and then holds the gate on
+* until the next trig, which comes 30 ms after the abort (the product's abort discharge,
+* whatever t_dis is), settles and starts the next pulse, so each residual is read where the
+* gate next opens.
+*   trig     case                                           phase              abort seen
+*   40       settle from code 0, abort 100 us into the      341.75-441.75      440.75
+*            phase
+*   30445    abort at the phase's last clock edge           30746.75-30946.75  30945.75
+*   60950    abort 25 us into the gap                       61251.75-61451.75  61476.75
+*   91480    1000 us phase and t_dis = 1, abort 25 us into  91781.75-92781.75  92806.75
+*            the gap (the largest charge an abort leaves)
+*   122810   code 1 after 63: settle, both phases           123111.75-123311.75, 123361.75-123561.75
+* The sequencer is the bench build with a 20-cycle discharge after an abort
+* (build/kapsi_seq_short.vvp). Its clock stops 6 cycles after each abort and restarts 29.98 ms
+* after it, so that the gate is on for the product's 30 ms before the next trig can open it:
+* the stopped sequencer holds dis high as it does while counting. The count of 30000 is the
+* sequencer bench's check. The double layer is never emptied between cases, so what one case
+* leaves adds to the next case's residual.
 
 * discharge-gate guides
 * Breakpoints about every 2.5 ns from 0.15 to 0.45 us after each phase's end, where kapsi_ctl's
 * delay turns the discharge gate on. These sources drive nothing.
-VTG1   tg1     0      pulse(0 1 441.40u 2n 2n 3n 10n 30)
+VTG1   tg1     0      pulse(0 1 441.90u 2n 2n 3n 10n 30)
 RTG1   tg1     0      1meg
-VTG2   tg2     0      pulse(0 1 3677.40u 2n 2n 3n 10n 30)
+VTG2   tg2     0      pulse(0 1 30946.90u 2n 2n 3n 10n 30)
 RTG2   tg2     0      1meg
-VTG3   tg3     0      pulse(0 1 6913.40u 2n 2n 3n 10n 30)
+VTG3   tg3     0      pulse(0 1 61451.90u 2n 2n 3n 10n 30)
 RTG3   tg3     0      1meg
-VTG4   tg4     0      pulse(0 1 10474.40u 2n 2n 3n 10n 30)
+VTG4   tg4     0      pulse(0 1 92781.90u 2n 2n 3n 10n 30)
 RTG4   tg4     0      1meg
-VTG5   tg5     0      pulse(0 1 10724.40u 2n 2n 3n 10n 30)
+VTG5   tg5     0      pulse(0 1 123311.90u 2n 2n 3n 10n 30)
 RTG5   tg5     0      1meg
-
-* double layer emptied after each residual is read
-* 1 S across it for 19 us (time constant 1 us); off, the source carries no current.
-VERASE erase   0      pwl(0 0 3453u 0 3454u 1 3473u 1 3474u 0 6689u 0 6690u 1 6709u 1 6710u 0
-+                         9950u 0 9951u 1 9970u 1 9971u 0)
-BERASE dl      ret    i = v(erase) * (v(dl) - v(ret))
+VTG6   tg6     0      pulse(0 1 123561.90u 2n 2n 3n 10n 30)
+RTG6   tg6     0      1meg
 
 * host lines (vcore domain) through a driver's 1 kOhm
 VRST   rst_s   0      pwl(0 0 5u 0 5.005u {vcore})
 RRST   rst_s   rst_a  1k
 VTRIG  trig_s  0      pwl(0 0 40u 0 40.005u {vcore} 50u {vcore} 50.005u 0
-+                         3476u 0 3476.005u {vcore} 3486u {vcore} 3486.005u 0
-+                         6712u 0 6712.005u {vcore} 6722u {vcore} 6722.005u 0
-+                         9973u 0 9973.005u {vcore} 9983u {vcore} 9983.005u 0)
++                         30445u 0 30445.005u {vcore} 30455u {vcore} 30455.005u 0
++                         60950u 0 60950.005u {vcore} 60960u {vcore} 60960.005u 0
++                         91480u 0 91480.005u {vcore} 91490u {vcore} 91490.005u 0
++                         122810u 0 122810.005u {vcore} 122820u {vcore} 122820.005u 0)
 RTRIG  trig_s  trig_a 1k
-VABORT abort_s 0      pwl(0 0 439.8u 0 439.805u {vcore} 440.8u {vcore} 440.805u 0
-+                         3675.8u 0 3675.805u {vcore} 3676.8u {vcore} 3676.805u 0
-+                         6936.8u 0 6936.805u {vcore} 6937.8u {vcore} 6937.805u 0)
+VABORT abort_s 0      pwl(0 0 440u 0 440.005u {vcore} 441u {vcore} 441.005u 0
++                         30945u 0 30945.005u {vcore} 30946u {vcore} 30946.005u 0
++                         61476u 0 61476.005u {vcore} 61477u {vcore} 61477.005u 0
++                         92806u 0 92806.005u {vcore} 92807u {vcore} 92807.005u 0)
 RABORT abort_s abort_a 1k
-VCODE  code_s  0      pwl(0 {vcore} 9000u {vcore} 9000.005u 0)
+VCODE  code_s  0      pwl(0 {vcore} 100000u {vcore} 100000.005u 0)
 RCODE  code_s  code_a 1k
-AIN    [rst_a trig_a abort_a code_a] [rst_n trig abort code_hi] ain_bridge
+VLONG  long_s  0      pwl(0 0 70000u 0 70000.005u {vcore} 100000u {vcore} 100000.005u 0)
+RLONG  long_s  long_a 1k
+VNLONG nlong_s 0      pwl(0 {vcore} 70000u {vcore} 70000.005u 0 100000u 0 100000.005u {vcore})
+RNLONG nlong_s nlong_a 1k
+AIN    [clk_a rst_a trig_a abort_a code_a long_a nlong_a fault]
++      [clk rst_n trig abort code_hi long nlong flt] ain_bridge
 .model ain_bridge adc_bridge in_low={vcore/2} in_high={vcore/2}
 
-* sequencer: code bits 5..1 from code_hi, bit 0 high, full range, cathodic first, TG open in
-* idle, default counts
+* sequencer: code bits 5..1 from code_hi, bit 0 high, full range, cathodic first, gate open in
+* idle, settle 300, phase 200 (1000 with long), gap 50, discharge 1000 (1 with long), fault from
+* the channel
 ALO    lo  tie0
 AHI    hi  tie1
 .model tie0 d_pulldown
@@ -104,11 +111,12 @@ AHI    hi  tie1
 ASEQ   [clk rst_n trig abort lo lo
 +       code_hi code_hi code_hi code_hi code_hi hi lo
 +       lo lo hi lo lo hi lo hi hi lo lo
-+       lo lo lo hi hi lo lo hi lo lo lo
++       lo long long hi hi long lo hi lo lo lo
 +       lo lo lo lo lo hi hi lo lo hi lo
-+       lo hi hi hi hi hi lo hi lo lo lo]
++       lo nlong nlong nlong nlong nlong lo nlong lo lo long
++       flt]
 +      [q5 q4 q3 q2 q1 q0 qrng qcath qanod qdis qbusy] kapsi_seq
-.model kapsi_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/kapsi_seq_bench.vvp"]
+.model kapsi_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/kapsi_seq_short.vvp"]
 
 * sequencer outputs, with a standard cell's edges and drive
 AOUT   [q0 q1 q2 q3 q4 q5 qrng qcath qanod qdis] [d0 d1 d2 d3 d4 d5 drng dcath danod ddis]
@@ -133,11 +141,12 @@ XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis fault  ka
 
 * solver settings of the pulse bench (abstol and rshunt: failure notes 10 and 11)
 .option method=gear reltol=1e-4 abstol=1e-9 vntol=1e-5 rshunt=1e12
+* steps up to 1 ms where the clock is stopped and only the double layer moves
 .control
-save v(el) v(dl) v(ret) v(cath) v(anod) v(dis) v(erase)
-tran 0.4u 10728u 0 0.4u
+save v(el) v(dl) v(ret) v(cath) v(anod) v(dis)
+tran 1u 123566u 0 1000u
 * current into the channel: positive while it sinks (cathodic)
 let i_el = (v(dl) - v(el)) / 10k
-wrdata sequence.txt i_el v(el) v(ret) v(cath) v(anod) v(dis) v(erase)
+wrdata sequence.txt i_el v(el) v(dl) v(ret) v(cath) v(anod) v(dis)
 .endc
 .end

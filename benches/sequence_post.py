@@ -17,11 +17,11 @@ from kapsi.measure import MeasureError  # noqa: E402
 CODE = 1
 FULL_SCALE = 100e-6
 PHASE = 200e-6
+LONG = 1000e-6        # the longest phase, aborted in the gap
 CUT = 100e-6          # the phase aborted mid-way runs this long
-LENGTH_TOL = 0.1e-6   # a phase's length against its count (edges marked in the deck)
-ABORT_DIS = 3000e-6   # discharge after an abort: three passes of t_dis
+LENGTH_TOL = 0.1e-6   # a phase's length against its count (edges on the bench clock's events)
+HOLD = 29.9e-3        # the gate is held from the abort to the next trig, 30 ms later
 GAP = 50e-6
-OPENED = 10e-6        # residual is read this long after the TG opens
 SPAN = 150e-6         # settled current: the last part of each full phase
 BAND = 0.01           # settling band about the settled current
 
@@ -31,7 +31,7 @@ TAIL = 1e-6
 
 # the aborted cases in the order run: figure name, phase length, where the abort falls
 ABORTS = [("abort", CUT, "phase"), ("abort_phase_end", PHASE, "phase end"),
-          ("abort_gap", PHASE, "gap")]
+          ("abort_gap", PHASE, "gap"), ("abort_long", LONG, "gap")]
 
 
 def windows(time, level, threshold, count, name):
@@ -53,11 +53,11 @@ def response(time, current, start, stop):
 
 
 def aborted(data, logic, phase, until, length, where, name):
-    """Charge of an aborted pulse's phase and the residual after its discharge.
+    """Charge of an aborted pulse's phase and the double layer's voltage where the gate opens.
 
     The gate must close at the phase's end (an abort in the phase or at its last edge) or
-    within the gap, stay on for the abort's discharge, and open once before `until`; the
-    double layer must not be emptied before the residual is read."""
+    within the gap, and stay on to the next trig, which is at least HOLD later and comes
+    before `until`."""
     time = data["time"]
     start, stop = phase
     if not abs((stop - start) - length) < LENGTH_TOL:
@@ -75,29 +75,25 @@ def aborted(data, logic, phase, until, length, where, name):
     elif not closed < stop + 1e-6:
         raise MeasureError(f"{name}: discharge starts {(closed - stop) * 1e6:.2f} us after the "
                            f"phase, not at its end")
-    if not abs((opened - closed) - ABORT_DIS) < LENGTH_TOL:
-        raise MeasureError(f"{name}: discharge lasted {(opened - closed) * 1e6:.2f} us, not "
-                           f"{ABORT_DIS * 1e6:.0f} us")
-    read = opened + OPENED
-    if not read < until:
-        raise MeasureError(f"{name}: the next case starts before the residual is read")
-    inside = (time >= start) & (time <= read)
-    if np.any(np.abs(data["erase"][inside]) > 1e-6):
-        raise MeasureError(f"{name}: the double layer was emptied before the residual was read")
-    v_res = measure.value_at(time, data["v_el"] - data["v_ret"], read)
+    if not opened - closed > HOLD:
+        raise MeasureError(f"{name}: gate opened {(opened - closed) * 1e3:.3f} ms after the "
+                           f"abort, before the next trig")
+    if not opened <= until + 1e-6:
+        raise MeasureError(f"{name}: the gate was still on when the next case began")
+    v_res = measure.value_at(time, data["v_dl"] - data["v_ret"], opened)
     return measure.integrate(time, data["i_el"], start, stop + TAIL), abs(v_res)
 
 
 def main(folder):
     data = measure.read_wrdata(Path(folder) / "sequence.txt",
-                               ["i_el", "v_el", "v_ret", "cath", "anod", "dis", "erase"])
+                               ["i_el", "v_el", "v_dl", "v_ret", "cath", "anod", "dis"])
     time = data["time"]
     logic = 0.5 * float(np.max(data["cath"]))
     if not logic > 0.3:
         raise MeasureError("cathodic phase never asserted")
 
-    # the three aborted phases, then the code-1 pulse
-    *cuts, cath = windows(time, data["cath"], logic, 4, "cath")
+    # the four aborted phases, then the code-1 pulse
+    *cuts, cath = windows(time, data["cath"], logic, 5, "cath")
     (anod,) = windows(time, data["anod"], logic, 1, "anod")
     if not cuts[-1][1] < cath[0] < cath[1] < anod[0]:
         raise MeasureError("phases out of order: an anodic phase followed an abort")

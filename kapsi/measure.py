@@ -213,6 +213,33 @@ def charge_balance_pct(cathodic, anodic, coded):
     return 100.0 * (cathodic + anodic) / coded
 
 
+def after_cut(time, current, residual, gate, cut, until, threshold, sign=-1):
+    """Charge delivered after a cut and the double layer's voltage where the gate next opens.
+
+    current is the channel's output current, positive while it sinks (cathodic); the charge is
+    that of the given sign (-1: anodic, the second phase of a cathodic-first pulse) from the cut
+    to the gate's opening, as a positive number. The discharge gate must come on after the cut
+    and open again before until. Returns (charge, residual at the opening, time of the
+    opening)."""
+    time, current = _check_wave(time, current)
+    _, residual = _check_wave(time, residual)
+    _, gate = _check_wave(time, gate)
+    if sign not in (-1, 1):
+        raise MeasureError("sign must be -1 or 1")
+    if not time[0] <= cut < until <= time[-1]:
+        raise MeasureError(f"cut {cut:g} s and end {until:g} s must lie in the waveform in order")
+    inside = (time >= cut) & (time <= until)
+    on = np.nonzero(inside & (gate > threshold))[0]
+    if on.size == 0:
+        raise MeasureError(f"the gate never came on after the cut at {cut:g} s")
+    off = np.nonzero(inside & (time > time[on[0]]) & (gate <= threshold))[0]
+    if off.size == 0:
+        raise MeasureError(f"the gate never opened again after the cut at {cut:g} s")
+    opened = float(time[off[0]])
+    charge = integrate(time, np.maximum(0.0, sign * current), cut, opened)
+    return charge, float(np.interp(opened, time, residual)), opened
+
+
 def rise_time(time, value, start, stop, low=0.1, high=0.9):
     """10-90 % rise of |value| after start, against its mean over the last fifth of the window."""
     time, value = _check_wave(time, value)

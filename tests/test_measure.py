@@ -664,3 +664,49 @@ def test_charge_balance_of_swapped_phases_fails():
 def test_charge_balance_rejects_broken_input(cathodic, anodic, coded):
     with pytest.raises(MeasureError):
         measure.charge_balance_pct(cathodic, anodic, coded)
+
+
+# ----------------------------------------------------------------------------
+# a pulse cut and the safe state after it
+# ----------------------------------------------------------------------------
+
+def cut_record(anodic=0.0):
+    """A cathodic phase cut at 150 us, the gate on from 151 us to 31 ms, then open.
+
+    The double layer decays from 10 mV with 10.6 ms; an anodic current flows from 200 to
+    250 us when asked."""
+    time = np.linspace(0.0, 32e-3, 32001)
+    current = np.where((time >= 50e-6) & (time < 150e-6), 100e-6, 0.0)
+    current = np.where((time >= 200e-6) & (time < 250e-6), -anodic, current)
+    residual = np.where(time < 151e-6, 0.01, 0.01 * np.exp(-(time - 151e-6) / 10.6e-3))
+    gate = np.where((time >= 151e-6) & (time < 31e-3), 3.3, 0.0)
+    return time, current, residual, gate
+
+
+def test_cut_known_answer():
+    time, current, residual, gate = cut_record(anodic=100e-6)
+    charge, left, opened = measure.after_cut(time, current, residual, gate, 150e-6, 32e-3, 1.65)
+    assert charge == pytest.approx(5e-9, rel=0.03)
+    assert opened == pytest.approx(31e-3, abs=2e-6)
+    assert left == pytest.approx(0.01 * np.exp(-(31e-3 - 151e-6) / 10.6e-3), rel=1e-3)
+
+
+def test_cut_counts_only_the_named_sign():
+    time, current, residual, gate = cut_record()
+    charge, _, _ = measure.after_cut(time, current, residual, gate, 100e-6, 32e-3, 1.65)
+    assert charge == 0.0
+    cathodic, _, _ = measure.after_cut(time, current, residual, gate, 100e-6, 32e-3, 1.65,
+                                       sign=1)
+    assert cathodic == pytest.approx(5e-9, rel=0.03)
+
+
+def test_cut_without_the_gate_fails():
+    time, current, residual, gate = cut_record()
+    with pytest.raises(MeasureError):
+        measure.after_cut(time, current, residual, np.zeros_like(gate), 150e-6, 32e-3, 1.65)
+
+
+def test_cut_gate_never_opening_fails():
+    time, current, residual, gate = cut_record()
+    with pytest.raises(MeasureError):
+        measure.after_cut(time, current, residual, gate, 150e-6, 30e-3, 1.65)

@@ -621,3 +621,79 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
 - Fix: the run ends at 2130 us, which covers a trip up to the limit with its 100 us reading
   window. The crossing then read 1891 us, inside the limit, and tt read as before (1549.5 us)
   (signoff sim, guard, x_ss_hot_3v6 and tt).
+
+## 56. The guard bench stopped at the watchdog's trip after the safe-state latch went in
+
+- What: with the safe-state latch and the gap timer in kapsi_guard (commit 1d3de0e), the guard
+  bench stopped at tt where the phase timer tripped ("timestep too small", node vdd, 1564 us).
+- Cause: the bench, not the guard. Its step guides read `xtph.trip`, but in the new cell the
+  trip is a port of the timer subcircuit, named `trip_ph` one level up. ngspice took the missing
+  node in the B-source as a new, dangling one at 0 V, so no guide ever switched on, and the
+  solver met the trip with 10 us steps.
+- Fix: the guides read `xgrd.trip_ph` and `xgrd.trip_gp`; the tt run then passed (signoff sim,
+  guard, tt). These guides now live in the cut bench (note 60).
+
+## 57. The guard's idle current read 13 nA
+
+- What: the same tt run read 13.0 nA of idle supply current for the guard alone (limit 10 nA),
+  against 5.3 to 5.6 nA before the latch.
+- Cause: the mean was taken from 2 to 18 us, and the guard now has the discharge request as an
+  input, whose fall at 10 us draws about 0.2 pC in 2 ns; spread over 16 us that is 7 nA. The
+  static current is 5.90 nA (hand-run deck of the guard alone at tt, 20 us).
+- Fix: the idle current is read where no input moves (cut bench, note 60).
+
+## 58. A digital clock that stops broke d_cosim
+
+- What: a sequencer wrapper with its own stoppable clock inside Icarus, and a d_osc clock, each
+  stopped a hand-run cut deck with "time reversal" in the Icarus VPI shim.
+- Cause: ngspice rejects a time step near a clock edge after the co-simulator has already run
+  past it, and the Icarus shim cannot step back. The sine clock of the other benches cannot
+  stop, and its 0.4 us step ceiling would cost 75 000 time points for each 30 ms hold.
+- Fix: the clock is XSPICE's square oscillator with 0.25 us edges, whose frequency a bench
+  source sets to 1 MHz or to 1 mHz (stopped in its low half). Its edge corners are time points,
+  so each edge is seen once without a step ceiling, and a stopped clock costs none. The
+  sequence and cut benches hold the gate on for the product's 30 ms this way: 26 062 time
+  points for the sequence bench's 123.6 ms at tt (signoff sim, sequence, tt).
+
+## 59. The cut bench stopped at the vcore sag
+
+- What: the first cut deck stopped 0.1 us into the vcore step at 30281.7 us ("timestep too
+  small"), and a copy with 100 nF on vcore stopped 1.4 us after it (tt).
+- Cause: as in the safety bench (note 16), the detector's edge met a long step; the 100 nF
+  slowed vcore's fall past the step guides, and so did a 2 us ramp without guides.
+- Fix: vcore steps in 0.1 us with the safety bench's breakpoints every 2.5 ns for 0.4 us, and
+  no capacitor on vcore; the sag case then ran (signoff sim, cut, tt).
+
+## 60. The cut bench stopped where a watchdog tripped with the clock stopped
+
+- What: with the clock stopped 100 us into a phase, the cut deck stopped 1541 us into it, where
+  the timer crossed 1.36 V ("timestep too small"), with and without the 20 us step ceiling.
+- Cause: the guides of note 56 (ripples on the sense output past 0.25 V) read the dangling node
+  and never switched on. Ripples of 0.4 and 2 kHz, and of 7.7 kHz, keyed to the timer voltage
+  did not shorten steps of 100 us; with the right nodes, the sense-output ripples without the
+  2 MHz one past 0.6 V, or with 0.25 MHz in its place, stopped the run; the 25 MHz one past
+  0.9 V was not needed at tt (hand-run copies of the clock case, tt).
+- Fix: breakpoints every 20 us from 1000 us after the timed state began, and ripples of 25 kHz
+  past 0.25 V and 1 MHz past 0.6 V on either timer's sense output, until 0.5 us after en_g
+  falls: 877 time points from 1500 to 1700 us in place of 4 860 with all three of the guard
+  bench's ripples and a 25 kHz one keyed to the timer (hand-run copies, tt). Setting ngspice's trtol back to 7 (it lowers it to 1 with
+  XSPICE devices) cut the bench's time points by a third, but the gap watchdog's trip then
+  stopped the run (signoff sim, cut, tt), so the bench keeps trtol at 1.
+
+## 61. The sequence bench's code-1 pulse did not start
+
+- What: in the first run of the sequence bench with the stoppable clock, the fifth trig had no
+  pulse: four cathodic phases instead of five (tt).
+- Cause: the clock restarted 29.98 ms after the fourth abort, and the trig 14 us later came
+  while the sequencer still counted its 20-cycle bench discharge; a trig is taken in idle only.
+- Fix: that trig comes 10 us later; the run then read all five cases (signoff sim, sequence,
+  tt).
+
+## 62. The sequencer turned the phases off 3 to 4 clock periods after a fault
+
+- What: the sequencer bench failed ("1011 (cath anod dis busy) 3000 ns after the fault rose")
+  on a copy whose outputs followed the fault only through the state.
+- Cause: the synchronised fault changes the state one edge after it is synchronised, and the
+  outputs are registered from the state, one edge later again.
+- Fix: cath, anod, dis and busy take the synchronised fault directly, so the phases are off 2 to
+  3 periods after the fault rises (sequencer bench, 0 failures).
