@@ -6,23 +6,24 @@
 .include ../cells/kapsi_channel.spice
 
 * Four code-63 pulses, cathodic first (200 us phases, 50 us gap), each cut once:
-*   case    trig     cut
-*   en      40       en low 100 us into the cathodic phase for 150 us
-*   sag     30170    vcore at 0.70 V (below the detector's trip at every corner) 100 us into
-*                    the phase for 100 us, the clock running
-*   clock   60300    clock stopped 100 us into the phase, restarted 2150 us after the phase
-*                    started, past the phase watchdog's limit
-*   gap     92480    clock stopped 25 us into the gap, restarted 2150 us later, past the gap
-*                    watchdog's limit
+*   case    trig     phase start   cut
+*   en      40       51.75         en low from 151.75 us for 150 us
+*   sag     30170    30181.75      vcore at 0.70 V (below the detector's trip at every corner)
+*                                  from 30281.75 us for 100 us, the clock running
+*   clock   60300    60311.75      clock stopped at 60411.3 us, restarted 2150 us after the
+*                                  phase start, past the phase watchdog's limit
+*   gap     92480    92491.75      clock stopped at 92716.3 us, 25 us into the gap, restarted
+*                                  2150 us later, past the gap watchdog's limit
 * Each cut must set the safe-state latch: phases off, the discharge gate on, the sequencer told
 * through fault, so that it aborts, runs its discharge and holds the gate on to the next trig.
 * Each case's trig opens the gate after the case before it, whose residual is read there; the
 * last is read at the trig at 124880 us.
-* The sequencer is the bench build with a 100-cycle discharge after an abort or a fault
-* (build/kapsi_seq_short.vvp). Its clock stops once it has aborted and restarts 29.9 ms after
-* the abort, so that the gate is on for the product's 30 ms before the next trig can open it:
+* The sequencer is the bench build with a 20-cycle discharge after an abort or a fault
+* (build/kapsi_seq_short.vvp). Its clock stops a few cycles after the abort and restarts 29.98 ms
+* after it, so that the gate is on for the product's 30 ms before the next trig can open it:
 * the stopped sequencer holds dis high as it does while counting. The count of 30000 is the
-* sequencer bench's check.
+* sequencer bench's check. In the en and sag cases the clock also stops from 5 to 95 us into the
+* phase, where the sequencer only counts.
 * The double layer is never emptied between cases, so what one case leaves adds to the next.
 
 * supplies and return; vdd decoupled as in the guard bench (failure note 42)
@@ -49,12 +50,14 @@ CPAD   el_m    0      12p
 VEN    en_s    0      pwl(0 {vdd} 151.75u {vdd} 151.76u 0 301.75u 0 301.76u {vdd})
 REN    en_s    en     1k
 
-* clock: 1 MHz with 0.1 us edges, rising from k + 0.5 us, falling from k + 1.0 us; it runs
-* while run is high. The oscillator marks each edge's corners as time points, so no step
+* clock: 1 MHz with 0.25 us edges, rising from k + 0.5 us (the sequencer acts at k + 0.75 us),
+* falling from k + 1.0 us; it runs while run is high. The oscillator marks each edge's corners as time points, so no step
 * ceiling is needed and a stopped clock costs none. run changes only at k + 0.3 us, in the
 * clock's low half, so the edges keep their times.
 VRUN   run     0      pwl(0 1
++                         57.3u 1 57.301u 0 146.3u 0 146.301u 1
 +                         160.3u 1 160.301u 0 30134.3u 0 30134.301u 1
++                         30187.3u 1 30187.301u 0 30276.3u 0 30276.301u 1
 +                         30390.3u 1 30390.301u 0 60264.3u 0 60264.301u 1
 +                         60411.3u 1 60411.301u 0 62461.3u 0 62461.301u 1
 +                         62470.3u 1 62470.301u 0 92443.3u 0 92443.301u 1
@@ -74,12 +77,12 @@ RTS2   ts2     0      1meg
 
 * The watchdogs' trips are the circuit's own times, so no breakpoint can be placed at them, and
 * the kit's MOS models stop for good where one step too long meets the trip's edge (failure
-* notes 40 and 41). While the clock is stopped with a timer running, breakpoints every 20 us
+* notes 40, 41 and 60). While the clock is stopped with a timer running, breakpoints every 20 us
 * from 1000 us after the timed state began keep the steps below 10 us; a ripple on a bench-only
 * RC then shortens them while either timer's sense output passes: 25 kHz (steps of about 3 us)
-* past 0.25 V and 1 MHz past 0.6 V, until 0.5 us after en_g has fallen. Each ripple comes as a
-* sine and a cosine, so that one of them is large at any step. The sources read the nodes and
-* load none.
+* past 0.25 V, 1 MHz past 0.6 V and 5 MHz past 0.9 V (needed at ff_cold), until 0.5 us after
+* en_g has fallen. Each ripple comes as a sine and a cosine, so that one of them is large at
+* any step. The sources read the nodes and load none.
 VPC1   pc1     0      pwl(61311.75u 0 61331.75u 1 61351.75u 0 61371.75u 1 61391.75u 0 61411.75u 1
 +                         61431.75u 0 61451.75u 1 61471.75u 0 61491.75u 1 61511.75u 0 61531.75u 1
 +                         61551.75u 0 61571.75u 1 61591.75u 0 61611.75u 1 61631.75u 0 61651.75u 1
@@ -106,7 +109,14 @@ BPD    pd      0      V = v(xdut.en_g)
 RPD    pd      pdd    1k
 CPD    pdd     0      0.5n
 BW1    w1      0      V = 0.25 * ((1 + tanh((v(xdut.xgrd.trip_ph) - 0.25) / 0.001)) + (1 + tanh((v(xdut.xgrd.trip_gp) - 0.25) / 0.001))) * (1 + tanh((v(pdd) - {vdd/2}) / 0.05))
+BW3    w3      0      V = 0.25 * ((1 + tanh((v(xdut.xgrd.trip_ph) - 0.9) / 0.001)) + (1 + tanh((v(xdut.xgrd.trip_gp) - 0.9) / 0.001))) * (1 + tanh((v(pdd) - {vdd/2}) / 0.05))
 BW2    w2      0      V = 0.25 * ((1 + tanh((v(xdut.xgrd.trip_ph) - 0.6) / 0.001)) + (1 + tanh((v(xdut.xgrd.trip_gp) - 0.6) / 0.001))) * (1 + tanh((v(pdd) - {vdd/2}) / 0.05))
+BGS3   gs3     0      V = v(w3) * sin(3.1415926536e7 * time)
+BGC3   gc3     0      V = v(w3) * cos(3.1415926536e7 * time)
+RGS3   gs3     gs3c   1k
+CGS3   gs3c    0      1p
+RGC3   gc3     gc3c   1k
+CGC3   gc3c    0      1p
 BGS1   gs1     0      V = v(w1) * sin(1.5707963268e5 * time)
 BGC1   gc1     0      V = v(w1) * cos(1.5707963268e5 * time)
 BGS2   gs2     0      V = v(w2) * sin(6.283185307e6 * time)

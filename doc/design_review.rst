@@ -322,3 +322,47 @@ Every finding of the five rounds is listed once, in the order raised.
        and 0.945 V. Over 30 draws at tt the margin below vcore is 315 mV at mean - 3 sigma;
        every safety row is met. Clean-clone ``.ci/run`` of dae2194. At ss, 0 C, 3.6 V over 30
        draws: see the crossings document.
+   * - R21
+     - The discharge after an abort covered phases up to about 265 us only: it was
+       ABORT_PASSES x t_dis, while the phase cap allows 1000 us. A code-63 phase of 1000 us
+       aborted in the gap leaves 100 mV, and three 1 ms passes 75 mV (79 mV at +5 % full
+       scale); t_dis = 100 with a 200 us phase leaves 19.5 mV (computed).
+     - High: a legal setting leaves several times the residual limit.
+     - After an abort, a fault or a reset the sequencer discharges for a fixed 30 000 cycles
+       (ABORT_DIS, RESET_DIS), whatever t_dis is: sized for a phase stopped by the watchdog at
+       its 2000 us upper limit (210 nC at +5 %), which 30 ms with tau 10.7 ms take to 12.8 mV
+       (computed). The gate then stays on in idle until the next accepted trig, whose pulse
+       settles first.
+     - Sequencer bench and reset test (aborts in every state and at the last edge of each, with
+       t_dis = 1 and 2047: the discharge's exact length, the gate held to the next trig); the
+       sequence bench's row ``abort_residual_long`` (tt): abort 25 us into the gap after a
+       1000 us phase with t_dis = 1, read where the gate next opens.
+     - @R21@
+   * - R22
+     - The safe state was not latched, so an interrupted pulse resumed (R7's en case): en low
+       through the first phase and high before the second delivered the whole anodic phase;
+       vcore below the trip for 100 us mid-phase resumed the phase; a clock stopped 100 us
+       into a phase ran to the watchdog, and its return ran the gap, the second phase and one
+       discharge pass (about 110 mV, computed).
+     - High: charge left on the electrode after any such cut.
+     - A safe-state latch in kapsi_guard (VDD domain): set by a watchdog's trip, or by en low
+       or present low while a phase is requested; cleared only by a discharge request with no
+       phase requested; set wins. While set, both phases are off, the gate is on, and the pin
+       fault tells the sequencer, which takes it through two flip-flops as an abort in every
+       state (30 ms discharge, gate held). Planted fault ``latch_set_watchdog`` (the set left
+       off the phase timer's path) aims at the guard bench.
+     - Cut bench (whole channel and sequencer, code 63, five corners): en, vcore sag and clock
+       cases, each with ``cut_*_second`` (anodic charge after the cut, under 1 % of a phase)
+       and ``cut_*_residual`` (double layer where the gate next opens, at most 20 mV); guard
+       bench row ``guard_latch``.
+     - @R22@
+   * - R23
+     - A clock stopped in the gap held the first phase on the electrode with the gate open:
+       dis is low in the gap, t_gap had no cap and the watchdog timed phases only (20.1 mV
+       after a 200 us phase, 100 mV after 1000 us, held for as long as the clock stays).
+     - High: as R22.
+     - t_gap is capped at 1000 (MAX_GAP); kapsi_guard times the gap (a pulse open, no phase,
+       no discharge) with a second timer on the same unit stack, whose trip sets the latch.
+     - Cut bench, clock stopped 25 us into the gap: ``cut_gap_second``, ``cut_gap_residual``
+       and ``cut_gap_limit`` (1100 to 2000 us), five corners.
+     - @R23@

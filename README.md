@@ -7,12 +7,14 @@ code 63) feeds regulated output mirrors of ratio 20, or 5 in the low range: 0 to
 from one 3.0 to 3.6 V supply over 0 to 85 C, with no trim. Both mirror devices of each output
 run at about 0.2 V of drain voltage and an op-amp holds the output drain equal to the
 reference's (active-feedback mirror), so the output needs about 0.45 V from its rail. A
-SystemVerilog sequencer sets settle, cathodic-first phases, gap and discharge.
+SystemVerilog sequencer sets settle, cathodic-first phases, gap and discharge. A pulse cut by
+en, a vcore sag or a stopped clock never resumes: a latch in the VDD domain holds both phases
+off and the discharge gate on until the sequencer has run its 30 ms discharge.
 
 The output stage (kapsi_stage: both mirrors, the 1:1 copy, their three op-amps and the
 discharge gate) is drawn with the kit's PCells (`layout/kapsi_stage.py`, `doc/layout.md`), and
 every bench simulates its extraction; the bias, the DAC, the level shifters, the interlock and
-the phase watchdog (kapsi_guard) are transistor schematics. A Verilog-A model of the channel
+the watchdogs with the safe-state latch (kapsi_guard) are transistor schematics. A Verilog-A model of the channel
 (`model/kapsi_channel.va`, compiled by OpenVAF) takes its gains, compliance and discharge
 resistance from block runs at each corner, and the sequencer drives it under d_cosim in a
 self-checking bench. The datasheet is `doc/datasheet.md`.
@@ -40,8 +42,11 @@ self-checking bench. The datasheet is `doc/datasheet.md`.
  └───────────────────────────────────────────────────────────────────────────────┘
  cath, anod, dis (vcore) ─► 3× kapsi_ls ─► kapsi_ctl ─► cascode-gate switches, TG, charge return
  en (VDD) ──────────────────────────────────┘ (phases off and TG on with en low or vcore below its trip)
- kapsi_guard (VDD): a phase request on for about 1.5 ms ─► en to kapsi_ctl low (phases off, TG on)
- kapsi_seq (SystemVerilog, vcore): trig → latch settings → settle → phase → gap → phase → discharge
+ kapsi_guard (VDD): safe-state latch, set by a phase or a gap left on for about 1.5 ms (two timers),
+             or by en low or vcore absent during a phase ─► en to kapsi_ctl low (phases off,
+             TG on) until the sequencer's discharge; fault (vcore) ─► kapsi_seq
+ kapsi_seq (SystemVerilog, vcore): trig → latch settings → settle → phase → gap → phase → discharge;
+             abort, fault or reset → 30 ms discharge, gate held on to the next trig
 ```
 
 kapsi_stage holds both mirrors, the 1:1 copy, their three op-amps and the discharge gate, with

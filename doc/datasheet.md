@@ -394,6 +394,7 @@ listed in the table below.
 | t_phase | in | 11 | length of each phase in counts |
 | t_gap | in | 11 | gap between the phases in counts |
 | t_dis | in | 11 | discharge time in counts |
+| fault | in | 1 | the channel's safe-state latch (pin fault), asynchronous: a two-flop synchroniser; while it is high, phases off, discharge on and reloaded |
 | code | out | 6 | code to the channel's c0 to c5 |
 | rng | out | 1 | range to the channel's rng |
 | cath | out | 1 | cathodic phase request |
@@ -405,7 +406,8 @@ Every setting is latched with the code at an accepted trig, so a value written f
 pulse cannot change the running one. code and rng change at the accepted trig; cath, anod, dis
 and busy are registered and follow the state one clock later. A count of n lasts n clock
 periods, and a count of 0 lasts one. A t_phase above 1000 is taken as 1000, so no phase the
-sequencer sets lasts longer than 1 ms (section 6.4).
+sequencer sets lasts longer than 1 ms, and a t_gap above 1000 as 1000, so no gap does either
+(section 6.4).
 
 ### 6.2 Pulse sequence
 
@@ -422,19 +424,24 @@ because the reference gates are charged by I_DAC alone.
 | discharge | t_dis | dis |
 | idle | until the next trig | dis if dis_hold was set |
 
-Reset and abort both go to the discharge, and an abort never delivers the rest of the pulse.
-After an abort or reset the discharge runs three times (parameter ABORT_PASSES): 3 x t_dis after
-an abort, and 3 x DEFAULT_DIS after reset, whose idle then keeps the discharge gate on. A pulse
-that ends normally discharges once, and an abort in the discharge changes nothing. An abort at
-the end of the first phase or in the gap leaves the whole first phase on the electrode, where a
-single 1 ms pass would leave about 18 mV. The residuals after three passes of 1 ms are listed
-in the table below (sequence bench, tt, code 63, 200 us phases, clean-clone run of dae2194).
+Reset, abort and fault all go to the discharge, and none of them ever delivers the rest of the
+pulse. After an abort (in any state but idle and discharge) or a fault the discharge lasts
+ABORT_DIS = 30 000 cycles, and after a reset RESET_DIS = 30 000 cycles, whatever t_dis is; a
+fault that stays high reloads it, so it ends 30 ms after the fault was last seen. The largest
+charge that any cut can leave is a phase stopped by the watchdog at its 2000 us upper limit,
+210 nC at +5 % full scale; with tau = (10 kOhm + 0.62 kOhm + 0.1 kOhm) x 1 uF = 10.7 ms, 30 ms
+take it to 12.8 mV (computed). The gate then stays on in idle until the next accepted trig,
+whose pulse settles before its first phase. A pulse that ends normally discharges for t_dis,
+and an abort in the discharge changes nothing. The residuals where the gate next opens, 30 ms
+after the abort, are listed in the table below (sequence bench, tt, code 63, signoff sim on
+f9cd7ca).
 
-| abort | electrode from the return when the gate opens |
+| abort | double layer where the gate next opens |
 |---|---|
-| 100 us into the cathodic phase | 7.50 mV |
-| at the last clock edge of the cathodic phase | 14.99 mV |
-| 25 us into the gap | 14.99 mV |
+| 100 us into the cathodic phase (200 us) | 0.54 mV |
+| at the last clock edge of the cathodic phase | 1.11 mV |
+| 25 us into the gap | 1.15 mV |
+| 25 us into the gap after a 1000 us phase, t_dis = 1 | 5.49 mV |
 
 ### 6.3 Settings
 
@@ -446,39 +453,78 @@ the table below.
 | DEFAULT_SETTLE | 300 us | settle on a code or range change |
 | DEFAULT_PHASE | 200 us | each phase |
 | DEFAULT_GAP | 50 us | gap |
-| DEFAULT_DIS | 1000 us | discharge, and each pass of the discharge after reset |
+| DEFAULT_DIS | 1000 us | held until the first trig loads t_dis; not read |
 | COUNT_BITS | 11 | counts of 1 to 2047 us |
 | MAX_PHASE | 1000 us | the longest phase; a larger t_phase is taken as this |
+| MAX_GAP | 1000 us | the longest gap; a larger t_gap is taken as this |
+| ABORT_DIS | 30 000 us | discharge after an abort or a fault |
+| RESET_DIS | 30 000 us | discharge after a reset |
 
-### 6.4 Phase watchdog
+### 6.4 Watchdogs and the safe state
 
-kapsi_guard, in the VDD domain, ends a phase that stays on past its limit, as a stopped clock
-or stuck logic would leave it. While either phase request is high (the level shifters' outputs),
-a copy of the DAC unit through 16 units in series (4.96 nA) discharges a 4.06 pF MIM capacitor
-from VDD. A long-gate inverter senses it at about 0.41 of VDD, so the limit is about
-C x 0.59 VDD / 4.96 nA, and the slow corner's lower VDD meets its larger capacitance. Once
-tripped, the guard pulls its enable output low, which makes the interlock turn both phases off
-and the discharge gate on, and holds its timer low for as long as a request stays high. When
-both requests fall, a PMOS refills the capacitor within 0.25 us, so the next phase starts with
-a whole limit. The guard has no other supply current than its timing copy, which is never
-switched because switching it kicked the DAC reference.
+kapsi_guard, in the VDD domain, holds the channel in a safe state once a pulse is cut: both
+phases off and the discharge gate on, until the sequencer has run its abort discharge. Two
+timers feed it. The phase timer runs while either phase request is high (the level shifters'
+outputs), as a stopped clock or stuck logic would leave a phase. The gap timer runs while a
+pulse is open (a phase seen, no discharge since) with no phase and no discharge requested, as a
+clock stopped in the gap would leave the first phase's charge on the electrode with the gate
+open. One copy of the DAC unit through 16 units in series (4.96 nA) is steered to the running
+timer, or to VDD while neither runs, and discharges its 4.06 pF MIM capacitor from VDD; a
+long-gate inverter senses it at about 0.41 of VDD, so each limit is about C x 0.59 VDD /
+4.96 nA, and the slow corner's lower VDD meets its larger capacitance. The copy is never
+switched off, because switching it kicked the DAC reference.
 
-The sequencer caps each phase at 1000 us (section 6.1), and the guard's limit must stay above
-that at every corner. Its rows, from the guard bench (the clock stopped 100 us into a code-63
-cathodic phase, so that the request never falls), are in section 4.2 and summarised in the
-table below (clean-clone run of dae2194).
+The safe-state latch is set by either timer's trip, or by en low or the supplies absent
+(present low: vcore below the detector's trip) while a phase is requested. It is cleared only
+by a discharge request with no phase requested, which the sequencer gives once it has aborted,
+and a set wins over a clear. While it is set, en to kapsi_ctl is low, so both phases are off
+and the discharge gate on, the tripped timer is held empty, and the pin fault (vcore level)
+tells the sequencer, which aborts through its synchroniser and discharges for 30 ms (section
+6.2). A pulse therefore never resumes after a cut: en or vcore restored, or the clock
+restarted, finds the latch set until the sequencer has dropped its requests.
+
+The sequencer caps each phase and each gap at 1000 us (section 6.1), and both limits must stay
+above that at every corner. Their rows, from the cut bench (the clock stopped 100 us into a
+code-63 cathodic phase, so that its request stays high, or 25 us into the gap) and the guard
+bench (kapsi_guard alone), are in section 4.2 and summarised in the table below (signoff sim,
+cut and guard, five corners, on the commit that adds this section).
 
 | figure | limit | result |
 |---|---|---|
-| trip after the phase start | 1100 to 2000 us | 1502 to 1580 us at the five corners (1234 to 1922 us at the crossings) |
-| output current 80 to 100 us after the trip | at most 10 nA | at most 0.23 nA |
-| discharge gate on after the trip | on | on at every corner |
-| supply current of the guard in idle | at most 10 nA | 5.3 to 5.6 nA |
+| phase timer: trip after the phase start | 1100 to 2000 us | 1502.8 to 1583.8 us (ss_cold, ff_hot) |
+| gap timer: trip after the phase end, gate open | 1100 to 2000 us | 1502.8 to 1583.8 us (ss_cold, ff_hot) |
+| output current 80 to 100 us after the phase timer's trip | at most 10 nA | at most 0.23 nA (ff_hot) |
+| discharge gate 100 us after the trip | on | on at every corner |
+| supply current of the guard in idle | at most 10 nA | 5.90 nA (tt; section 4.2 for the five corners) |
+| safe state latched by the phase timer, guard alone | latched | latched at every corner |
 | trips during the pulse bench's pulses | none | none |
 
-The guard's limit was not run with mismatch. Its timing copy is 16 DAC units in series and
-its threshold an inverter of 10 um² devices, so mismatch moves the limit by well under 1 %
-(estimate), against margins of 27 % (to 1100 us) and 21 % (to 2000 us).
+The limits were not run with mismatch. The timing copy is 16 DAC units in series and the
+threshold an inverter of 10 um2 devices, so mismatch moves a limit by well under 1 % (estimate),
+against margins of about 27 % (to 1100 us) and 21 % (to 2000 us).
+
+### 6.5 Interrupted pulses
+
+A pulse cut by any of the cases below leaves its first phase's charge on the double layer, and
+the safe state (section 6.4) and the sequencer's 30 ms discharge (section 6.2) take it off
+before the gate next opens; no second phase follows the cut. The cut bench runs each case on
+the whole channel and the sequencer (code 63, 200 us phases, cathodic first, 1 uF and 10 kOhm)
+at the five corners, and reads the anodic charge delivered from the cut to the gate's next
+opening and the double layer's voltage there. Its figures are listed in the table below (signoff
+sim, cut, five corners, on the commit that adds this section); the host's abort is in section
+6.2.
+
+| case | anodic charge after the cut, of a phase's 20 nC | double layer where the gate next opens |
+|---|---|---|
+| en low 100 us into the cathodic phase for 150 us | at most 0.034 % (ff_hot) | 0.41 to 0.46 mV |
+| vcore at 0.70 V 100 us into the phase for 100 us, clock running | at most 0.034 % (ff_hot) | 0.55 to 0.60 mV |
+| clock stopped 100 us into the phase, restarted 2150 us after its start | at most 0.035 % (ff_hot) | 7.66 to 8.54 mV (ss_hot) |
+| clock stopped 25 us into the gap, restarted 2150 us later | at most 0.036 % (ff_hot) | 1.37 to 1.56 mV |
+
+The limits are under 1 % and at most 20 mV. The clock case leaves the most, because the phase
+runs to the watchdog (about 155 nC) before the latch sets; 30 ms of discharge take it below
+8 mV. The double layer is not emptied between the cases, so each case's figure holds the little
+that the one before it left.
 
 ## 7. Application information
 
@@ -519,15 +565,10 @@ a larger electrode; the 1 % point was swept at code 63 only.
 
 Cases that no row covers are listed below, with what the design does in them.
 
-- Repeated aborts: each abort at the end of the first phase or in the gap leaves the whole
-  first phase's charge, and three passes of t_dis remove about a quarter of it (1 - e^(-3 ms /
-  10.6 ms) with 10 kOhm + 1 uF). A host that aborts every pulse there and triggers again at
-  once builds the electrode up towards about 60 mV after each discharge (computed with tau
-  10.4 to 10.6 ms, not simulated); it should hold the discharge gate on in idle (dis_hold) or
-  wait after an abort.
-- A short discharge: the discharge after an abort is three passes of t_dis, so a host that
-  sets t_dis below 1000 cycles gets a shorter one, and a larger residual than section 6.2
-  lists.
+- Repeated aborts: each abort is followed by 30 ms of discharge with the gate held on to the
+  next trig (section 6.2), which takes a 200 us phase's charge to about 1.2 mV before the next
+  pulse can start, so a host that aborts every pulse runs at most one pulse every 30 ms. A run
+  of many aborted pulses was not simulated.
 - No bias current: the vcore detector's load is a copy of the bias (section 3), so with no
   current into ibias the detector cannot report vcore lost. The DAC and the mirrors carry no
   current then either, so the channel delivers none. What the discharge gate does with no
