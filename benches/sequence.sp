@@ -29,9 +29,9 @@ CPAD   el      0      12p
 * times.
 VRUN   run     0      pwl(0 1
 +                         446.3u 1 446.301u 0 30420.3u 0 30420.301u 1
-+                         30951.3u 1 30951.301u 0 60925.3u 0 60925.301u 1
-+                         61482.3u 1 61482.301u 0 91456.3u 0 91456.301u 1
-+                         92812.3u 1 92812.301u 0 122786.3u 0 122786.301u 1)
++                         30661.3u 1 30661.301u 0 60635.3u 0 60635.301u 1
++                         60902.3u 1 60902.301u 0 90876.3u 0 90876.301u 1
++                         91942.3u 1 91942.301u 0 121916.3u 0 121916.301u 1)
 RRUN   run     0      1meg
 ACLK   run     clk_a  clock
 .model clock square(cntl_array=[0 1] freq_array=[1e-3 1e6] out_low=0 out_high={vcore}
@@ -47,13 +47,15 @@ ACLK   run     clk_a  clock
 * whatever t_dis is), settles and starts the next pulse, so each residual is read where the
 * gate next opens.
 *   trig     case                                           phase              abort seen
-*   40       settle from code 0, abort 100 us into the      341.75-441.75      440.75
+*   40       settle 300 from code 0, abort 100 us into the  341.75-441.75      440.75
 *            phase
-*   30445    abort at the phase's last clock edge           30746.75-30946.75  30945.75
-*   60950    abort 25 us into the gap                       61251.75-61451.75  61476.75
-*   91480    1000 us phase and t_dis = 1, abort 25 us into  91781.75-92781.75  92806.75
-*            the gap (the largest charge an abort leaves)
-*   122810   code 1 after 63: settle, both phases           123111.75-123311.75, 123361.75-123561.75
+*   30445    settle 10, abort at the phase's last clock     30456.75-30656.75  30655.75
+*            edge
+*   60660    settle 10, abort 25 us into the gap            60671.75-60871.75  60896.75
+*   90900    settle 10, 1000 us phase and t_dis = 1, abort  90911.75-91911.75  91936.75
+*            25 us into the gap (the largest charge an
+*            abort leaves)
+*   121940   code 1 after 63: settle 300, both phases       122241.75-122441.75, 122491.75-122691.75
 * The sequencer is the bench build with a 20-cycle discharge after an abort
 * (build/kapsi_seq_short.vvp). Its clock stops 6 cycles after each abort and restarts 29.98 ms
 * after it, so that the gate is on for the product's 30 ms before the next trig can open it:
@@ -66,15 +68,15 @@ ACLK   run     clk_a  clock
 * delay turns the discharge gate on. These sources drive nothing.
 VTG1   tg1     0      pulse(0 1 441.90u 2n 2n 3n 10n 30)
 RTG1   tg1     0      1meg
-VTG2   tg2     0      pulse(0 1 30946.90u 2n 2n 3n 10n 30)
+VTG2   tg2     0      pulse(0 1 30656.90u 2n 2n 3n 10n 30)
 RTG2   tg2     0      1meg
-VTG3   tg3     0      pulse(0 1 61451.90u 2n 2n 3n 10n 30)
+VTG3   tg3     0      pulse(0 1 60871.90u 2n 2n 3n 10n 30)
 RTG3   tg3     0      1meg
-VTG4   tg4     0      pulse(0 1 92781.90u 2n 2n 3n 10n 30)
+VTG4   tg4     0      pulse(0 1 91911.90u 2n 2n 3n 10n 30)
 RTG4   tg4     0      1meg
-VTG5   tg5     0      pulse(0 1 123311.90u 2n 2n 3n 10n 30)
+VTG5   tg5     0      pulse(0 1 122441.90u 2n 2n 3n 10n 30)
 RTG5   tg5     0      1meg
-VTG6   tg6     0      pulse(0 1 123561.90u 2n 2n 3n 10n 30)
+VTG6   tg6     0      pulse(0 1 122691.90u 2n 2n 3n 10n 30)
 RTG6   tg6     0      1meg
 
 * host lines (vcore domain) through a driver's 1 kOhm
@@ -82,14 +84,14 @@ VRST   rst_s   0      pwl(0 0 5u 0 5.005u {vcore})
 RRST   rst_s   rst_a  1k
 VTRIG  trig_s  0      pwl(0 0 40u 0 40.005u {vcore} 50u {vcore} 50.005u 0
 +                         30445u 0 30445.005u {vcore} 30455u {vcore} 30455.005u 0
-+                         60950u 0 60950.005u {vcore} 60960u {vcore} 60960.005u 0
-+                         91480u 0 91480.005u {vcore} 91490u {vcore} 91490.005u 0
-+                         122810u 0 122810.005u {vcore} 122820u {vcore} 122820.005u 0)
++                         60660u 0 60660.005u {vcore} 60670u {vcore} 60670.005u 0
++                         90900u 0 90900.005u {vcore} 90910u {vcore} 90910.005u 0
++                         121940u 0 121940.005u {vcore} 121950u {vcore} 121950.005u 0)
 RTRIG  trig_s  trig_a 1k
 VABORT abort_s 0      pwl(0 0 440u 0 440.005u {vcore} 441u {vcore} 441.005u 0
-+                         30945u 0 30945.005u {vcore} 30946u {vcore} 30946.005u 0
-+                         61476u 0 61476.005u {vcore} 61477u {vcore} 61477.005u 0
-+                         92806u 0 92806.005u {vcore} 92807u {vcore} 92807.005u 0)
++                         30655u 0 30655.005u {vcore} 30656u {vcore} 30656.005u 0
++                         60896u 0 60896.005u {vcore} 60897u {vcore} 60897.005u 0
++                         91936u 0 91936.005u {vcore} 91937u {vcore} 91937.005u 0)
 RABORT abort_s abort_a 1k
 VCODE  code_s  0      pwl(0 {vcore} 100000u {vcore} 100000.005u 0)
 RCODE  code_s  code_a 1k
@@ -97,20 +99,24 @@ VLONG  long_s  0      pwl(0 0 70000u 0 70000.005u {vcore} 100000u {vcore} 100000
 RLONG  long_s  long_a 1k
 VNLONG nlong_s 0      pwl(0 {vcore} 70000u {vcore} 70000.005u 0 100000u 0 100000.005u {vcore})
 RNLONG nlong_s nlong_a 1k
-AIN    [clk_a rst_a trig_a abort_a code_a long_a nlong_a fault]
-+      [clk rst_n trig abort code_hi long nlong flt] ain_bridge
+VSET   set_s   0      pwl(0 {vcore} 20000u {vcore} 20000.005u 0 110000u 0 110000.005u {vcore})
+RSET   set_s   set_a  1k
+VNSET  nset_s  0      pwl(0 0 20000u 0 20000.005u {vcore} 110000u {vcore} 110000.005u 0)
+RNSET  nset_s  nset_a 1k
+AIN    [clk_a rst_a trig_a abort_a code_a long_a nlong_a set_a nset_a fault]
++      [clk rst_n trig abort code_hi long nlong set nset flt] ain_bridge
 .model ain_bridge adc_bridge in_low={vcore/2} in_high={vcore/2}
 
 * sequencer: code bits 5..1 from code_hi, bit 0 high, full range, cathodic first, gate open in
-* idle, settle 300, phase 200 (1000 with long), gap 50, discharge 1000 (1 with long), fault from
-* the channel
+* idle, settle 300 (10 without set), phase 200 (1000 with long), gap 50, discharge 1000 (1 with
+* long), fault from the channel
 ALO    lo  tie0
 AHI    hi  tie1
 .model tie0 d_pulldown
 .model tie1 d_pullup
 ASEQ   [clk rst_n trig abort lo lo
 +       code_hi code_hi code_hi code_hi code_hi hi lo
-+       lo lo hi lo lo hi lo hi hi lo lo
++       lo lo set lo lo set lo hi set nset lo
 +       lo long long hi hi long lo hi lo lo lo
 +       lo lo lo lo lo hi hi lo lo hi lo
 +       lo nlong nlong nlong nlong nlong lo nlong lo lo long
@@ -144,7 +150,7 @@ XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis fault  ka
 * steps up to 1 ms where the clock is stopped and only the double layer moves
 .control
 save v(el) v(dl) v(ret) v(cath) v(anod) v(dis)
-tran 1u 123566u 0 1000u
+tran 1u 122696u 0 1000u
 * current into the channel: positive while it sinks (cathodic)
 let i_el = (v(dl) - v(el)) / 10k
 wrdata sequence.txt i_el v(el) v(dl) v(ret) v(cath) v(anod) v(dis)

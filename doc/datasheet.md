@@ -84,10 +84,11 @@ through level shifters; the VDD domain is the output stage's own.
 | cath | vcore | in | cathodic phase request |
 | anod | vcore | in | anodic phase request |
 | dis | vcore | in | discharge request; el is joined to ret while no phase is on |
+| fault | vcore | out | safe state latched (section 6.4); to the sequencer's fault input |
 
 A phase starts only while its request is high, the other request is low, en is high, vcore is
-present and the phase watchdog has not tripped (section 6.4), so with both requests high
-neither phase runs. vcore counts as lost once it falls below the detector's trip (0.76 to 0.92
+present and the safe state is not latched (section 6.4), so with both requests high neither
+phase runs. vcore counts as lost once it falls below the detector's trip (0.76 to 0.92
 V over the corners) and as present again once it rises 29 to 37 mV higher, at 3.0 and 3.6 V
 alike (trip bench, five corners, clean-clone run of dae2194); over 30 mismatch draws at tt
 the rising trip's mean + 3 sigma is 0.885 V (detector bench, same run), and at ss, 0 C, 3.6 V
@@ -487,7 +488,7 @@ The sequencer caps each phase and each gap at 1000 us (section 6.1), and both li
 above that at every corner. Their rows, from the cut bench (the clock stopped 100 us into a
 code-63 cathodic phase, so that its request stays high, or 25 us into the gap) and the guard
 bench (kapsi_guard alone), are in section 4.2 and summarised in the table below (signoff sim,
-cut and guard, five corners, on the commit that adds this section).
+cut and guard, five corners, on 5bd0588).
 
 | figure | limit | result |
 |---|---|---|
@@ -511,7 +512,7 @@ before the gate next opens; no second phase follows the cut. The cut bench runs 
 the whole channel and the sequencer (code 63, 200 us phases, cathodic first, 1 uF and 10 kOhm)
 at the five corners, and reads the anodic charge delivered from the cut to the gate's next
 opening and the double layer's voltage there. Its figures are listed in the table below (signoff
-sim, cut, five corners, on the commit that adds this section); the host's abort is in section
+sim, cut, five corners, on 5bd0588); the host's abort is in section
 6.2.
 
 | case | anodic charge after the cut, of a phase's 20 nC | double layer where the gate next opens |

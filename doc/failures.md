@@ -676,9 +676,14 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
 - Fix: breakpoints every 20 us from 1000 us after the timed state began, and ripples of 25 kHz
   past 0.25 V and 1 MHz past 0.6 V on either timer's sense output, until 0.5 us after en_g
   falls: 877 time points from 1500 to 1700 us in place of 4 860 with all three of the guard
-  bench's ripples and a 25 kHz one keyed to the timer (hand-run copies, tt). Setting ngspice's trtol back to 7 (it lowers it to 1 with
-  XSPICE devices) cut the bench's time points by a third, but the gap watchdog's trip then
-  stopped the run (signoff sim, cut, tt), so the bench keeps trtol at 1.
+  bench's ripples and a 25 kHz one keyed to the timer (hand-run copies, tt). At ff_cold the
+  phase trip still stopped the run (61 850 us); a third ripple past 0.9 V, 5 MHz (the guard
+  bench's was 25 MHz), let all five corners run, 16 148 to 17 001 time points each (signoff
+  sim, cut, five corners, 5bd0588). Setting ngspice's trtol back to 7 (it lowers it to 1 with
+  XSPICE devices) cut the time points by about a third, but the gap watchdog's trip, or with
+  the third ripple the en case, then stopped the run at tt, so the bench keeps trtol at 1; the
+  pulse bench with trtol 7 at tt moved its peaks by up to 0.8 percentage points for a tenth of
+  its time, and keeps it at 1 too.
 
 ## 61. The sequence bench's code-1 pulse did not start
 
