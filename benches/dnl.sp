@@ -60,10 +60,12 @@ XDUT   vdd 0 vcore ibias ret el en c0 c1 c2 c3 c4 c5 rng cath anod dis fault  ka
 VGHOLD ghold_s 0      {vdd}
 RGHOLD ghold_s xdut.xgrd.xtph.timer 1meg
 
-* safe-state latch started clear
+* safe-state latch held clear
 * With a phase held and no discharge request neither its set nor its clear acts, so the
-* operating point could take either state.
-.nodeset v(xdut.xgrd.safe)=0 v(xdut.xgrd.safeb)={vdd}
+* operating point could take either state, and a nodeset still let some mismatch draws come up
+* set, with no phase current (failure note 64). 1 kOhm to vss holds its output low; the latch
+* then settles clear, and the resistor carries no current.
+RSHOLD xdut.xgrd.safe 0 1k
 
 * Each code is read from a settled transient, never from a DC point: a DC sweep through the
 * code switched the decode and the level-shifter latches at every step, and for some mismatch

@@ -15,6 +15,10 @@
 * the detector has forced the phase off.
 VDD    vdd_s   0      pwl(0 0 10u {vdd})
 RDD    vdd_s   vdd    1
+* 100 nF on vdd, as in the cut and guard benches: with the safe-state latch set as vcore falls,
+* the run stopped at the detector's trip at tt and ff_cold (timestep too small, node vdd; failure
+* note 63)
+CDD    vdd     0      100n
 VCORE  vcore_s 0      pwl(0 0 100u 0 110u {vcore} 280u {vcore} 290u 0)
 RCORE  vcore_s vcore  10
 VRET   ret_s   0      pwl(0 0 10u {vdd/2})
@@ -62,6 +66,11 @@ VTS2   ts2     0      pulse(0 1 119.99u 2n 2n 3n 40n 10)
 VTS3   ts3     0      pulse(0 1 169.99u 2n 2n 3n 40n 10)
 VTS4   ts4     0      pulse(0 1 179.99u 2n 2n 3n 40n 10)
 VTS5   ts5     0      pulse(0 1 {280u + (1 - 1.0 / vcore) * 10u} 2n 2n 3n 20n {0.45 / vcore * 10u / 20n})
+* Where vcore falls through the detector's trip (0.95 to 0.70 V) the safe-state latch sets and
+* kapsi_ctl's delay turns the gate on: breakpoints every 2.5 ns there, as the safety bench has at
+* its vcore steps (with 20 ns the run stopped at ff_cold in the delay, failure note 63).
+VTS6   ts6     0      pulse(0 1 {280u + (1 - 0.95 / vcore) * 10u} 2n 2n 3n 10n {0.25 / vcore * 10u / 10n})
+RTS6   ts6     0      1meg
 RTS0   ts0     0      1meg
 RTS1   ts1     0      1meg
 RTS2   ts2     0      1meg

@@ -159,8 +159,10 @@ let vdd_nom = @vdd[dc]
 set vdd_nom = "$&vdd_nom"
 save v(el) v(dl) v(ret) i(vdd) v(cath) v(anod) v(dis) v(xdut.en_g)
 tran 0.4u 2154u 0 0.4u
-* the watchdog never trips on a pulse: 1 if its output ever fell below half of VDD
-meas tran en_g_min min v(xdut.en_g)
+* the watchdog never trips on a pulse: 1 if its output ever fell below half of VDD from the first
+* trig on (the safe-state latch may come up set from the operating point, the safe state at
+* power-up, and the reset's discharge clears it by 51 us)
+meas tran en_g_min min v(xdut.en_g) from=80u to=2154u
 let guard_trips = en_g_min lt ($vdd_nom / 2)
 echo "guard_trips = $&guard_trips"
 * current into the channel: positive while it sinks (cathodic)

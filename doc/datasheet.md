@@ -14,7 +14,9 @@ current to within 1 % down to about 0.27 V from its rail at 3.0 V, where a wide-
 would need two overdrives and two saturation margins. A SystemVerilog sequencer sets the
 settle time, the phase order, the phase and gap lengths and the discharge. An interlock in the
 VDD domain keeps the phases exclusive and turns the discharge gate on whenever the channel is
-disabled or the logic supply is lost.
+disabled or the logic supply is lost, and a safe-state latch holds it so after any cut of a
+pulse (en, vcore, a phase or a gap left on by a stopped clock) until the sequencer has run its
+30 ms discharge (section 6.5).
 
 The main figures are listed in the table below. Section 4 gives every figure with its limit.
 
@@ -217,7 +219,9 @@ listed in the table below.
 ### 4.3 Behavioural model
 
 A Verilog-A model of the channel (`model/kapsi_channel.va`, compiled by OpenVAF) has the pins of
-kapsi_channel, so either one drops into the same deck. Its output current is
+kapsi_channel but fault, so either one drops into the same deck with fault left out of the
+model's line. It has no watchdog and no safe-state latch (design review R26), so it does not
+show section 6.5's cases. Its output current is
 
     I(el) = s_c g_c code LSB f_c(V(el) - V(vss)) - s_a g_a code LSB f_a(V(vdd) - V(el))
             + d (V(el) - V(ret)) / r_on

@@ -702,3 +702,33 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
   outputs are registered from the state, one edge later again.
 - Fix: cath, anod, dis and busy take the synchronised fault directly, so the phases are off 2 to
   3 periods after the fault rises (sequencer bench, 0 failures).
+
+## 63. The powerup bench stopped where vcore fell through the detector's trip
+
+- What: in a whole sign-off run on 5bd0588 the powerup bench stopped at 283.2 us (tt) and
+  284.4 us (ff_cold), as vcore fell through the detector's trip with a phase on ("timestep too
+  small", node vdd).
+- Cause: the detector's trip now also sets the safe-state latch, whose edge and kapsi_ctl's
+  gate delay switch together; the bench fed vdd through 1 Ohm alone (as note 42 found for the
+  guard bench) and guided that stretch with breakpoints every 20 ns only. With 100 nF on vdd
+  the tt run passed and ff_cold stopped at the same point in the gate delay.
+- Fix: 100 nF on vdd, and breakpoints every 2.5 ns while vcore falls from 0.95 to 0.70 V.
+
+## 64. Some mismatch draws of the DC benches came up with the safe state latched
+
+- What: in the same run 6 of the dnl bench's 20 draws read no more current at code 63 than at
+  code 0, one of the bal bench's 30 draws gave no balance (no phase current), and the model
+  bench's compliance fit found no point at tt and one other corner.
+- Cause: these benches hold a phase at DC, where neither the latch's set nor its clear acts,
+  so the operating point may take either state; the nodeset toward the clear state did not
+  hold for every draw, and a latched channel delivers nothing.
+- Fix: in those benches 1 kOhm from the latch's output to vss holds it clear (bench-only, as
+  the phase timer is held at VDD there); with the latch clear it carries no current.
+
+## 65. The pulse bench took the power-up safe state for a watchdog trip
+
+- What: the same run read guard_quiet 1 (a trip) at ss_cold and ss_hot.
+- Cause: the row took the least en_g over the whole run, operating point included, where the
+  latch may come up set (the safe state at power-up) until the reset's discharge clears it.
+- Fix: en_g is read from the first trig at 80 us on; ss_cold and ss_hot then read 0 (signoff
+  sim, pulse).
