@@ -1,10 +1,11 @@
 KAPSI design review
 ===================
 
-The channel was reviewed five times: the plan before any circuit existed (findings R1 to R8),
+The channel was reviewed six times: the plan before any circuit existed (findings R1 to R8),
 the plan again while the first build went in (three cases, C1 to C3), the as-built netlists
 after the first build (R9 to R14), a sweep of a copy of the comp bench after that (R15), and
-the as-built design after the stage was drawn, with short single-block decks (R16 to R20). The table below holds every finding with its failing case, its severity, the fix or the
+the as-built design after the stage was drawn, with short single-block decks (R16 to R20); the
+finished channel's interruptions, bias and plain-deck use (R21 to R25). The table below holds every finding with its failing case, its severity, the fix or the
 reason for none, the test or run that covers it and the result of that run today.
 
 Unless the row says otherwise, a result comes from the clean-clone ``.ci/run`` of commit 3fe97a6
@@ -20,7 +21,7 @@ crossings document.
 1. Findings
 -----------
 
-Every finding of the five rounds is listed once, in the order raised.
+Every finding of the six rounds is listed once, in the order raised.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +111,8 @@ Every finding of the five rounds is listed once, in the order raised.
        ``abort_residual`` (abort 100 us into a code-63 phase, tt).
      - 9.10 mV after the 1 ms discharge (tt); 9.08 to 9.12 mV at the crossings (schematic);
        sequencer bench 0 failures. Since R19 the discharge after an abort is three passes: 7.50
-       mV (tt, clean-clone run of dae2194).
+       mV (tt, clean-clone run of dae2194); since R21 a fixed 30 ms: 0.54 mV (signoff sim,
+       sequence, tt, d96178a). The en case of this finding is R22's.
    * - R8
      - The sign-off time was over the 30-minute aim with transient DNL and balance.
      - Medium: CI time.
@@ -120,7 +122,10 @@ Every finding of the five rounds is listed once, in the order raised.
      - ``.ci/run`` 14.6 min and 6,200 CPU s (user + sys) on 8 cores; the channel's signoff run
        855 s and 6,144 CPU s. With the guard, the model and the abort cases since added, the
        clean-clone run of dae2194 took 19.4 min and 6,441 CPU s (the KLU solver, failure notes
-       53 and 54).
+       53 and 54). With the cut bench (R22, R23) at five corners, a whole
+       ``signoff run signoff/kapsi.toml`` on 5bd0588, beside other simulations on the same
+       machine, took 35.0 min and 11,660 CPU s: over the aim of 30 min and 7,200 CPU s. The
+       cut bench reads 16,148 to 17,001 time points a corner.
    * - C1
      - Only the code was latched at trig: a setting written for the next pulse during the gap
        changed the running pulse (the electrode left about 37 mV or 10 nC off).
@@ -301,7 +306,9 @@ Every finding of the five rounds is listed once, in the order raised.
        ``abort_residual_gap`` (tt); the sequencer's bench and reset test (an abort and a reset
        at eight points, the discharge's exact length); ``seq_model`` on the model.
      - 7.50 mV, 14.99 mV and 14.99 mV against 20 mV; the sequencer's bench and reset test,
-       ``model_sequencer`` and the flow pass. Clean-clone ``.ci/run`` of dae2194.
+       ``model_sequencer`` and the flow pass. Clean-clone ``.ci/run`` of dae2194. Since R21
+       the three passes are replaced by a fixed 30 ms discharge: 0.54, 1.11 and 1.15 mV
+       (signoff sim, sequence, tt, d96178a).
    * - R20
      - The vcore detector's trip rises with VDD and has no hysteresis: at ss, 0 C, 3.6 V its
        mean plus 3 sigma over 30 draws is 1.000 V, 80 mV below vcore (1.08 V).
@@ -337,7 +344,9 @@ Every finding of the five rounds is listed once, in the order raised.
        t_dis = 1 and 2047: the discharge's exact length, the gate held to the next trig); the
        sequence bench's row ``abort_residual_long`` (tt): abort 25 us into the gap after a
        1000 us phase with t_dis = 1, read where the gate next opens.
-     - @R21@
+     - Sequencer bench 0 failures, the reset test and the flow pass (signoff sim, seq and flow,
+       9e0b3cd). ``abort_residual_long`` 5.50 mV; the three shorter aborts 0.54, 1.11 and
+       1.15 mV (signoff sim, sequence, tt, d96178a).
    * - R22
      - The safe state was not latched, so an interrupted pulse resumed (R7's en case): en low
        through the first phase and high before the second delivered the whole anodic phase;
@@ -355,7 +364,12 @@ Every finding of the five rounds is listed once, in the order raised.
        cases, each with ``cut_*_second`` (anodic charge after the cut, under 1 % of a phase)
        and ``cut_*_residual`` (double layer where the gate next opens, at most 20 mV); guard
        bench row ``guard_latch``.
-     - @R22@
+     - At the five corners: anodic charge after each cut at most 0.034 % of a phase (ff_hot), the
+       double layer 0.41 to 0.46 mV (en), 0.55 to 0.60 mV (sag) and 7.66 to 8.54 mV (clock) where
+       the gate next opens, 30.02 ms after the abort; the phase watchdog's latch set 1502.8 to
+       1583.8 us after the phase start (signoff sim, cut, five corners, 5bd0588). ``guard_latch``
+       met at tt, and the planted fault reads 0 there (signoff sim, guard, tt, on a patched
+       copy).
    * - R23
      - A clock stopped in the gap held the first phase on the electrode with the gate open:
        dis is low in the gap, t_gap had no cap and the watchdog timed phases only (20.1 mV
@@ -365,4 +379,23 @@ Every finding of the five rounds is listed once, in the order raised.
        no discharge) with a second timer on the same unit stack, whose trip sets the latch.
      - Cut bench, clock stopped 25 us into the gap: ``cut_gap_second``, ``cut_gap_residual``
        and ``cut_gap_limit`` (1100 to 2000 us), five corners.
-     - @R23@
+     - Anodic charge after the cut at most 0.036 % (ff_hot), the double layer 1.37 to 1.56 mV where
+       the gate next opens; the gap watchdog's latch set 1502.8 to 1583.8 us after the phase end
+       (signoff sim, cut, five corners, 5bd0588).
+   * - R24
+     - The vcore detector's loads and the gate's hold-off take their bias from ibias, the
+       level shifters' floor does not: at half of ibias the trip falls by about 85 mV against
+       a 123 mV margin (estimate), and with ibias absent the gate never closes after a phase.
+     - High: the detector can miss a lost vcore with a low bias.
+     - Not built yet: a bias-present check into ok (and so into the safe-state latch).
+     - None yet; listed in the pending list (r24_bias_present).
+     - Not yet.
+   * - R25
+     - The channel does not simulate in a plain deck (gear, no pad capacitor, no step guides):
+       no operating point at ss_cold, and a stop at the trigger edge at ff_hot with abstol
+       1e-10.
+     - Medium: an integrator's deck fails.
+     - Not built yet: the circuit causes are not fixed, and the datasheet's application
+       section does not yet say what a deck needs beyond the benches' own settings.
+     - None yet; listed in the pending list (r25_plain_deck).
+     - Not yet.
