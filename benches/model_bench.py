@@ -103,6 +103,7 @@ RGHOLD ghold_s xdut.xgrd.xtph.timer 1meg
 * set, with no phase current (failure note 64). 1 kOhm to vss holds its output low; the latch
 * then settles clear, and the resistor carries no current.
 RSHOLD xdut.xgrd.safe 0 1k
+.nodeset v(xdut.xgrd.safe)=0 v(xdut.xgrd.safeb)={{vdd}}
 
 .option reltol=1e-5 rshunt=1e12
 * rshunt 1 TOhm at each node: the code-0 operating point went to NaN without it (pulse bench)

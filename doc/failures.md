@@ -732,3 +732,31 @@ from the run that showed it: a bench named in the entry, or a hand-run copy of a
   latch may come up set (the safe state at power-up) until the reset's discharge clears it.
 - Fix: en_g is read from the first trig at 80 us on; ss_cold and ss_hot then read 0 (signoff
   sim, pulse).
+
+## 66. A plain deck stops at input edges (not fixed yet)
+
+- What: a code-63 pulse deck written with ngspice's defaults but gear (no rshunt, pad
+  capacitor, step guides or .ic; inputs through 2 kOhm with 1 ns edges) stopped at the end of
+  the cathodic phase at tt and ss_cold and at the code load at ss_hot (hand-run and signoff sim
+  runs of a draft bench, not part of CI).
+- Causes found so far: the level shifters' output inverters give 0.5 ns edges and 203 uA peaks
+  each (ss_hot); kapsi_guard's any, NAND(reqb, gapb), dips low for a gate delay as a phase
+  request falls, since gapb follows one gate later, which turns XSI on and kicks the timer
+  stack's top node above VDD; kapsi_ctl's 0.3 us delay switches inside one long step; and with
+  1 uF on the electrode the return's current is resolved to about 0.1 nA at sub-nanosecond
+  steps, against the default abstol of 1 pA.
+- Fix: none in the product yet. Output inverters with 2 um gates removed the first three stops
+  (the draft then ran at tt, ss_cold, ss_hot and ff_hot, worse phase within 0.43 %), and an
+  any taken from open and dis instead of gapb ran ff_cold in a hand-run copy, but not in the
+  signoff run of the draft with both (ff_cold stopped at 770.26 us, node vdd). Design review
+  R25 stays open.
+
+## 67. The model bench's operating points with the latch held (not fixed yet)
+
+- What: with the hold of note 64 the model bench's DC blocks at ss_cold found no operating
+  point (dynamic gmin and source stepping failed) and the transient fallback ran past the
+  bench's time (clean-clone .ci/run of 33bb024); with a nodeset beside the hold, ff_hot read
+  0.0105 % and ss_cold again fell back to a transient (signoff sim, model).
+- Cause: not found yet; the held latch output fights its NAND gate until Newton reaches the
+  clear state, and at ss_cold the stepping does not get there.
+- Fix: none yet; the row stands in the pending list.
