@@ -125,7 +125,9 @@ Every finding of the six rounds is listed once, in the order raised.
        53 and 54). With the cut bench (R22, R23) at five corners, a whole
        ``signoff run signoff/kapsi.toml`` on 5bd0588, beside other simulations on the same
        machine, took 35.0 min and 11,660 CPU s: over the aim of 30 min and 7,200 CPU s. The
-       cut bench reads 16,148 to 17,001 time points a corner.
+       cut bench reads 16,148 to 17,001 time points a corner. The clean-clone ``.ci/run`` of
+       f51f213 took 27.6 min and 10,213 CPU s, again with other simulations beside it: the
+       CPU aim is missed.
    * - C1
      - Only the code was latched at trig: a setting written for the next pulse during the gap
        changed the running pulse (the electrode left about 37 mV or 10 nC off).

@@ -63,6 +63,15 @@ Miller capacitors beside the P rows and the spines on the right (`doc/layout.md`
 
 ## Results
 
+The latest clean-clone `.ci/run` is of commit f51f213 (2026-12-24, empty HOME, 8 cores, other
+simulations running beside it): 1,655 s wall, inside the 30-minute aim, and 10,213 CPU seconds
+(10,113 s user + 100 s sys), over the 7,200 CPU-second aim; it ended SIGNOFF OPEN for the channel (only the pending model row at ss_cold failed) and SIGNOFF PASS for the stage. Since the run of dae2194 whose tables follow, the
+channel has a safe-state latch and a gap timer (kapsi_guard), the sequencer a fixed 30 ms
+discharge after an abort, a fault or a reset, and the sign-off a cut bench at five corners
+(datasheet sections 6.2 to 6.5, design review R21 to R23); the tables below were not
+regenerated from the new run. Open items are in `signoff/pending`: the bias-present check
+(R24), the plain deck (R25) and the model bench at ss_cold.
+
 All figures below come from one run of `.ci/run` on a clean clone of commit dae2194
 (2026-12-24, empty HOME, 8 cores): `signoff run signoff/kapsi.toml` at the five corners tt
 (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, 0 and 85 C), ff_cold and ff_hot (3.6 V, 0 and 85 C),
