@@ -279,7 +279,7 @@ rows and two planted faults (the layout's dummy gate, and a low-range sink unit 
 gate line, which the stage alone reads in seconds). The last line of `signoff run` is its verdict, and only
 **SIGNOFF PASS** is signed off. In the run of the results above both configurations ended
 SIGNOFF PASS. Whatever is not met stands in `signoff/pending`, a row each, with its reason, and
-CI prints that list; it is empty today. The model bench (`benches/model_bench.py`) is a command
+CI prints that list; it holds three rows today, listed under What is not built yet. The model bench (`benches/model_bench.py`) is a command
 bench: at each corner it runs the block decks, fits the model, compiles it with OpenVAF and
 runs it beside the transistors.
 
@@ -303,7 +303,8 @@ runs it beside the transistors.
 
 ## What is not built yet
 
-`signoff/pending` is empty: every row of the specification and of the project has its bench,
-and every finding of the design review has its fix and its result (`doc/design_review.rst`).
+`signoff/pending` holds three rows: the model row at ss_cold, whose bench finds no operating
+point there; the bias-present check (design review R24); and a plain ngspice deck, which stops
+at input edges (R25).
 The phase watchdog's limit has no mismatch run. Cases that no row covers (repeated aborts, a
 short t_dis, no bias current) are in the datasheet, section 7.2.

@@ -578,3 +578,10 @@ Cases that no row covers are listed below, with what the design does in them.
   current into ibias the detector cannot report vcore lost. The DAC and the mirrors carry no
   current then either, so the channel delivers none. What the discharge gate does with no
   bias current was not simulated.
+
+### 7.3 Simulation
+
+The project's channel benches (pulse, sequence, cut, safety and powerup) run their transients
+with `.option method=gear reltol=1e-4 abstol=1e-9 vntol=1e-5 rshunt=1e12`. A plain deck with
+ngspice's defaults but method=gear stops with "timestep too small" at input edges (design
+review R25, pending).
