@@ -583,5 +583,4 @@ Cases that no row covers are listed below, with what the design does in them.
 
 The project's channel benches (pulse, sequence, cut, safety and powerup) run their transients
 with `.option method=gear reltol=1e-4 abstol=1e-9 vntol=1e-5 rshunt=1e12`. A plain deck with
-ngspice's defaults but method=gear stops with "timestep too small" at input edges (design
-review R25, pending).
+ngspice's defaults but method=gear stops at input edges (design review R25, pending).
